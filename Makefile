@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# Makefile: build and check the Boxa cell library
+# ----------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CELLS   := $(notdir $(wildcard cells/*))
+CELL    ?=
+
+VENV    := .venv
+HDL21   := build/venv-hdl21
+PY      := $(VENV)/bin/python
+HDLPY   := $(HDL21)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CORNERS := tt_025C_1v80 ss_100C_1v60
+VIEWS   := lef cdl verilog
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all venv views commit-views test rebuild signoff check clean
+
+# ----------------------------------------------------------------------------
+# Environments
+# ----------------------------------------------------------------------------
+
+all: views commit-views
+
+venv: $(VENV)/.done $(HDL21)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+$(HDL21)/.done:
+	$(PYTHON) -m venv $(HDL21)
+	$(HDLPY) -m pip install --quiet hdl21==7.0.0 sky130-hdl21==7.0.0
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+# Every view of every cell and the Liberty of each corner; with CELL=NAME only
+# that cell's GDS and CDL, which is what a planted fault needs rebuilt
+ifeq ($(CELL),)
+views: venv $(addprefix view-,$(CELLS))
+	$(PY) -m boxa liberty --out build/lib
+else
+views: venv layout-$(CELL)
+endif
+
+layout-%: venv
+	$(PY) -m boxa layout $*
+	$(HDLPY) -m boxa.cdl $* --out build/cdl/$*.cdl
+
+view-%: layout-%
+	mkdir -p build/mag
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) boxa/gds2mag.tcl > build/mag/$*.log 2>&1
+	$(PY) -m boxa lef $*
+	$(PY) -m boxa verilog $*
+
+# Committed copies of the generated views
+commit-views:
+	for view in $(VIEWS); do mkdir -p $$view; cp build/$$view/* $$view/; done
+	mkdir -p lib && cp build/lib/*.lib lib/
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+test: venv
+	$(PY) -m pytest -q
+
+rebuild: venv
+	rm -rf build/gds build/mag build/lef build/cdl build/verilog build/lib
+	$(MAKE) views
+
+signoff:
+	signoff run signoff/boxa.toml
+
+# Each step prints its minutes for the flow table of the README
+check:
+	@for step in venv test rebuild signoff; do \
+	  begin=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || exit 1; \
+	  awk -v step=$$step -v s=$$(( $$(date +%s) - begin )) 'BEGIN { printf "== %s: %.1f minutes\n", step, s / 60 }'; \
+	done
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,615 @@
+# ----------------------------------------------------------------------------
+# layout.py: stick grid to GDS on the hd template
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from boxa.stick import StickError, Token, read
+
+# ----------------------------------------------------------------------------
+# Template
+# ----------------------------------------------------------------------------
+
+GRID = 0.005
+SITE = 0.46
+HEIGHT = 2.72
+
+SLOT_TO_GATE = 0.21         # contact 0.17, contact to gate 0.05, half gate 0.075
+BREAK = 0.52                # two contacts across a diffusion gap of 0.27
+STEP_SLOT = 0.24            # half pitch at a width step
+EDGE_SLOT = 0.26            # diffusion 0.135 from the cell edge
+
+N_BOTTOM = 0.235
+P_TOP = 2.485
+N_WIDTH = (0.42, 0.65)
+P_WIDTH = (0.42, 1.00)
+
+TRACK_Y = {1: [1.34], 2: [1.745, 0.93], 3: [1.745, 1.34, 0.93]}
+METAL_Y = {"p": 2.225, "n": 0.495}
+STRAP_LIMITS = (0.38, 2.34)
+
+LICON = 0.17
+P_CONTACT_Y = 2.275
+N_CONTACT_Y = 0.445
+DIFF_END = 0.04
+DIFF_SIDE = 0.06
+GATE_LENGTH = 0.15
+GATE_OVERHANG = 0.13
+SOURCE_DRAIN = 0.25
+PAD = (0.27, 0.33)
+LI_WIDTH = 0.17
+LI_END = 0.08
+LI_RAIL_GAP = 0.17
+STRAP = 0.23
+MCON_PAD = (0.29, 0.23)
+NPC_ENCLOSE = 0.10
+NPC_WIDTH = 0.27
+IMPLANT_ENCLOSE = 0.125
+
+SPACING = {"li1": 0.17, "met1": 0.14, "poly": 0.21, "mcon": 0.19, "polycont": 0.17}
+PAD_TO_NDIFF = 0.19
+PAD_TO_PDIFF = 0.235
+
+LAYERS = {
+    "nwell":    (64, 20), "nwell_pin": (64, 16), "nwell_label": (64, 5),
+    "pwell_pin": (122, 16), "pwell_label": (64, 59),
+    "diff":     (65, 20), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "li1":      (67, 20), "li1_pin": (67, 16), "li1_label": (67, 5),
+    "mcon":     (67, 44), "met1": (68, 20), "met1_pin": (68, 16), "met1_label": (68, 5),
+    "nsdm":     (93, 44), "psdm": (94, 20), "hvtp": (78, 44),
+    "areaid_sc": (81, 4), "boundary": (235, 4),
+}
+
+SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass
+class Box:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str = None
+    token: object = None
+
+    def gap(self, other):
+        gx = max(other.x0 - self.x1, self.x0 - other.x1, 0.0)
+        gy = max(other.y0 - self.y1, self.y0 - other.y1, 0.0)
+        return max(gx, gy)
+
+
+def box(layer, cx, cy, width, height, net=None, token=None):
+    return Box(layer, snap(cx - width / 2), snap(cy - height / 2), snap(cx + width / 2), snap(cy + height / 2),
+               net, token)
+
+
+# ----------------------------------------------------------------------------
+# Grid positions
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Position:
+    index: int
+    side: int       # 0 plain, 1 left half of a break, 2 right half
+    x: float
+
+    @property
+    def slot(self):
+        return self.index % 2 == 0
+
+
+def positions(stick):
+    """Grid positions and the content width. A slot between gates of unequal width is widened, so that
+    the wider device keeps its 0.25 um source and drain while the narrower gate stays 0.075 um off it."""
+    widths = {}
+    for row in (stick.pwidth, stick.nwidth):
+        for index, token in enumerate(row.tokens):
+            if index % 2:
+                try:
+                    widths.setdefault(index, []).append(float(token.text))
+                except ValueError:
+                    widths.setdefault(index, []).append(None)
+    result, x = [], EDGE_SLOT
+    last = len(stick.p.tokens) - 1
+    for index in range(len(stick.p.tokens)):
+        step = SLOT_TO_GATE
+        if index % 2 == 0 and 0 < index < last and not stick.is_break(index):
+            if widths[index - 1] != widths[index + 1]:
+                step = STEP_SLOT
+        if stick.is_break(index):
+            result.append(Position(index, 1, x))
+            x += BREAK
+            result.append(Position(index, 2, x))
+        else:
+            if step != SLOT_TO_GATE:
+                x += step - SLOT_TO_GATE
+            result.append(Position(index, 0, x))
+        x += step
+    return result, x - SLOT_TO_GATE + EDGE_SLOT
+
+
+def entries(stick, row, grid):
+    """One (text, token) pair per grid position."""
+    result = []
+    for position in grid:
+        token = row.tokens[position.index]
+        if position.side == 0:
+            result.append((token.text, token))
+        else:
+            parts = token.text.split("|") if "|" in token.text else [".", "."]
+            result.append((parts[position.side - 1], token))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self, stick, cell_table):
+        self.stick = stick
+        self.cell_table = cell_table
+        self.boxes = []
+        self.labels = []
+        self.grid, content = positions(stick)
+        self.sites = math.ceil(content / SITE - 1e-6)
+        if stick.sites is not None:
+            if stick.sites < self.sites:
+                raise self.error(stick.sites_token,
+                                 f"the grid needs {self.sites} sites, more than the {stick.sites} given")
+            self.sites = stick.sites
+        self.width = round(self.sites * SITE, 3)
+        shift = snap((self.width - content) / 2 - GRID / 2)
+        for position in self.grid:
+            position.x = snap(position.x + shift)
+        self.gates = self._gates()
+        self.widths = self._widths()
+
+    def error(self, token, message):
+        return StickError(self.stick.path, token.line, token.column, message)
+
+    def add(self, item):
+        self.boxes.append(item)
+        return item
+
+    # Devices
+    def _gates(self):
+        gates = {}
+        for position, (p_text, p_token), (n_text, n_token) in zip(
+                self.grid, entries(self.stick, self.stick.p, self.grid), entries(self.stick, self.stick.n, self.grid)):
+            if not position.slot:
+                gates[position.index] = (p_text, n_text, p_token)
+        return gates
+
+    def _widths(self):
+        widths = {}
+        for index in self.gates:
+            values = []
+            for row, (low, high), kind in ((self.stick.pwidth, P_WIDTH, "pfet"), (self.stick.nwidth, N_WIDTH, "nfet")):
+                token = row.tokens[index]
+                value = float(token.text)
+                if value < low - 1e-9:
+                    raise self.error(token, f"{kind} width {value} um is under the minimum of {low} um")
+                if value > high + 1e-9:
+                    raise self.error(token, f"{kind} width {value} um is over the {high} um that the template rows hold")
+                if abs(snap(value) - value) > 1e-9:
+                    raise self.error(token, f"{kind} width {value} um is off the {GRID} um grid")
+                values.append(value)
+            widths[index] = tuple(values)
+        return widths
+
+    def device_span(self, row, index):
+        width = self.widths[index][0 if row == "p" else 1]
+        return (snap(P_TOP - width), P_TOP) if row == "p" else (N_BOTTOM, snap(N_BOTTOM + width))
+
+    # Diffusion, contacts and their li1
+    def diffusion(self, row):
+        row_tokens = entries(self.stick, getattr(self.stick, row), self.grid)
+        self.strips = getattr(self, "strips", {})
+        for number, position in enumerate(self.grid):
+            text, token = row_tokens[number]
+            if not position.slot:
+                low, high = self.device_span(row, position.index)
+                reach = GATE_LENGTH / 2 + SOURCE_DRAIN
+                self.add(Box("diff", snap(position.x - reach), low, snap(position.x + reach), high, row, token))
+                continue
+            neighbours = []
+            if position.side != 2 and number > 0:
+                neighbours.append(self.grid[number - 1].index)
+            if position.side != 1 and number + 1 < len(self.grid):
+                neighbours.append(self.grid[number + 1].index)
+            spans = [self.device_span(row, index) for index in neighbours]
+            low = max(span[0] for span in spans)
+            high = min(span[1] for span in spans)
+            if len(neighbours) == 1:
+                half = LICON / 2 + DIFF_END
+                self.add(Box("diff", snap(position.x - half), low, snap(position.x + half), high, row, token))
+            if text.startswith("~"):
+                continue
+            self.contacts(row, position, text, token, low, high)
+
+    def contacts(self, row, position, net, token, low, high):
+        # One contact per slot, at a fixed height, so that every strip stays out of the track band
+        centre = P_CONTACT_Y if row == "p" else N_CONTACT_Y
+        if centre - LICON / 2 - DIFF_SIDE < low - 1e-9 or centre + LICON / 2 + DIFF_SIDE > high + 1e-9:
+            raise self.error(token, f"contact to {net} does not fit its diffusion")
+        self.add(box("licon", position.x, centre, LICON, LICON, net, token))
+        strip_low = snap(centre - LICON / 2 - LI_END)
+        strip_high = snap(centre + LICON / 2 + LI_END)
+        if net == "VGND":
+            strip_low = 0.0
+        if net == "VPWR":
+            strip_high = HEIGHT
+        self.add(Box("li1", snap(position.x - LI_WIDTH / 2), strip_low, snap(position.x + LI_WIDTH / 2), strip_high,
+                     net, token))
+        self.strips[(row, position.x)] = (net, strip_low, strip_high)
+
+    # li1 tracks and gate contacts
+    def tracks(self):
+        stick = self.stick
+        ys = TRACK_Y[len(stick.tracks)] if stick.tracks else []
+        self.track_y = {id(row): y for row, y in zip(stick.tracks, ys)}
+        self.pads = {}
+        for row, y in zip(stick.tracks, ys):
+            row_entries = entries(stick, row, self.grid)
+            for number, position in enumerate(self.grid):
+                text, token = row_entries[number]
+                if text == ".":
+                    continue
+                net = text.lstrip("*")
+                if text.startswith("*"):
+                    self.pad(number, position, net, y, token)
+                else:
+                    self.add(box("li1", position.x, y, LI_WIDTH, LI_WIDTH, net, token))
+                if number + 1 < len(self.grid):
+                    after, _ = row_entries[number + 1]
+                    if after != "." and after.lstrip("*") == net:
+                        other = self.grid[number + 1]
+                        self.add(Box("li1", snap(position.x - LI_WIDTH / 2), snap(y - LI_WIDTH / 2),
+                                     snap(other.x + LI_WIDTH / 2), snap(y + LI_WIDTH / 2), net, token))
+
+        # vertical li1 down the stack of rows
+        stack = [("p", None)] + [("li", row) for row in stick.tracks] + [("n", None)]
+        for upper, lower in zip(stack, stack[1:]):
+            upper_entries = self.row_entries(upper)
+            lower_entries = self.row_entries(lower)
+            for number, position in enumerate(self.grid):
+                (top_text, token), (bottom_text, _) = upper_entries[number], lower_entries[number]
+                if top_text in (".",) or bottom_text in (".",):
+                    continue
+                if top_text.startswith("~") or bottom_text.startswith("~"):
+                    continue
+                if top_text.lstrip("*") != bottom_text.lstrip("*"):
+                    continue
+                if (upper[0] in ("p", "n") or lower[0] in ("p", "n")) and not position.slot:
+                    continue
+                net = top_text.lstrip("*")
+                high = self.level(upper, position, "bottom")
+                low = self.level(lower, position, "top")
+                self.add(Box("li1", snap(position.x - LI_WIDTH / 2), low, snap(position.x + LI_WIDTH / 2), high,
+                             net, token))
+
+    def row_entries(self, item):
+        kind, row = item
+        if kind == "p":
+            return entries(self.stick, self.stick.p, self.grid)
+        if kind == "n":
+            return entries(self.stick, self.stick.n, self.grid)
+        return entries(self.stick, row, self.grid)
+
+    def level(self, item, position, edge):
+        kind, row = item
+        if kind in ("p", "n"):
+            _, low, high = self.strips[(kind, position.x)]
+            return low if edge == "bottom" else high
+        y = self.track_y[id(row)]
+        return snap(y + LI_WIDTH / 2) if edge == "bottom" else snap(y - LI_WIDTH / 2)
+
+    def pad(self, number, position, net, y, token):
+        if position.slot:
+            owners = []
+            for step in (-1, 1):
+                if 0 <= number + step < len(self.grid):
+                    neighbour = self.grid[number + step]
+                    if not neighbour.slot and net in self.gates[neighbour.index][:2]:
+                        owners.append(neighbour)
+            if position.side:
+                owners = [owner for owner in owners
+                          if (owner.x < position.x) == (position.side == 1)]
+            if not owners:
+                raise self.error(token, f"contact to {net} has no {net} gate beside it")
+        else:
+            if net not in self.gates[position.index][:2]:
+                p_net, n_net, _ = self.gates[position.index]
+                raise self.error(token, f"contact to {net} on a column whose gates are {p_net} and {n_net}")
+            owners = [position]
+        for owner in owners:
+            self.pads.setdefault(owner.index, []).append((net, y, token))
+        self.add(box("poly", position.x, y, PAD[0], PAD[1], net, token))
+        xs = [owner.x for owner in owners] + [position.x]
+        if len(xs) > 2 or owners[0] is not position:
+            self.add(Box("poly", snap(min(xs) - GATE_LENGTH / 2), snap(y - PAD[1] / 2),
+                         snap(max(xs) + GATE_LENGTH / 2), snap(y + PAD[1] / 2), net, token))
+        self.add(box("licon", position.x, y, LICON, LICON, net, token))
+        self.add(box("polycont", position.x, y, LICON, LICON, net, token))
+        self.add(box("li1", position.x, y, LICON + 2 * LI_END, LI_WIDTH, net, token))
+
+    # Gates
+    def poly(self):
+        top = snap(P_TOP + GATE_OVERHANG)
+        bottom = snap(N_BOTTOM - GATE_OVERHANG)
+        for position in self.grid:
+            if position.slot:
+                continue
+            p_net, n_net, token = self.gates[position.index]
+            pads = self.pads.get(position.index, [])
+            half = GATE_LENGTH / 2
+            if p_net == n_net:
+                if not any(net == p_net for net, _, _ in pads):
+                    raise self.error(token, f"gate {p_net} has no contact")
+                self.add(Box("poly", snap(position.x - half), bottom, snap(position.x + half), top, p_net, token))
+                continue
+            p_pads = [y for net, y, _ in pads if net == p_net]
+            n_pads = [y for net, y, _ in pads if net == n_net]
+            if not p_pads or not n_pads:
+                raise self.error(token, f"split gate {p_net}/{n_net} needs a contact for each part")
+            self.add(Box("poly", snap(position.x - half), snap(min(p_pads)), snap(position.x + half), top,
+                         p_net, token))
+            self.add(Box("poly", snap(position.x - half), bottom, snap(position.x + half), snap(max(n_pads)),
+                         n_net, token))
+
+    # Metal 1 straps
+    def metal(self):
+        stick = self.stick
+        self.mcons = []
+        previous = None
+        for row in stick.metal:
+            attached = row.attached
+            if attached.kind in ("p", "n"):
+                y = METAL_Y[attached.kind]
+            else:
+                y = self.track_y[id(attached)]
+            row_entries = entries(stick, row, self.grid)
+            below = entries(stick, attached, self.grid)
+            for number, position in enumerate(self.grid):
+                text, token = row_entries[number]
+                if text == ".":
+                    continue
+                net = text.lstrip("@")
+                if text.startswith("@"):
+                    self.mcon(attached, position, below[number], net, y, token)
+                    self.add(box("met1", position.x, y, MCON_PAD[0], MCON_PAD[1], net, token))
+                else:
+                    self.add(box("met1", position.x, y, STRAP, STRAP, net, token))
+                if number + 1 < len(self.grid):
+                    after, _ = row_entries[number + 1]
+                    if after != "." and after.lstrip("@") == net:
+                        other = self.grid[number + 1]
+                        self.add(Box("met1", position.x, snap(y - STRAP / 2), other.x, snap(y + STRAP / 2),
+                                     net, token))
+                if previous is not None:
+                    upper_text, _ = entries(stick, previous[0], self.grid)[number]
+                    if upper_text != "." and upper_text.lstrip("@") == net:
+                        self.add(Box("met1", snap(position.x - STRAP / 2), y, snap(position.x + STRAP / 2),
+                                     previous[1], net, token))
+            previous = (row, y)
+            low, high = STRAP_LIMITS
+            for item in self.boxes:
+                if item.layer == "met1" and item.token is not None and item.token.line == row.line:
+                    if item.y0 < low - 1e-9 or item.y1 > high + 1e-9:
+                        raise self.error(item.token, f"met1 strap leaves the band {low} to {high} um")
+
+    def mcon(self, attached, position, below, net, y, token):
+        text, _ = below
+        if attached.kind in ("p", "n"):
+            if not position.slot or text != net:
+                raise self.error(token, f"mcon to {net} lands on no {net} diffusion contact")
+            _, low, high = self.strips[(attached.kind, position.x)]
+            if y - LICON / 2 < low - 1e-9 or y + LICON / 2 > high + 1e-9:
+                raise self.error(token, f"mcon to {net} does not fit on its diffusion contact")
+        elif text == "." or text.lstrip("*") != net:
+            raise self.error(token, f"mcon to {net} lands on no {net} li1")
+        self.add(box("mcon", position.x, y, LICON, LICON, net, token))
+
+    # Rails, wells, implants, marks
+    def template(self):
+        width = self.width
+        mark = Token("cell", self.stick.cell_line, 1)
+        for net, y in (("VGND", 0.0), ("VPWR", HEIGHT)):
+            self.add(Box("li1", 0.0, snap(y - LI_WIDTH / 2), width, snap(y + LI_WIDTH / 2), net, mark))
+            self.add(Box("met1", 0.0, snap(y - 0.24), width, snap(y + 0.24), net, mark))
+            self.add(Box("met1_pin", 0.0, snap(y - 0.24), width, snap(y + 0.24), net))
+            self.labels.append(("met1_label", net, SITE / 2, y))
+            for site in range(self.sites):
+                self.add(box("mcon", SITE / 2 + site * SITE, y, LICON, LICON, net, mark))
+        n_top = max(self.device_span("n", index)[1] for index in self.gates)
+        p_bottom = min(self.device_span("p", index)[0] for index in self.gates)
+        self.add(Box("nwell", -0.19, 1.305, snap(width + 0.19), 2.91))
+        self.add(Box("nsdm", 0.0, -0.19, width, snap(n_top + IMPLANT_ENCLOSE)))
+        self.add(Box("psdm", 0.0, snap(p_bottom - IMPLANT_ENCLOSE), width, 2.91))
+        self.add(Box("hvtp", 0.0, 1.25, width, HEIGHT))
+        self.add(Box("areaid_sc", 0.0, 0.0, width, HEIGHT))
+        self.add(Box("boundary", 0.0, 0.0, width, HEIGHT))
+        self.add(box("nwell_pin", SITE / 2, HEIGHT, LICON, LICON))
+        self.labels.append(("nwell_label", "VPB", SITE / 2, HEIGHT))
+        self.add(box("pwell_pin", SITE / 2, 0.0, LICON, LICON))
+        self.labels.append(("pwell_label", "VNB", SITE / 2, 0.0))
+
+    def pins(self):
+        for port in self.cell_table["ports"]:
+            if port in SUPPLY_PORTS:
+                continue
+            shapes = [item for item in self.boxes if item.layer == "li1" and item.net == port]
+            if not shapes:
+                raise StickError(self.stick.path, self.stick.cell_line, 1, f"pin {port} has no li1 shape")
+            for item in shapes:
+                self.add(Box("li1_pin", item.x0, item.y0, item.x1, item.y1, port))
+            track = [item for item in shapes if item.x1 - item.x0 <= LI_WIDTH + 1e-9] or shapes
+            anchor = track[0]
+            self.labels.append(("li1_label", port, snap((anchor.x0 + anchor.x1) / 2), snap((anchor.y0 + anchor.y1) / 2)))
+
+    # Own spacing checks, so that a bad grid names its entries
+    def pieces(self, items):
+        """Connected pieces of one layer: same-net shapes that touch."""
+        parent = list(range(len(items)))
+
+        def root(index):
+            while parent[index] != index:
+                parent[index] = parent[parent[index]]
+                index = parent[index]
+            return index
+
+        for first in range(len(items)):
+            for second in range(first + 1, len(items)):
+                a, b = items[first], items[second]
+                if a.net == b.net and a.net is not None and self.touch(a, b):
+                    parent[root(first)] = root(second)
+        return [root(index) for index in range(len(items))]
+
+    @staticmethod
+    def touch(a, b):
+        return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+    def check(self):
+        for layer in ("li1", "met1", "poly", "mcon", "polycont"):
+            items = [item for item in self.boxes if item.layer == layer]
+            need = SPACING[layer]
+            piece = self.pieces(items) if layer in ("li1", "met1", "poly") else list(range(len(items)))
+            for first in range(len(items)):
+                for second in range(first + 1, len(items)):
+                    a, b = items[first], items[second]
+                    if piece[first] == piece[second]:
+                        continue
+                    if layer in ("mcon", "polycont") and a.gap(b) < 1e-9 and self.touch(a, b):
+                        continue
+                    gap = a.gap(b)
+                    if gap < need - 1e-9:
+                        where = b.token or a.token
+                        other = a.token or b.token
+                        detail = f" (line {other.line}, column {other.column})" if other is not where else ""
+                        raise self.error(where, f"{layer} of {b.net} is {gap:.3f} um from {layer} of "
+                                                f"{a.net}{detail}; {need} um is needed")
+        diffs = [item for item in self.boxes if item.layer == "diff"]
+        for pad in (item for item in self.boxes if item.layer == "polycont"):
+            for diff in diffs:
+                need = PAD_TO_PDIFF if diff.net == "p" else PAD_TO_NDIFF
+                if pad.gap(diff) < need - 1e-9:
+                    raise self.error(pad.token, f"gate contact is {pad.gap(diff):.3f} um from the {diff.net} "
+                                                f"diffusion; {need} um is needed")
+
+    def build(self):
+        self.diffusion("p")
+        self.diffusion("n")
+        self.tracks()
+        self.poly()
+        self.metal()
+        self.template()
+        self.pins()
+        self.check()
+        return self
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def npc_shapes(drawing):
+    """Poly-contact implant: one box per contact, boxes closer than the npc spacing merged into their hull."""
+    boxes = [[item.x0 - NPC_ENCLOSE, item.y0 - NPC_ENCLOSE, item.x1 + NPC_ENCLOSE, item.y1 + NPC_ENCLOSE]
+             for item in drawing.boxes if item.layer == "polycont"]
+    merged = True
+    while merged:
+        merged = False
+        for first in range(len(boxes)):
+            for second in range(first + 1, len(boxes)):
+                a, b = boxes[first], boxes[second]
+                gap = max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+                if gap < NPC_WIDTH - 1e-9:
+                    boxes[first] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
+                    del boxes[second]
+                    merged = True
+                    break
+            if merged:
+                break
+
+    # npc near a side runs out to it, as in the kit's cells, so that a neighbour's npc merges with it
+    for item in boxes:
+        if item[0] < NPC_WIDTH:
+            item[0] = 0.0
+        if item[2] > drawing.width - NPC_WIDTH:
+            item[2] = drawing.width
+    return [gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1))) for x0, y0, x1, y1 in boxes]
+
+
+def to_gds(drawing, path):
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = library.new_cell(drawing.stick.cell)
+    for name in LAYERS:
+        layer, datatype = LAYERS[name]
+        shapes = [gdstk.rectangle((item.x0, item.y0), (item.x1, item.y1))
+                  for item in drawing.boxes if item.layer == name]
+        if not shapes:
+            continue
+        if name not in ("licon", "mcon"):
+            shapes = gdstk.boolean(shapes, [], "or")
+        for shape in shapes:
+            shape.layer, shape.datatype = layer, datatype
+            cell.add(shape)
+    for shape in npc_shapes(drawing):
+        shape.layer, shape.datatype = LAYERS["npc"]
+        cell.add(shape)
+    for layer_name, text, x, y in drawing.labels:
+        layer, datatype = LAYERS[layer_name]
+        cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=datatype))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def load_table(cell):
+    path = Path("cells") / cell / "cell.toml"
+    if not path.is_file():
+        raise StickError(path, 0, 0, "cell table not found")
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def convert(stick_path, cell_table):
+    stick = read(stick_path, cell_table["ports"])
+    if stick.cell != cell_table["name"]:
+        raise StickError(stick.path, stick.cell_line, 1,
+                         f"stick draws {stick.cell}, the cell table is {cell_table['name']}")
+    return Drawing(stick, cell_table).build()
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m boxa layout")
+    parser.add_argument("cell")
+    parser.add_argument("--stick")
+    parser.add_argument("--out")
+    args = parser.parse_args(argv)
+    stick_path = Path(args.stick or Path("cells") / args.cell / f"{args.cell}.stick")
+    out = Path(args.out or Path("build/gds") / f"{args.cell}.gds")
+    try:
+        drawing = convert(stick_path, load_table(args.cell))
+    except StickError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    to_gds(drawing, out)
+    print(f"{out}: {drawing.sites} sites, {drawing.width:.2f} um x {HEIGHT} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

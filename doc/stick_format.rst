@@ -1,0 +1,452 @@
+..
+   ----------------------------------------------------------------------------
+   stick_format.rst: stick grid format for Boxa cell layouts
+   ----------------------------------------------------------------------------
+
+==================
+Boxa Stick Format
+==================
+
+A Boxa cell layout is drawn as a stick grid, a plain text file in which
+every entry stands for one position of the sky130_fd_sc_hd template. The
+grid is read left to right as alternating diffusion slots and gate
+columns, starting and ending with a slot. It is read top to bottom as the
+p diffusion row, up to three li1 tracks and the n diffusion row, with
+optional met1 rows riding on the row above them. The converter turns the
+grid into GDS with fixed pitches and heights, so the designer decides
+topology and the template decides geometry. Every error is reported
+against the file, line and column of the entry at fault, and no GDS is
+written when any check fails.
+
+The inverter below is a complete stick file. Column 1 holds gate A, slot 0
+carries the rails and the gate contact, and slot 2 carries the output Y
+from the p diffusion through the li1 track to the n diffusion.
+
+::
+
+    cell boxa_case_inv
+    #    0    1    2
+    pw   .    0.42 .
+    pt   .    hvt  .
+    p    VPWR A    Y
+    li   *A   .    Y
+    n    VGND A    Y
+    nw   .    0.42 .
+
+The converter is run as ``python -m boxa layout CELL``. It reads the stick
+from ``cells/CELL/CELL.stick`` and the port list from
+``cells/CELL/cell.toml``, and writes ``build/gds/CELL.gds``. The options
+``--stick PATH`` and ``--out PATH`` replace the two stick and GDS paths.
+
+1. Grid
+=======
+
+Entries are separated by white space, and a ``#`` starts a comment that
+runs to the end of the line. Every row of the grid, including the device
+rows, must hold the same odd number of entries (at least three). Position
+0 and every even position is a slot, and every odd position is a gate
+column whose p and n transistors share one x position.
+
+Positions are placed from left to right at the pitches below. A break
+slot is drawn as two contacted slots on either side of a gap in the
+diffusion, so it takes the break pitch in place of a single position. The
+content is then centred in the smallest whole number of sites that holds
+it, on the 0.005 um grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Quantity
+     - Value
+     - Note
+   * - Slot centre to cell edge
+     - 0.26 um
+     - Diffusion ends 0.135 um from the edge before centring
+   * - Slot to gate column
+     - 0.21 um
+     - Slot pitch along a diffusion is 0.42 um
+   * - Break, left half to right half
+     - 0.52 um
+     - Two contacts across a 0.27 um diffusion gap
+
+The rows must follow the order below. The ``pw`` and ``nw`` rows are
+required and the ``pt`` row is optional. These three may be placed
+anywhere in the file, but they follow the same columns.
+
+1. ``p``, exactly once, as the first grid row.
+2. ``li``, up to three rows.
+3. ``n``, exactly once, below every ``li`` row.
+4. ``m1``, after a ``p``, ``li`` or ``n`` row, never after another ``m1`` row.
+
+2. Header Lines
+===============
+
+Three lines describe the cell as a whole. They take no grid entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Line
+     - Meaning
+   * - ``cell NAME``
+     - Cell name, which must match the ``name`` of the cell table.
+       Required.
+   * - ``sites N``
+     - Cell width in sites. It can widen the cell beyond what the grid
+       needs but never narrow it. Optional.
+   * - ``nets NAME ...``
+     - Internal nets. Ports of the cell table are known without being
+       listed, and a name must not be declared twice.
+
+Net names start with a letter or underscore and contain letters, digits
+and underscores.
+
+3. Rows and Tokens
+==================
+
+Each row kind accepts the tokens listed below. A ``.`` marks an empty
+position.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 18 58
+
+   * - Row
+     - Position
+     - Token
+     - Meaning
+   * - ``p``, ``n``
+     - Slot
+     - ``net``
+     - Contacted diffusion, with licons and a vertical li1 strip on the net
+   * - ``p``, ``n``
+     - Slot
+     - ``~net``
+     - Diffusion with no contact, such as the node between two series
+       devices
+   * - ``p``, ``n``
+     - Slot
+     - ``left|right``
+     - Diffusion break. Each half is a net or ``~net``
+   * - ``p``, ``n``
+     - Gate column
+     - ``net``
+     - Gate net of the transistor in that row
+   * - ``li``
+     - Any
+     - ``net``
+     - li1 at the track height
+   * - ``li``
+     - Any
+     - ``*net``
+     - Gate contact (poly pad, licon and li1 pad)
+   * - ``m1``
+     - Any
+     - ``net``
+     - met1 at the height of the row above
+   * - ``m1``
+     - Any
+     - ``@net``
+     - mcon with a met1 pad, landing on the row above
+   * - ``pw``, ``nw``
+     - Gate column
+     - Number
+     - pfet or nfet width in um
+   * - ``pt``
+     - Gate column
+     - ``hvt``
+     - pfet type, the only one the template draws
+
+Breaks are defined by the ``p`` row. A slot that is a break there must be
+written as ``left|right`` in the ``n`` row and as ``left|right`` or ``.``
+in the ``li`` and ``m1`` rows, and a ``|`` is refused anywhere else. A
+break cannot be placed in the first or last slot. Device rows carry ``.``
+in every slot.
+
+VPWR may appear in the ``p`` row and VGND in the ``n`` row only, and a
+gate cannot be tied to either rail. The rails are drawn by the template,
+so VPWR and VGND are refused in ``li`` and ``m1`` rows. A contacted rail
+slot is joined to its rail by li1.
+
+3.1 Connections
+---------------
+
+Wires are formed from the grid as follows.
+
+- Two neighbouring entries of one net in an ``li`` or ``m1`` row are joined
+  by a straight wire of that layer.
+- Entries of one net at the same position in neighbouring rows of the
+  stack ``p``, ``li`` tracks, ``n`` are joined by vertical li1. Where a
+  diffusion row is one of the two, only slots are joined, and an
+  uncontacted ``~net`` is never joined.
+- An ``m1`` entry is joined by vertical met1 to an entry of the same net at
+  the same position in the previous ``m1`` row.
+
+3.2 Gate Contacts and mcons
+---------------------------
+
+A ``*net`` on a gate column requires that column's p or n gate to be that
+net. A ``*net`` on a slot is tied by poly to each neighbouring gate column
+of that net, and on a break half only to the gate on its own side. Every
+gate column needs at least one contact. A split gate (a p gate net that
+differs from the n gate net) needs one contact for each part, and its p
+poly runs down to the lowest p contact while its n poly runs up to the
+highest n contact.
+
+An ``@net`` on a track must sit on an ``li`` entry of the same net (plain
+or ``*net``). An ``@net`` on a diffusion row must sit on a contacted slot
+of the same net and fit on its li1 strip.
+
+4. Template
+===========
+
+The converter draws every cell on the values below. They are fixed by the
+template and cannot be changed from a stick file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 20 32
+
+   * - Quantity
+     - Value
+     - Note
+   * - Site width
+     - 0.46 um
+     -
+   * - Cell height
+     - 2.72 um
+     -
+   * - nfet width
+     - 0.42 to 0.65 um
+     - Bottom edge at y = 0.235 um
+   * - pfet width
+     - 0.42 to 1.00 um
+     - Top edge at y = 2.485 um
+   * - Device width grid
+     - 0.005 um
+     -
+   * - Gate length
+     - 0.15 um
+     - Poly runs from y = 0.105 to 2.615 um
+   * - li1 track, one track
+     - 1.34 um
+     -
+   * - li1 tracks, two tracks
+     - 1.745, 0.93 um
+     - Top to bottom
+   * - li1 tracks, three tracks
+     - 1.745, 1.34, 0.93 um
+     - Top to bottom
+   * - met1 row on the ``p`` row
+     - 2.225 um
+     -
+   * - met1 row on the ``n`` row
+     - 0.495 um
+     -
+   * - met1 row on a track
+     - Track height
+     -
+   * - met1 strap band
+     - 0.38 to 2.34 um
+     - Clear of the 0.48 um met1 rails
+   * - Wire widths
+     - 0.17 um li1, 0.23 um met1
+     -
+   * - Gate contact pad
+     - 0.27 x 0.33 um poly, 0.33 x 0.17 um li1
+     - Centred on the position and track
+   * - mcon pad
+     - 0.29 x 0.23 um met1
+     -
+   * - Diffusion contacts
+     - 0.17 um licon at 0.34 um pitch
+     - As many as fit the narrower neighbouring device
+
+The track heights put a gate contact on the top track exactly 0.235 um
+from a 0.42 um pfet and a contact on the bottom track exactly 0.19 um from
+a 0.42 um nfet. A wider device therefore moves its gate contacts to the
+middle track or to a track further from that diffusion.
+
+4.1 Layers
+----------
+
+The GDS contains one cell, named by the ``cell`` line, with the layers
+below. Shapes of one layer are merged before writing, except licon and
+mcon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Layer
+     - GDS
+     - Contents
+   * - nwell
+     - 64/20
+     - x from -0.19 um to the cell width plus 0.19 um, y from 1.305 to
+       2.91 um
+   * - diff, poly, licon
+     - 65/20, 66/20, 66/44
+     - Devices and contacts
+   * - npc
+     - 95/20
+     - 0.10 um around each gate contact, merged when closer than 0.27 um
+       and run out to a cell edge within 0.27 um
+   * - li1, mcon, met1
+     - 67/20, 67/44, 68/20
+     - Wires, rails and one rail mcon per site
+   * - nsdm, psdm
+     - 93/44, 94/20
+     - Implants, reaching 0.125 um past the widest device of each row
+   * - hvtp
+     - 78/44
+     - y from 1.25 to 2.72 um
+   * - li1 pin, li1 label
+     - 67/16, 67/5
+     - Every li1 shape of a signal port, one label per port
+   * - met1 pin, met1 label
+     - 68/16, 68/5
+     - VPWR at y = 2.72 um and VGND at y = 0, each 0.48 um wide
+   * - Well pins and labels
+     - 64/16, 64/5, 122/16, 64/59
+     - VPB and VNB
+   * - areaid.sc, outline
+     - 81/4, 235/4
+     - The whole cell, a whole number of sites by 2.72 um
+
+5. Checks and Errors
+====================
+
+Errors are printed as ``error: FILE:LINE:COLUMN: message``, and the
+command exits with status 1 without writing GDS. Lines and columns count
+from 1 and point at the entry at fault. An error about the cell as a
+whole names the ``cell`` line, and a missing file is reported at 0:0.
+
+5.1 Grid and Token Errors
+-------------------------
+
+The reader checks the file before anything is drawn. Its messages are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Cause
+   * - ``stick file not found``
+     - The stick path does not name a file
+   * - ``unknown row 'X'``
+     - A line starts with a word that is not a row kind or header
+   * - ``ragged row: N entries where the grid has M``
+     - A row differs in length from the ``p`` row
+   * - ``unknown net 'X'``
+     - A name is neither in ``nets`` nor a port of the cell table
+   * - ``bad net name 'X'``, ``net 'X' declared twice``
+     - Net naming
+   * - ``cell takes one name``, ``sites takes one whole number``, ``no
+       cell line``
+     - Header lines
+   * - ``no p row``, ``no n row``, ``no pw row``, ``no nw row``, ``second
+       p row`` and the same for other rows
+     - A missing or repeated row
+   * - ``the first grid row must be p``, ``li row below the n row``, ``an
+       m1 row must follow a p, li or n row``
+     - Row order
+   * - ``a row needs an odd number of entries, slots around columns``
+     - An even row length, or fewer than three entries
+   * - ``the template holds three li1 tracks``
+     - A fourth ``li`` row
+   * - ``a break slot takes left|right``, ``a break must be drawn in the
+       p row first``, ``a break cannot sit at the cell edge``
+     - Break syntax
+   * - ``VGND cannot sit in the p row``, ``a gate tied to a rail is not
+       drawn``, ``rails are drawn by the template``
+     - Rail use
+   * - ``width 'X' is not a number``, ``slots carry no device entry``,
+       ``pfet type 'X' is not one the template draws (hvt)``
+     - Device rows
+
+5.2 Drawing Errors
+------------------
+
+The converter then draws the cell and checks it against the template.
+Its messages are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Cause
+   * - ``stick draws X, the cell table is Y``
+     - The ``cell`` line and the cell table disagree
+   * - ``the grid needs N sites, more than the M given``
+     - ``sites`` is too small for the grid
+   * - ``nfet width W um is under the minimum of 0.42 um``, and the same
+       for a pfet
+     - Width below 0.42 um
+   * - ``nfet width W um is over the 0.65 um that the template rows
+       hold``, and 1.0 um for a pfet
+     - Width above the template row
+   * - ``nfet width W um is off the 0.005 um grid``
+     - Width not a multiple of 0.005 um
+   * - ``contact to X has no X gate beside it``
+     - A slot contact with no gate of its net beside it
+   * - ``contact to X on a column whose gates are P and N``
+     - A column contact to another net
+   * - ``gate X has no contact``, ``split gate P/N needs a contact for
+       each part``
+     - A gate that is never contacted
+   * - ``mcon to X lands on no X li1``, ``mcon to X lands on no X
+       diffusion contact``
+     - An mcon with nothing of its net below it
+   * - ``met1 strap leaves the band 0.38 to 2.34 um``
+     - met1 would come closer than 0.14 um to a rail
+   * - ``pin X has no li1 shape``
+     - A signal port of the cell table gets no li1
+   * - ``LAYER of X is G um from LAYER of Y (line L, column C); S um is
+       needed``
+     - Spacing between two nets
+   * - ``gate contact is G um from the p diffusion; 0.235 um is needed``,
+       and 0.19 um for the n diffusion
+     - Gate contact too close to a diffusion
+
+The spacing check compares shapes of different nets with the limits
+below, measured as the larger of the x and y gaps. Separate mcons and
+separate gate contacts of one net are compared as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Pair
+     - Minimum
+   * - li1 to li1
+     - 0.17 um
+   * - met1 to met1, rails included
+     - 0.14 um
+   * - poly to poly
+     - 0.21 um
+   * - mcon to mcon
+     - 0.19 um
+   * - Gate contact to gate contact
+     - 0.17 um
+   * - Gate contact to n diffusion
+     - 0.19 um
+   * - Gate contact to p diffusion
+     - 0.235 um
+
+On one track, li1 entries of different nets at neighbouring positions are
+0.04 um apart and are refused, while one empty position between them
+leaves 0.25 um. A gate contact pad one empty position from li1 of another
+net is exactly 0.17 um away and is accepted.
+
+Note that li1, met1 and poly shapes of one net are not compared with
+each other. Two gate contacts of one net placed two positions apart on
+one track are drawn 0.09 um apart in li1 and 0.15 um apart in poly, which
+the converter accepts and the kit's DRC rejects (li.3 and poly.2). Such
+contacts must be placed on different tracks or merged into one slot
+contact.

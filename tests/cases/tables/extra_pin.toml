@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# extra_pin.toml: pin entry Q not in ports
+# ----------------------------------------------------------------------------
+
+name    = "boxa_bad_1"
+summary = "Two-input test cell"
+drive   = 1
+ports   = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
+
+[pin.A]
+direction = "input"
+
+[pin.B]
+direction = "input"
+
+[pin.Q]
+direction = "input"
+
+[pin.VGND]
+direction = "inout"
+use       = "ground"
+
+[pin.VNB]
+direction = "inout"
+use       = "ground"
+
+[pin.VPB]
+direction = "inout"
+use       = "power"
+
+[pin.VPWR]
+direction = "inout"
+use       = "power"
+
+[pin.X]
+direction = "output"
+function  = "A & B"

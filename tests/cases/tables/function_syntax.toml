@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# function_syntax.toml: function that does not parse
+# ----------------------------------------------------------------------------
+
+name    = "boxa_bad_1"
+summary = "Two-input test cell"
+drive   = 1
+ports   = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
+
+[pin.A]
+direction = "input"
+
+[pin.B]
+direction = "input"
+
+[pin.VGND]
+direction = "inout"
+use       = "ground"
+
+[pin.VNB]
+direction = "inout"
+use       = "ground"
+
+[pin.VPB]
+direction = "inout"
+use       = "power"
+
+[pin.VPWR]
+direction = "inout"
+use       = "power"
+
+[pin.X]
+direction = "output"
+function  = "A ^ (B"

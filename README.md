@@ -1,0 +1,57 @@
+# Boxa
+
+Boxa is a library of add-on arithmetic cells for SKY130's sky130_fd_sc_hd. Its cells sit in the kit's rows, abut the kit's cells in either flip and are placed between the kit's own tap cells. The central cell is a gate-diffusion-input (GDI) full adder rebuilt for SKY130, with every nfet body on VNB and every pfet body on VPB; the goal is least area, with delay and energy reported beside the kit's counterpart cells.
+
+Each cell is written twice. An Hdl21 module (`cells/CELL/schematic.py`) is the LVS schematic, and a stick grid (`cells/CELL/CELL.stick`) is turned into the layout by the project's own converter. The pin table `cells/CELL/cell.toml` holds pins, functions, the device records and the stated swing of the internal GDI nodes, and every other view is generated from these three sources.
+
+## 1. Cells
+
+The cells built so far are listed below with their kit counterpart and the locked area bound.
+
+| Cell        | Function                  | Transistors | Width (sites) | Bound (sites) | Kit counterpart    |
+|-------------|---------------------------|-------------|---------------|---------------|--------------------|
+| boxa_xnx2_1 | X = A ^ B, XN = !(A ^ B)  | 16          | 13            | 14            | xor2_1 + xnor2_1   |
+
+boxa_xnx2_1 buffers B inside the cell (two inverters make `bn` and `bb`), so both GDI sources are internal nodes and each input pin drives gates only. Its XOR and XNOR nodes (`xr`, `xnr`) are restored by a cross-coupled inverter pair and drive two output inverters. The 8-site aim is missed: the 1.00 um GDI and B-buffer pfets leave only the lowest li1 track free for gate contacts, so the cell needs three diffusion breaks. The cell works at tt and ss; its restorer does not flip at tt -40 C, ss -40 C or sf 25 C in the schematic run, which is listed in `signoff/pending`.
+
+## 2. Tools
+
+Sign-off uses the `signoff` command of the machine, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The flow also calls Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys and Icarus Verilog from the machine image, and the kit in `$PDK_ROOT/sky130A`. Python is 3.11. Hdl21 and sky130-hdl21 are installed from PyPI into a venv of their own (`build/venv-hdl21`), because the project's own venv (`.venv`) does not need them.
+
+## 3. Commands
+
+The library is built and checked with two commands.
+
+| Command      | What it does                                                                                     |
+|--------------|--------------------------------------------------------------------------------------------------|
+| `make`       | installs `.venv` and `build/venv-hdl21`, builds every view of every cell and refreshes the committed LEF, CDL, Verilog and Liberty |
+| `make check` | runs the unit tests, rebuilds every view from source into `build/` and runs `signoff run signoff/boxa.toml` whole; it fails when sign-off fails |
+
+`make views CELL=NAME` remakes only that cell's GDS and CDL, which is what a planted fault needs rebuilt.
+
+## 4. Views
+
+The views of each cell and their sources are given below. GDS, Magic views and extraction output stay under `build/` and are never committed.
+
+| View              | Source                   | Generator                                | Committed in |
+|-------------------|--------------------------|------------------------------------------|--------------|
+| GDS, Magic .mag   | `CELL.stick`             | `python -m boxa layout`, then Magic      | no           |
+| CDL               | `schematic.py`           | `python -m boxa.cdl` in `build/venv-hdl21` | `cdl/`     |
+| LEF               | GDS                      | `python -m boxa lef`                     | `lef/`       |
+| Verilog           | `cell.toml`              | `python -m boxa verilog`                 | `verilog/`   |
+| Liberty tt and ss | `cell.toml`, LEF         | `python -m boxa liberty`                 | `lib/`       |
+
+The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format is described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`.
+
+## 5. Flow Times
+
+The minutes of each CI step are given below, as `.ci/run` printed them on an 8-core machine for the commit that added this table. The budget of the plan is for 2 cores and 60 minutes.
+
+| Step                                   | Minutes |
+|----------------------------------------|---------|
+| Install (apt packages)                 | FLOW_INSTALL |
+| venv (`.venv`, `build/venv-hdl21`)     | FLOW_VENV |
+| Unit tests                             | FLOW_TEST |
+| Rebuild of every view                  | FLOW_REBUILD |
+| signoff run, whole                     | FLOW_SIGNOFF |
+| Total                                  | FLOW_TOTAL |

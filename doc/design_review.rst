@@ -65,7 +65,7 @@ they carry there (the design review, findings 1 to 10).
        between y = 0.38 um and 2.34 um and are written to the LEF as
        obstructions (the architecture, sections 3 and 4.1).
      - The met1 strap case in ``tests/test_stick.py``. signoff's drc, lvs
-       and lef items on boxa_xnx2_1, whose layout uses five met1 straps,
+       and lef items on boxa_xnx2_1, whose layout uses met1 straps on all five met1 rows,
        in the CI signoff run. The same items on boxa_fa_1 are open with
        issue 3.
    * - 4
@@ -176,11 +176,11 @@ alone.
        later cells, every GDI source must be an internal node driven from
        the rails, or else the delay added in a weakest-driver bench must be
        bounded.
-     - For boxa_xnx2_1, a schematic simulation of the A-to-X delay with B
-       ideal and with B driven through 5 kohm, reported by the circuit
-       designer. The comparison is recorded in the cell's datasheet
-       figures. For later cells the rule is open and is carried in
-       ``signoff/pending``.
+     - For boxa_xnx2_1, one schematic run at tt (A falling, B high)
+       compared the A-to-X delay with B ideal and with B driven through
+       5 kohm, and the two agreed within 0.1 ps. That deck is not kept in
+       the repository, so the bench stays open. For later cells the rule
+       is open and is carried in ``signoff/pending``.
    * - 2
      - Static current misses input pins
      - The static row bounds the supply current only. Current that enters

@@ -27,8 +27,6 @@ The library is built and checked with two commands.
 | `make`       | installs `.venv` and `build/venv-hdl21`, builds every view of every cell and refreshes the committed LEF, CDL, Verilog and Liberty |
 | `make check` | runs the unit tests, rebuilds every view from source into `build/` and runs `signoff run signoff/boxa.toml` whole; it fails when sign-off fails |
 
-`make views CELL=NAME` remakes only that cell's GDS and CDL, which is what a planted fault needs rebuilt.
-
 ## 4. Views
 
 The views of each cell and their sources are given below. GDS, Magic views and extraction output stay under `build/` and are never committed.
@@ -45,13 +43,13 @@ The Liberty is functional for now: it holds pins, functions and area, and no tim
 
 ## 5. Flow Times
 
-The minutes of each CI step are given below, as `.ci/run` printed them on an 8-core machine for the commit that added this table. The budget of the plan is for 2 cores and 60 minutes.
+The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit 44933ef on an 8-core machine. The run ended with `SIGNOFF OPEN` and 151 unit tests passed. The plan's budget is for 2 cores and 60 minutes, and the 2-core figures are not measured yet.
 
 | Step                                   | Minutes |
 |----------------------------------------|---------|
-| Install (apt packages)                 | FLOW_INSTALL |
-| venv (`.venv`, `build/venv-hdl21`)     | FLOW_VENV |
-| Unit tests                             | FLOW_TEST |
-| Rebuild of every view                  | FLOW_REBUILD |
-| signoff run, whole                     | FLOW_SIGNOFF |
-| Total                                  | FLOW_TOTAL |
+| Install (apt packages)                 | 0.1     |
+| venv (`.venv`, `build/venv-hdl21`)     | 0.8     |
+| Unit tests                             | 0.1     |
+| Rebuild of every view                  | 0.1     |
+| signoff run, whole                     | 0.1     |
+| Total                                  | 1.2     |

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import gdstk
 
+from boxa.geometry import connected
 from boxa.stick import StickError, Token, read
 
 # ----------------------------------------------------------------------------
@@ -463,20 +464,7 @@ class Drawing:
     # Own spacing checks, so that a bad grid names its entries
     def pieces(self, items):
         """Connected pieces of one layer: same-net shapes that touch."""
-        parent = list(range(len(items)))
-
-        def root(index):
-            while parent[index] != index:
-                parent[index] = parent[parent[index]]
-                index = parent[index]
-            return index
-
-        for first in range(len(items)):
-            for second in range(first + 1, len(items)):
-                a, b = items[first], items[second]
-                if a.net == b.net and a.net is not None and self.touch(a, b):
-                    parent[root(first)] = root(second)
-        return [root(index) for index in range(len(items))]
+        return connected(items, lambda a, b: a.net == b.net and a.net is not None and self.touch(a, b))
 
     @staticmethod
     def touch(a, b):

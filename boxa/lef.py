@@ -9,6 +9,7 @@ from pathlib import Path
 import gdstk
 
 from boxa.cell import CellTableError, load, table_path
+from boxa.geometry import connected
 
 OUTLINE    = (235, 4)
 LI1        = (67, 20)
@@ -84,21 +85,9 @@ def touching(first, second):
 
 
 def components(rectangles):
-    parent = list(range(len(rectangles)))
-
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for first in range(len(rectangles)):
-        for second in range(first + 1, len(rectangles)):
-            if touching(rectangles[first], rectangles[second]):
-                parent[root(first)] = root(second)
     groups = {}
-    for index, rectangle in enumerate(rectangles):
-        groups.setdefault(root(index), []).append(rectangle)
+    for label, rectangle in zip(connected(rectangles, touching), rectangles):
+        groups.setdefault(label, []).append(rectangle)
     ordered = [sorted(group, key=lambda rectangle: (-rectangle[3], rectangle[0]))
                for group in groups.values()]
     return sorted(ordered, key=lambda group: (-group[0][3], group[0][0]))

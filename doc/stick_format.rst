@@ -69,6 +69,10 @@ it, on the 0.005 um grid.
    * - Break, left half to right half
      - 0.52 um
      - Two contacts across a 0.27 um diffusion gap
+   * - Slot between gates of unequal width
+     - 0.24 um
+     - Each side, so that the wider device keeps 0.25 um of source or
+       drain and the narrower gate stays 0.075 um from it
 
 The rows must follow the order below. The ``pw`` and ``nw`` rows are
 required and the ``pt`` row is optional. These three may be placed
@@ -261,8 +265,9 @@ template and cannot be changed from a stick file.
      - 0.29 x 0.23 um met1
      -
    * - Diffusion contacts
-     - 0.17 um licon at 0.34 um pitch
-     - As many as fit the narrower neighbouring device
+     - One 0.17 um licon per slot
+     - Centred at y = 2.275 um (p) and 0.445 um (n), so that every strip
+       stays clear of the li1 tracks
 
 The track heights put a gate contact on the top track exactly 0.235 um
 from a 0.42 um pfet and a contact on the bottom track exactly 0.19 um from
@@ -444,9 +449,8 @@ On one track, li1 entries of different nets at neighbouring positions are
 leaves 0.25 um. A gate contact pad one empty position from li1 of another
 net is exactly 0.17 um away and is accepted.
 
-Note that li1, met1 and poly shapes of one net are not compared with
-each other. Two gate contacts of one net placed two positions apart on
-one track are drawn 0.09 um apart in li1 and 0.15 um apart in poly, which
-the converter accepts and the kit's DRC rejects (li.3 and poly.2). Such
+Shapes of one net are compared too, unless they touch. Two gate contacts
+of one net placed two positions apart on one track are 0.09 um apart in
+li1 and 0.15 um apart in poly, and the converter refuses them. Such
 contacts must be placed on different tracks or merged into one slot
 contact.

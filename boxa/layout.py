@@ -47,7 +47,6 @@ SOURCE_DRAIN = 0.25
 PAD = (0.27, 0.33)
 LI_WIDTH = 0.17
 LI_END = 0.08
-LI_RAIL_GAP = 0.17
 STRAP = 0.23
 MCON_PAD = (0.29, 0.23)
 NPC_ENCLOSE = 0.10
@@ -177,6 +176,7 @@ class Drawing:
             position.x = snap(position.x + shift)
         self.gates = self._gates()
         self.widths = self._widths()
+        self.strips = {}
 
     def error(self, token, message):
         return StickError(self.stick.path, token.line, token.column, message)
@@ -218,7 +218,6 @@ class Drawing:
     # Diffusion, contacts and their li1
     def diffusion(self, row):
         row_tokens = entries(self.stick, getattr(self.stick, row), self.grid)
-        self.strips = getattr(self, "strips", {})
         for number, position in enumerate(self.grid):
             text, token = row_tokens[number]
             if not position.slot:

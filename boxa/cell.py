@@ -164,14 +164,29 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Node:
+    name:     str
+    function: str
+    tree:     tuple = field(repr=False, compare=False)
+
+
+@dataclass(frozen=True)
+class Counterpart:
+    cell: str
+    pins: dict
+
+
+@dataclass(frozen=True)
 class CellTable:
-    path:    Path
-    name:    str
-    summary: str
-    drive:   int
-    ports:   tuple
-    pins:    dict
-    data:    dict = field(repr=False, compare=False)
+    path:         Path
+    name:         str
+    summary:      str
+    drive:        int
+    ports:        tuple
+    pins:         dict
+    data:         dict = field(repr=False, compare=False)
+    nodes:        dict = field(default_factory=dict)
+    counterparts: tuple = ()
 
     def ordered(self, predicate=lambda pin: True):
         return [self.pins[port] for port in self.ports if predicate(self.pins[port])]
@@ -284,4 +299,39 @@ def load(path):
                  f"which is not an input")
         pins[port] = Pin(port, pin.direction, pin.use, pin.function, tree)
 
-    return CellTable(path, name, summary, drive, tuple(ports), pins, data)
+    # Stated internal nodes
+    nodes = {}
+    entries = data.get("node", {})
+    if not isinstance(entries, dict):
+        fail("node must be a table of [node.NAME] entries")
+    for node, entry in entries.items():
+        if not IDENTIFIER.match(node) or node in pins:
+            fail(f"node {node!r} must be an internal net name, not a pin")
+        if not isinstance(entry, dict) or not isinstance(entry.get("function"), str):
+            fail(f"node {node}: needs a function string")
+        try:
+            tree = parse_function(entry["function"])
+        except FunctionError as error:
+            fail(f"node {node}: function {entry['function']!r} does not parse ({error})")
+        stray = sorted(function_pins(tree) - inputs)
+        if stray:
+            fail(f"node {node}: function names {', '.join(stray)}, which is not an input")
+        nodes[node] = Node(node, entry["function"], tree)
+    for swing in data.get("swing", []):
+        if not isinstance(swing, dict) or swing.get("node") not in nodes:
+            fail(f"swing entry {swing!r} names no [node.NAME] entry")
+
+    # Kit counterparts, with each kit pin mapped to a pin of this cell
+    counterparts = []
+    for entry in data.get("counterpart", []):
+        if not isinstance(entry, dict) or not isinstance(entry.get("cell"), str):
+            fail("a [[counterpart]] needs a cell name")
+        mapping = entry.get("pins")
+        if not isinstance(mapping, dict) or not mapping:
+            fail(f"counterpart {entry['cell']}: pins must map kit pins to pins of this cell")
+        for kit_pin, own_pin in mapping.items():
+            if own_pin not in pins or pins[own_pin].supply:
+                fail(f"counterpart {entry['cell']}: {kit_pin} maps to {own_pin!r}, which is no signal pin")
+        counterparts.append(Counterpart(entry["cell"], dict(mapping)))
+
+    return CellTable(path, name, summary, drive, tuple(ports), pins, data, nodes, tuple(counterparts))

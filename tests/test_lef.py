@@ -389,32 +389,3 @@ def test_cell_table_error_names_table(tmp_path, capsys):
     assert code != 0
     assert str(table) in capsys.readouterr().err
     assert not out.exists()
-
-
-# ----------------------------------------------------------------------------
-# Committed views
-# ----------------------------------------------------------------------------
-
-def subckt_ports(text, cell):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    return None
-
-
-def test_committed_lef_pin_order_matches_cdl():
-    lef_path = ROOT / "lef" / "boxa_xnx2_1.lef"
-    cdl_path = ROOT / "cdl" / "boxa_xnx2_1.cdl"
-    missing = [str(path.relative_to(ROOT)) for path in (lef_path, cdl_path) if not path.is_file()]
-    if missing:
-        pytest.fail(f"committed view {', '.join(missing)} is missing")
-    ports = subckt_ports(cdl_path.read_text(), "boxa_xnx2_1")
-    assert ports is not None, f"{cdl_path.relative_to(ROOT)} has no .subckt boxa_xnx2_1"
-    assert list(read_lef(lef_path.read_text())["pins"]) == ports

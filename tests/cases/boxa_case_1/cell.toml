@@ -44,6 +44,9 @@ function  = "A & B ^ C"
 
 # Records kept for other readers
 
+[node.x0]
+function = "A & B"
+
 [[device]]
 name  = "MN0"
 type  = "nfet_01v8"

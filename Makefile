@@ -62,10 +62,19 @@ view-%: layout-%
 	$(PY) -m boxa lef $*
 	$(PY) -m boxa verilog $*
 
+# Truth bench decks, written from each cell table
+ifeq ($(CELL),)
+views: $(addprefix truth-,$(CELLS))
+endif
+
+truth-%: venv
+	$(PY) -m boxa truth $*
+
 # Committed copies of the generated views
 commit-views:
 	for view in $(VIEWS); do mkdir -p $$view; cp build/$$view/* $$view/; done
 	mkdir -p lib && cp build/lib/*.lib lib/
+	mkdir -p benches && cp build/benches/truth_*.sp benches/
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -34,6 +34,15 @@ class Group:
     input_currents:  dict
 
 
+@dataclass(frozen=True)
+class Sample:
+    """Static current and stated node levels at the end of one hold."""
+    index:     int
+    vector:    tuple
+    static_na: float
+    levels:    dict
+
+
 @dataclass
 class Truth:
     holds:     int
@@ -42,6 +51,7 @@ class Truth:
     static_na: float = 0.0
     swing:     dict = field(default_factory=dict)
     failed:    list = field(default_factory=list)
+    samples:   list = field(default_factory=list)
 
 
 @dataclass
@@ -132,16 +142,19 @@ def truth(wave, sequence, hold_s, vdd, inputs, outputs, nodes, supply_current, i
                 if pin not in input_currents:
                     raise MeasureError(f"no current column for input {pin}")
                 current -= wave.at(input_currents[pin], sample)
-        result.static_na = max(result.static_na, current * 1e9)
 
+        levels = {}
         for node in nodes:
-            level = wave.at(node.column, sample)
+            level = levels[node.name] = wave.at(node.column, sample)
             if evaluate(node.function, values):
                 if lowest_high[node.name] is None or level < lowest_high[node.name]:
                     lowest_high[node.name] = level
             elif highest_low[node.name] is None or level > highest_low[node.name]:
                 highest_low[node.name] = level
+        result.samples.append(Sample(index, tuple(sequence[index]), current * 1e9, levels))
 
+    # Seeded from the holds, not from zero, so that a current of the wrong sign shows
+    result.static_na = max(sample.static_na for sample in result.samples)
     for node in nodes:
         result.swing[node.name] = (lowest_high[node.name], highest_low[node.name])
     return result

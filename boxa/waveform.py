@@ -91,9 +91,14 @@ def read(path, names=None):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    text = path.read_text(errors="replace")
+    lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
         raise WaveformError(f"{path}: empty")
+
+    # wrdata ends every row with a newline, so a file cut inside its last number still parses
+    if not text.endswith("\n"):
+        raise WaveformError(f"{path}: the last row has no line end; the file is truncated")
     header = lines[0].split()
     if not header or header[0] != "time":
         raise WaveformError(f"{path}: the first line is not a wrdata header starting with time")

@@ -102,7 +102,9 @@ they carry there (the design review, findings 1 to 10).
        for each vector. It is bounded at 1 nA at tt and at twice the kit
        counterpart's worst-state leakage at ss (the architecture,
        section 7).
-     - Open, issue 3 (static bench).
+     - The static rows in every signoff run, taken from the truth bench
+       (``python -m boxa truth``), and ``tests/test_truth_sim.py``, which
+       compares its static current at tt with a direct ngspice run.
    * - 7
      - Area bound as a locked goal
      - A goal cannot be granted out_of_reach, so one diffusion break too
@@ -190,7 +192,8 @@ alone.
        enters through them. The static bench must sum the currents out of
        VPWR and out of every input held high, and the Liberty leakage
        must do the same.
-     - Open, issue 3 (static bench) and issue 4 (Liberty leakage).
+     - The truth bench's static_na adds the current of every input held
+       high (``tests/test_measure.py``). Liberty leakage is open, issue 4.
    * - 3
      - One visit per input vector can hide a degraded level
      - The level a degraded node holds at the end of a hold depends on
@@ -199,7 +202,9 @@ alone.
      - The swing and static benches must drive every ordered pair of
        different input vectors in one transient. Each is sampled at the
        end of its hold, and the first vector is discarded.
-     - Open, issue 3 (swing and static benches).
+     - The truth bench drives every ordered pair and drops the first
+       vector (``tests/test_stimulus.py``), and its truth, swing and
+       static rows are judged in every signoff run.
    * - 4
      - No energy in the kit comparison, and input charge left out of
        Liberty energy

@@ -38,6 +38,9 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 | LEF               | GDS                      | `python -m boxa lef`                     | `lef/`       |
 | Verilog           | `cell.toml`              | `python -m boxa verilog`                 | `verilog/`   |
 | Liberty tt and ss | `cell.toml`, LEF         | `python -m boxa liberty`                 | `lib/`       |
+| Truth bench deck  | `cell.toml`              | `python -m boxa truth`                   | `benches/`   |
+
+The truth bench deck drives every ordered pair of different input vectors in one transient. signoff runs it on the extracted netlist, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold.
 
 The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format is described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`.
 

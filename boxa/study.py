@@ -32,23 +32,29 @@ NODES   = (("xr", "A ^ B"), ("xnr", "!(A ^ B)"))
 
 @dataclass(frozen=True)
 class Candidate:
-    name:        str
-    title:       str
-    transistors: int
-    sites:       int
-    nodes:       tuple = NODES
-    kit:         bool = False
+    name:   str
+    title:  str
+    source: str = "study"   # study, kit, extracted or kit_extracted
+    nodes:  tuple = NODES
 
 
-# Widths in sites: 0.52 + 0.42 per gate column + 0.52 per diffusion break, rounded up, from a
-# device ordering of each circuit (doc/gdi_stage.rst); the drawn cell replaces its estimate
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = ("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1")
+CELL      = "boxa_xnx2_1"
+
 CANDIDATES = (
-    Candidate("kit_pair",    "kit xor2_1 and xnor2_1 (schematics)",              20, 14, nodes=(), kit=True),
-    Candidate("latch_drawn", "GDI on A, full latch, as first drawn",             16, 13),
-    Candidate("latch_weak",  "GDI on A, latch with 0.50 um restorer nfets, pfet_01v8 pass", 16, 13),
-    Candidate("cpl_platch",  "nfet pass network, cross-coupled pfet pair",       16, 12),
-    Candidate("tg_pair",     "two GDI cells per node, gates on A and its inverse", 18, 12),
-    Candidate("tg_single",   "one two-GDI node, complement by an inverter",      16, 10, nodes=NODES),
+    Candidate("kit_pair",    "kit xor2_1 and xnor2_1", "kit", nodes=()),
+    Candidate("latch_drawn", "GDI on A, full latch, as first drawn"),
+    Candidate("latch_weak",  "GDI on A, latch with 0.50 um restorer nfets, pfet_01v8 pass"),
+    Candidate("cpl_platch",  "nfet pass network, cross-coupled pfet pair"),
+    Candidate("tg_pair",     "two GDI cells per node, gates on A and its inverse"),
+    Candidate("tg_single",   "one two-GDI node, complement by an inverter"),
+)
+
+# The drawn cell and the kit pair as signoff extract writes them
+EXTRACTED = (
+    Candidate("kit_pair_extracted", "kit xor2_1 and xnor2_1, extracted", "kit_extracted", nodes=()),
+    Candidate(CELL,                 "boxa_xnx2_1, extracted",            "extracted"),
 )
 
 
@@ -66,6 +72,21 @@ def columns(candidate):
     return names + ["i(vvpwr)", "i(va)", "i(vb)"]
 
 
+def includes(candidate, pdk_root):
+    extracted = ROOT / "build" / "extracted"
+    if candidate.source == "kit":
+        return [Path(pdk_root) / KIT_SPICE, DECKS / "kit_pair.sp"]
+    if candidate.source == "kit_extracted":
+        return [extracted / f"{cell}.spice" for cell in KIT_CELLS] + [DECKS / "kit_pair.sp"]
+    if candidate.source == "extracted":
+        return [extracted / f"{candidate.name}.spice"]
+    return [DECKS / f"{candidate.name}.sp"]
+
+
+def subckt(candidate):
+    return "kit_pair" if candidate.source.startswith("kit") else candidate.name
+
+
 def deck(candidate, corner, temp, pdk_root):
     vdd = CORNERS[corner]
     sequence = stimulus.ordered_pairs(len(INPUTS))
@@ -78,10 +99,8 @@ def deck(candidate, corner, temp, pdk_root):
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
-    if candidate.kit:
-        lines.append(f".include {Path(pdk_root) / 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'}")
+    lines += [f".include {path}" for path in includes(candidate, pdk_root)]
     lines += [
-        f".include {DECKS / (candidate.name + '.sp')}",
         "vvpwr vpwr 0 {vdd}",
         "vvgnd vgnd 0 0",
     ]
@@ -90,7 +109,7 @@ def deck(candidate, corner, temp, pdk_root):
         lines += stimulus.pwl_source(f"v{pin.lower()}", pin.lower(), levels, HOLD_NS, ramp)
     load = stimulus.INDEX2_LOAD_FF
     lines += [
-        f"xdut a b vgnd vgnd vpwr vpwr x xn {candidate.name}",
+        f"xdut a b vgnd vgnd vpwr vpwr x xn {subckt(candidate)}",
         f"cx  x  0 {load}f",
         f"cxn xn 0 {load}f",
         ".control",
@@ -158,28 +177,143 @@ def figures(candidate, corner, temp, path):
     }
 
 
-def jobs(names, out, pdk_root):
-    chosen = [candidate for candidate in CANDIDATES if not names or candidate.name in names]
+def jobs(chosen, out, pdk_root):
     return [(candidate, corner, temp, out / candidate.name / f"{corner}_{temp}", pdk_root)
             for candidate in chosen for corner in CORNERS for temp in TEMPS]
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+FIELDS = ("candidate", "corner", "temp", "errors", "settle_ns", "static_na", "lowest_high", "highest_low",
+          "failed_edges", "worst_ps", "worst_arc", "energy_fj")
+
+
+def read_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no study results")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise StudyError(f"{path}: no rows")
+    for line, row in enumerate(rows, 2):
+        missing = [field for field in FIELDS if field not in row]
+        if missing:
+            raise StudyError(f"{path}:{line}: no {' '.join(missing)}")
+    return rows
+
+
+def number(row, field):
+    text = row[field]
+    if text == "":
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise StudyError(f"{row['candidate']} {row['corner']} {row['temp']}: {field} {text!r} is not a number") from None
+
+
+def summary(rows, candidate):
+    """Figures of one candidate over every condition: failures, the worst of each figure and where."""
+    mine = [row for row in rows if row["candidate"] == candidate]
+    if not mine:
+        raise StudyError(f"no results for {candidate}")
+    failing = [f"{row['corner']} {row['temp']} C" for row in mine
+               if number(row, "errors") or number(row, "failed_edges")]
+
+    def pick(field, largest=True):
+        chosen = [(number(row, field), row) for row in mine if number(row, field) is not None]
+        if not chosen:
+            return None, None
+        value, row = (max if largest else min)(chosen, key=lambda item: item[0])
+        return value, f"{row['corner']} {row['temp']} C"
+
+    def at(corner, temp, field):
+        for row in mine:
+            if row["corner"] == corner and int(float(row["temp"])) == temp:
+                return number(row, field)
+        raise StudyError(f"{candidate}: no result at {corner} {temp} C")
+
+    return {
+        "failing":     failing,
+        "tt_ps":       at("tt", 25, "worst_ps"),
+        "tt_fj":       at("tt", 25, "energy_fj"),
+        "ss_ps":       at("ss", 100, "worst_ps"),
+        "worst_ps":    pick("worst_ps"),
+        "settle_ns":   pick("settle_ns"),
+        "lowest_high": pick("lowest_high", largest=False),
+        "highest_low": pick("highest_low"),
+        "static_tt":   at("tt", 25, "static_na"),
+        "static_ss":   at("ss", 100, "static_na"),
+        "static_max":  pick("static_na"),
+    }
+
+
+def cell(value, digits=0, unit=""):
+    if value is None:
+        return "n/a"
+    return f"{value:.{digits}f}{unit}"
+
+
+def rst_table(rows, candidates, title_of):
+    """The study's summary as an RST list-table, one row per candidate."""
+    header = ["Stage", "Fails at", "tt 25 C", "ss 100 C", "Worst delay", "Lowest high", "Highest low",
+              "Static tt / ss", "Latest settle"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
+    for name in candidates:
+        result = summary(rows, name)
+        worst, worst_at = result["worst_ps"]
+        high, high_at = result["lowest_high"]
+        low, low_at = result["highest_low"]
+        settle, settle_at = result["settle_ns"]
+        values = [
+            title_of[name],
+            ", ".join(result["failing"]) or "none",
+            f"{cell(result['tt_ps'])} ps, {cell(result['tt_fj'], 1)} fJ",
+            f"{cell(result['ss_ps'])} ps",
+            f"{cell(worst)} ps at {worst_at}",
+            f"{cell(high, 2)} V at {high_at}" if high is not None else "n/a",
+            f"{cell(low, 2)} V at {low_at}" if low is not None else "n/a",
+            f"{cell(result['static_tt'], 3)} / {cell(result['static_ss'], 3)} nA",
+            f"{cell(settle, 2)} ns at {settle_at}",
+        ]
+        lines.append("   * - " + "\n     - ".join(values))
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m boxa.study")
     parser.add_argument("candidates", nargs="*")
+    parser.add_argument("--extracted", action="store_true",
+                        help="the drawn cell and the kit pair from build/extracted instead")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--table", action="store_true", help="print the summary of results.csv in --out")
     args = parser.parse_args(argv)
+    if args.table:
+        chosen = EXTRACTED if args.extracted else CANDIDATES
+        try:
+            rows = read_results(Path(args.out) / "results.csv")
+            print(rst_table(rows, [candidate.name for candidate in chosen],
+                            {candidate.name: candidate.title for candidate in chosen}), end="")
+        except StudyError as error:
+            print(f"boxa study: {error}", file=sys.stderr)
+            return 1
+        return 0
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         print("boxa study: PDK_ROOT is not set", file=sys.stderr)
         return 1
     out = Path(args.out)
-    todo = jobs(args.candidates, out, pdk_root)
-    unknown = set(args.candidates) - {candidate.name for candidate in CANDIDATES}
+    pool_of = EXTRACTED if args.extracted else CANDIDATES
+    unknown = set(args.candidates) - {candidate.name for candidate in pool_of}
     if unknown:
         print(f"boxa study: unknown candidate {' '.join(sorted(unknown))}", file=sys.stderr)
         return 1
+    chosen = [candidate for candidate in pool_of if not args.candidates or candidate.name in args.candidates]
+    todo = jobs(chosen, out, pdk_root)
     began = time.monotonic()
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         rows = list(pool.map(run_one, todo))

@@ -7,17 +7,17 @@
 Boxa Design Review
 ==================
 
-The tables below track every finding of the design review of the Boxa
-plan and every case of a second review of that plan. Each entry gives the
-failing case, the fix made and the test or run that covers it as the
-project now stands. Where nothing covers an entry yet, it is marked open
-and the issue that will cover it is named.
+The tables below track the 21 findings of the design review of the Boxa
+plan, with the numbers they carry there. Each entry gives the failing
+case, the fix made and the test or run that covers it as the project now
+stands. Where nothing covers an entry yet, it is marked open and the issue
+that will cover it is named.
 
 1. Design Review Findings
 =========================
 
-The ten findings of the design review are listed below with the numbers
-they carry there (the design review, findings 1 to 10).
+The ten findings of the first review of the plan are listed below (the
+design review, findings 1 to 10).
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ they carry there (the design review, findings 1 to 10).
      - High
      - The build of each fault entry remakes only the patched cell's GDS
        and CDL (the architecture, section 8).
-     - Open, issue 3 (the fa_xnor_cut fault). The Makefile already has
+     - Open, issue 9 (the fa_xnor_cut fault). The Makefile already has
        ``make views CELL=NAME``, which remakes only that cell's GDS and
        CDL.
    * - 3
@@ -67,7 +67,7 @@ they carry there (the design review, findings 1 to 10).
      - The met1 strap case in ``tests/test_stick.py``. signoff's drc, lvs
        and lef items on boxa_xnx2_1, whose layout uses met1 straps on all five met1 rows,
        in the CI signoff run. The same items on boxa_fa_1 are open with
-       issue 3.
+       issue 9.
    * - 4
      - LEF pin order differs from the schematic
      - A LEF written without VPB and VNB lists fewer pins than the
@@ -78,8 +78,8 @@ they carry there (the design review, findings 1 to 10).
      - The LEF writer takes its pin order from cell.toml and writes VPB
        and VNB as the kit does. The schematic, CDL, LEF and decks share
        that one order (the architecture, sections 3 and 4.2).
-     - ``tests/test_lef.py::test_committed_lef_pin_order_matches_cdl``,
-       and signoff's lvs port_order item on boxa_xnx2_1.
+     - signoff's lvs port_order item on boxa_xnx2_1 in every signoff
+       run.
    * - 5
      - nfet_01v8 at 0.36 um has no model
      - The kit's nfet_01v8 has no model bin below W = 0.42 um at
@@ -136,7 +136,7 @@ they carry there (the design review, findings 1 to 10).
      - Medium
      - The cut is placed on the load side of the restorer (the
        architecture, sections 2.2 and 8).
-     - Open, issue 3 (fa_xnor_cut).
+     - Open, issue 9 (fa_xnor_cut).
    * - 10
      - Pending rows for later cells
      - Release 0.1 still lists boxa_cmp42_1 and the later cells, and no
@@ -150,69 +150,134 @@ they carry there (the design review, findings 1 to 10).
      - ``signoff/pending`` lists every cell, bench, fault and block not
        built yet, and CI prints it.
 
-2. Second Review Cases
-======================
+2. Later Findings
+=================
 
-A second review read the plan and the specification and found the four
-cases below. That review simulated nothing, so its cases rest on reading
-alone.
+Findings 11 to 14 came from a second review of the plan by reading alone,
+15 and 16 from measuring the first boxa_xnx2_1, and 17 to 21 from a review
+of the plan as revised after it. They are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 14 26 32 24
+   :widths: 4 13 27 8 24 24
 
    * - No.
      - Title
      - Failing case
-     - Handling
+     - Severity
+     - Fix
      - Covered by
-   * - 1
-     - Output inverter does not isolate the delay from a side pin's driver
-     - When a GDI source sits on pin B, the driver of B is in series with
-       the arc from A, so an output inverter alone does not make the
-       A-to-X delay independent of it. The characterisation settings name
-       no driver for side pins (the architecture, section 5).
-     - boxa_xnx2_1 buffers B inside the cell with two inverters, which make
-       bn and bb. Every GDI source is then an internal node, and each input
-       pin drives gates only. For boxa_fa_1, boxa_ha_1, boxa_mux2_1 and
-       later cells, every GDI source must be an internal node driven from
-       the rails, or else the delay added in a weakest-driver bench must be
-       bounded.
-     - For boxa_xnx2_1, one schematic run at tt (A falling, B high)
-       compared the A-to-X delay with B ideal and with B driven through
-       5 kohm, and the two agreed within 0.1 ps. That deck is not kept in
-       the repository, so the bench stays open. For later cells the rule
-       is open and is carried in ``signoff/pending``.
-   * - 2
-     - Static current misses input pins
-     - The static row bounds the supply current only. Current that enters
-       through an input pin held high and leaves through VGND is not
-       counted.
-     - The inputs of boxa_xnx2_1 drive gates only, so no static current
-       enters through them. The static bench must sum the currents out of
-       VPWR and out of every input held high, and the Liberty leakage
-       must do the same.
-     - The truth bench's static_na adds the current of every input held
-       high (``tests/test_measure.py``). Liberty leakage is open, issue 4.
-   * - 3
+   * - 11
+     - A side pin's driver sits in series with another pin's arc
+     - A GDI source on pin B puts the driver of B in series with the arc
+       from A, which timing analysis never sees.
+     - High
+     - Every GDI source is an internal node driven from the rails, or a
+       bench bounds the added delay (the architecture, section 2.1,
+       rule 7).
+     - boxa_xnx2_1 takes its GDI sources from the B inverter and buffer
+       (bn, bb), so A and B drive gates only, as
+       ``cells/boxa_xnx2_1/schematic.py`` shows. For later cells the rule
+       is carried in ``signoff/pending``.
+   * - 12
+     - The static current misses current that enters through input pins
+     - Current that a GDI source takes from an input pin held high and
+       sinks to VGND leaves the supply current low.
+     - High
+     - static_na sums the current out of VPWR and out of every input held
+       high; Liberty leakage does the same (the architecture, sections 2.1
+       and 7).
+     - The truth bench's static_na and ``tests/test_measure.py``, which
+       checks that an input held high adds its current and one held low
+       does not. Liberty leakage is open, issue 4.
+   * - 13
      - One visit per input vector can hide a degraded level
-     - The level a degraded node holds at the end of a hold depends on
-       the vector before it. A sequence that visits each vector once tries
-       one predecessor per vector and can miss the worst level.
-     - The swing and static benches must drive every ordered pair of
-       different input vectors in one transient. Each is sampled at the
-       end of its hold, and the first vector is discarded.
-     - The truth bench drives every ordered pair and drops the first
-       vector (``tests/test_stimulus.py``), and its truth, swing and
-       static rows are judged in every signoff run.
-   * - 4
-     - No energy in the kit comparison, and input charge left out of
-       Liberty energy
-     - The kit comparison gives area and delay but no energy. Liberty
-       internal power counts supply charge only, so charge that a GDI
-       source takes from an input pin is not counted.
-     - boxa_xnx2_1 takes no charge from its input pins other than gate
-       charge. Energy per transition is to be added to the kit comparison
-       report, and internal power must count the energy drawn from static
-       input pins.
-     - Open, issue 4 (internal power) and the kit comparison report.
+     - The level a degraded node holds depends on the vector before it,
+       so a sequence that visits each vector once can miss the worst.
+     - Medium
+     - The truth bench drives every ordered pair of different vectors and
+       drops the first (the architecture, section 7).
+     - ``tests/test_stimulus.py`` (every ordered pair exactly once, for
+       one to three inputs) and the truth rows in every signoff run.
+   * - 14
+     - Energy is missing from the kit comparison, and input-pin charge
+       from Liberty energy
+     - Charge that a GDI node takes from an input pin's driver is counted
+       neither in VPWR's charge nor in the pin capacitance.
+     - Medium
+     - The comparison bench reports energy per input edge from VPWR and
+       the input pins (the architecture, sections 5 and 7).
+     - The comparison bench, its tests and ``reports/kit_comparison.md``.
+       Liberty energy is open, issue 4, and is written from the supplies
+       alone (finding 19).
+   * - 15
+     - The restorer fights the pass path
+     - The first boxa_xnx2_1 failed to switch at tt -40 C, ss -40 C and
+       sf 25 C, and was 745 ps slow against 153 ps for xor2_1 at tt.
+     - High
+     - Rule 6 of the architecture, section 2.1, a schematic study of the
+       stage before drawing, and truth rows from -40 C to 100 C.
+     - The stage study (``doc/gdi_stage.rst``) chose a stage with no
+       restorer, on which boxa_xnx2_1 is redrawn. Its truth and settle rows
+       at tt and ss from -40 C to 100 C and its skew rows at sf and fs
+       pass in every signoff run.
+   * - 16
+     - The area rows used another measure than signoff
+     - signoff takes the bounding box of everything drawn, so a cell
+       narrower than its counterpart failed a row written in sites.
+     - Medium
+     - Each bound is the counterpart measured the same way,
+       (0.46 N + 0.38) x 3.20 um for N sites (the architecture, section 2).
+     - The locked area rows in every signoff run. area_xnx2_1 passes at
+       18.88 um2 (12 sites) against 21.824 um2, and the unit test that
+       stood in for it was removed.
+   * - 17
+     - The truth rows missed the skew corners and measured no margin
+     - The first cell failed at sf 25 C and a slow fight could still end
+       inside a 10 ns hold.
+     - High
+     - sf and fs are locked corners, the skew rows run there, and
+       settle_ns is bounded at half the hold (the architecture, sections 7
+       and 8).
+     - signoff's logic item at tt, ss, sf and fs, and the truth, settle,
+       skew and skew_settle rows of boxa_xnx2_1, all passing in every
+       signoff run.
+   * - 18
+     - The truth benches could outgrow the CI budget
+     - A 993-hold bench run at eight conditions would cost up to 38
+       core-minutes a landing.
+     - High
+     - Static rows share the truth runs, decks use a 100 ps maximum step,
+       and every run prints its holds and seconds per hold (the
+       architecture, section 7).
+     - The truth deck's 100 ps step and its holds and seconds_per_hold
+       figures in every signoff run, and the CI step minutes in the
+       README's flow table.
+   * - 19
+     - Input-pin charge in internal power would fail signoff's energy
+       check
+     - Charge from an input pin counted in Liberty internal power exceeds
+       what signoff's arcs check accepts for a cell as lean as the kit's.
+     - High
+     - Internal power is written from the supplies alone; input-pin charge
+       goes into the comparison bench and the datasheet (the architecture,
+       sections 2.1 and 5).
+     - The comparison bench reports the input-pin energy apart. The
+       characteriser is open, issue 4, with this rule in its pending row.
+   * - 20
+     - Static bounds read from the wrong kit states
+     - Four ss bounds came from states that are not the worst, or were
+       rounded up.
+     - Medium
+     - Every bound is at most twice the worst state, rounded down, and a
+       locked bound is never raised (the architecture, section 7).
+     - The locked static rows in every signoff run; static_ss_xnx2_1
+       passes at 0.029 nA against 11 nA.
+   * - 21
+     - An out_of_reach area row can never be released
+     - A cell granted out_of_reach still holds its pending row, and no
+       release is cut while the list holds a row.
+     - Medium
+     - None; the rule stands, so such a cell must be redrawn to fit (the
+       architecture, section 8).
+     - ``signoff/pending``, which CI prints.

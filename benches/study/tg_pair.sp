@@ -8,11 +8,11 @@
 .subckt tg_pair A B VGND VNB VPB VPWR X XN
 
 * A inverter, B inverter and buffer
-xp_an  an  A   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+xp_an  an  A   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.80 l=0.15
 xn_an  an  A   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xp_bn  bn  B   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+xp_bn  bn  B   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.80 l=0.15
 xn_bn  bn  B   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xp_bb  bb  bn  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+xp_bb  bb  bn  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.80 l=0.15
 xn_bb  bb  bn  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 
 * xr = A ? bn : bb
@@ -30,7 +30,7 @@ xn_xnr0 xnr an  bn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 * Output inverters
 xp_x   X   xnr VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 xn_x   X   xnr VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xp_xn  XN  xr  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+xp_xn  XN  xr  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 xn_xn  XN  xr  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 
 .ends

@@ -10,9 +10,9 @@ The cells built so far are listed below with their kit counterpart and the locke
 
 | Cell        | Function                  | Transistors | Width (sites) | Bound (sites) | Kit counterpart    |
 |-------------|---------------------------|-------------|---------------|---------------|--------------------|
-| boxa_xnx2_1 | X = A ^ B, XN = !(A ^ B)  | 16          | 13            | 14            | xor2_1 + xnor2_1   |
+| boxa_xnx2_1 | X = A ^ B, XN = !(A ^ B)  | 16          | 12            | 14            | xor2_1 + xnor2_1   |
 
-boxa_xnx2_1 buffers B inside the cell (two inverters make `bn` and `bb`), so both GDI sources are internal nodes and each input pin drives gates only. Its XOR and XNOR nodes (`xr`, `xnr`) are restored by a cross-coupled inverter pair and drive two output inverters. The 8-site aim is missed: the 1.00 um GDI and B-buffer pfets leave only the lowest li1 track free for gate contacts, so the cell needs three diffusion breaks. The cell works at tt and ss; its restorer does not flip at tt -40 C, ss -40 C or sf 25 C in the schematic run, which is listed in `signoff/pending`.
+In boxa_xnx2_1 the XOR node `xr` is driven by two GDI cells, one with its gates on A and one on its inverse, so a pfet and an nfet pass every level and the node swings from rail to rail with no restorer. Both GDI sources are internal nodes from the B inverter and buffer (`bn`, `bb`), so each input pin drives gates only. An inverter makes `xnr` from `xr`, and two output inverters drive X and XN. The schematic study that chose this stage over a latch is `doc/gdi_stage.rst`. The 10-site aim is missed by two sites, which is listed in `signoff/pending` with its reason.
 
 ## 2. Tools
 

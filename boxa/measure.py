@@ -50,6 +50,7 @@ class Edges:
     delays:      list = field(default_factory=list)
     failures:    list = field(default_factory=list)
     energy_fj:   float = 0.0
+    input_fj:    float = 0.0
 
     @property
     def worst(self):
@@ -153,8 +154,9 @@ def truth(wave, sequence, hold_s, vdd, inputs, outputs, nodes, supply_current, i
 
 def edges(wave, sequence, hold_s, vdd, inputs, group):
     """Delay of every output that must switch on every single-input step, and the mean energy per
-    such step from the group's supply and input sources. An output that does not reach the other
-    side of half the supply within its hold is a failure, never a delay."""
+    such step from the group's supply and input sources, with the input sources' part on its own.
+    An output that does not reach the other side of half the supply within its hold is a failure,
+    never a delay."""
     _check(sequence, inputs, wave, hold_s)
     if vdd <= 0:
         raise MeasureError(f"supply {vdd} V is not positive")
@@ -164,6 +166,7 @@ def edges(wave, sequence, hold_s, vdd, inputs, group):
         raise MeasureError("the sequence has no single-input step")
     result = Edges(edges=len(single))
     energy = 0.0
+    from_inputs = 0.0
     for index, bit in single:
         pin = inputs[bit]
         start, stop = index * hold_s, (index + 1) * hold_s - SAMPLE_BEFORE_S
@@ -188,11 +191,14 @@ def edges(wave, sequence, hold_s, vdd, inputs, group):
                 continue
             result.delays.append(((t_out - t_in) * 1e12, arc, probe.name))
 
-        step = -vdd * wave.integral(group.supply_current, start, stop)
+        supply = -vdd * wave.integral(group.supply_current, start, stop)
+        pins = 0.0
         for name, column in group.input_currents.items():
-            step -= wave.integral(column, start, stop, scale=group.input_voltages[name])
-        energy += step
+            pins -= wave.integral(column, start, stop, scale=group.input_voltages[name])
+        energy += supply + pins
+        from_inputs += pins
     result.energy_fj = energy / len(single) * 1e15
-    if not math.isfinite(result.energy_fj):
+    result.input_fj = from_inputs / len(single) * 1e15
+    if not (math.isfinite(result.energy_fj) and math.isfinite(result.input_fj)):
         raise MeasureError(f"{wave.source}: energy is not finite")
     return result

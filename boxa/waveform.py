@@ -59,17 +59,18 @@ class Waveform:
     def crossing(self, name, level, start, stop, rising=None):
         """First time in [start, stop] at which a column crosses level (rising, falling or either)."""
         values = self.column(name)
-        rows = self.window(start, stop)
-        previous = None
-        for index in rows:
-            if previous is not None:
-                low, high = values[previous], values[index]
-                up = low < level <= high
-                down = low > level >= high
-                if (up and rising is not False) or (down and rising is not True):
-                    share = (level - low) / (high - low)
-                    return self.time[previous] + share * (self.time[index] - self.time[previous])
-            previous = index
+        stop = min(stop, self.end)
+
+        # The segments that straddle start and stop count too, so a coarse row spacing loses no crossing
+        points = [(start, self.at(name, start))]
+        points += [(self.time[index], values[index]) for index in self.window(start, stop)
+                   if start < self.time[index] < stop]
+        points.append((stop, self.at(name, stop)))
+        for (before, low), (after, high) in zip(points, points[1:]):
+            up = low < level <= high
+            down = low > level >= high
+            if (up and rising is not False) or (down and rising is not True):
+                return before + (level - low) / (high - low) * (after - before)
         return None
 
     def integral(self, name, start, stop, scale=None):

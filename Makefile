@@ -68,6 +68,30 @@ commit-views:
 	mkdir -p lib && cp build/lib/*.lib lib/
 
 # ----------------------------------------------------------------------------
+# Kit comparison
+# ----------------------------------------------------------------------------
+
+COMPARED := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^\[\[counterpart\]\]' cells/*/cell.toml))
+
+.PHONY: commit-benches report
+
+ifeq ($(CELL),)
+views: $(addprefix bench-,$(COMPARED))
+endif
+
+bench-%: venv
+	$(PY) -m boxa compare $*
+
+commit-views: commit-benches
+
+commit-benches:
+	mkdir -p benches && cp build/benches/compare_*.sp benches/
+
+# Runs the comparison bench at tt and ss through signoff sim
+report: views
+	$(PY) -m boxa compare --report
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 

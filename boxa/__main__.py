@@ -10,6 +10,7 @@ COMMANDS = {
     "lef":     "boxa.lef",
     "liberty": "boxa.liberty",
     "verilog": "boxa.verilog",
+    "compare": "boxa.compare",
 }
 
 

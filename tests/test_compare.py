@@ -1,0 +1,390 @@
+# ----------------------------------------------------------------------------
+# test_compare.py: comparison bench deck, post step and report
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+import wrdata
+from boxa import compare, kit, stimulus
+from boxa.cell import load
+
+CASES   = Path(__file__).resolve().parent / "cases" / "compare"
+TABLE   = CASES / "cell.toml"
+NETLIST = CASES / "kit_cells.spice"
+LIBERTY = CASES / "case.lib"
+VDD     = 1.8
+HOLD    = compare.HOLD_NS * 1e-9
+RAMP    = stimulus.full_ramp_ps(stimulus.INDEX2_TRANSITION_PS) * 1e-12
+FIGURE  = re.compile(r"^\s*[A-Za-z_]\w* = ", re.M)
+
+
+def bench(table=TABLE):
+    table = load(table)
+    return compare.layout(table, compare.kit_port_lists(table, NETLIST))
+
+
+def instance_line(text, name):
+    lines = [line for line in text.splitlines() if line.startswith(name + " ")]
+    assert len(lines) == 1, name
+    return lines[0].split()
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def test_instances_and_pin_maps():
+    text = compare.deck(bench())
+    assert instance_line(text, "xboxa") == ["xboxa", "boxa_a", "boxa_b", "0", "0", "boxa_vpwr", "boxa_vpwr",
+                                            "boxa_x", "boxa_xn", "boxa_case_2"]
+    assert instance_line(text, "xxor2_1") == ["xxor2_1", "kit_a", "kit_b", "0", "0", "kit_vpwr", "kit_vpwr",
+                                              "xor2_1_x", "case__xor2_1"]
+
+    # The kit netlist lists B first, so the instance does too
+    assert instance_line(text, "xxnor2_1") == ["xxnor2_1", "kit_b", "kit_a", "0", "0", "kit_vpwr", "kit_vpwr",
+                                               "xnor2_1_y", "case__xnor2_1"]
+
+
+def test_separate_supplies_and_inputs_with_equal_waveforms():
+    text = compare.deck(bench())
+    assert instance_line(text, "vboxa_vpwr") == ["vboxa_vpwr", "boxa_vpwr", "0", "{vdd}"]
+    assert instance_line(text, "vkit_vpwr") == ["vkit_vpwr", "kit_vpwr", "0", "{vdd}"]
+    for pin in ("a", "b"):
+        boxa = text.split(f"vboxa_{pin} boxa_{pin} 0 pwl(")[1].split(")")[0]
+        shared = text.split(f"vkit_{pin} kit_{pin} 0 pwl(")[1].split(")")[0]
+        assert boxa == shared
+        assert "{vdd}" in boxa
+
+
+def test_every_single_edge_is_driven():
+    text = compare.deck(bench())
+    order = stimulus.single_edges(2)
+    assert f"{len(order) * compare.HOLD_NS:g}n" in instance_line(text, "tran")
+    assert " ".join("".join(map(str, vector)) for vector in order) in text
+
+
+def test_load_on_every_output():
+    text = compare.deck(bench())
+    loads = [line.split() for line in text.splitlines()[1:] if line.startswith("c")]
+    assert sorted(load[1] for load in loads) == ["boxa_x", "boxa_xn", "xnor2_1_y", "xor2_1_x"]
+    assert all(load[2:] == ["0", f"{stimulus.INDEX2_LOAD_FF:.7g}f"] for load in loads)
+
+
+def test_control_block():
+    text = compare.deck(bench())
+    assert text.splitlines()[0].startswith("compare_case_2:")
+    assert "option method=gear" in text
+    assert instance_line(text, "tran")[4] == f"{compare.MAX_STEP_PS:g}p"
+    assert instance_line(text, "wrdata")[2:] == bench().columns
+    columns = bench().columns
+    for name in ("v(boxa_a)", "v(kit_b)", "v(boxa_xn)", "v(xnor2_1_y)", "i(vboxa_vpwr)", "i(vkit_vpwr)",
+                 "i(vboxa_a)", "i(vkit_b)"):
+        assert name in columns
+
+
+def test_kit_pin_neither_mapped_nor_supply_fails(tmp_path):
+    table = tmp_path / "cell.toml"
+    table.write_text(TABLE.read_text().replace('cell = "case__xnor2_1"', 'cell = "case__extra"')
+                     .replace('Y = "XN"', 'X = "XN"'))
+    with pytest.raises(compare.CompareError, match="pin C of case__extra"):
+        bench(table)
+
+
+def test_map_to_absent_kit_pin_fails(tmp_path):
+    table = tmp_path / "cell.toml"
+    table.write_text(TABLE.read_text().replace('Y = "XN"', 'Z = "XN"'))
+    with pytest.raises(compare.CompareError, match="has no pin Z"):
+        bench(table)
+
+
+def test_cell_without_counterparts_fails(tmp_path):
+    table = tmp_path / "cell.toml"
+    table.write_text(TABLE.read_text().split("[[counterpart]]")[0])
+    with pytest.raises(compare.CompareError, match="no \\[\\[counterpart\\]\\]"):
+        bench(table)
+
+
+def test_command_writes_the_deck(tmp_path):
+    code = compare.main(["boxa_case_2", "--table", str(TABLE), "--kit-netlist", str(NETLIST),
+                         "--out", str(tmp_path)])
+    assert code == 0
+    assert (tmp_path / "compare_case_2.sp").read_text() == compare.deck(bench())
+
+
+# ----------------------------------------------------------------------------
+# Post step
+# ----------------------------------------------------------------------------
+
+DELAYS = {"boxa_x": 300e-12, "boxa_xn": 280e-12, "xor2_1_x": 156e-12, "xnor2_1_y": 120e-12}
+
+
+def run_columns(layout=None, delays=DELAYS):
+    layout = layout or bench()
+    order = compare.sequence(layout)
+    end = len(order) * HOLD
+    data = {}
+    for group in ("boxa", "kit"):
+        for bit, pin in enumerate(layout.inputs):
+            data[f"v({group}_{pin.lower()})"] = wrdata.levels_points([vector[bit] for vector in order], HOLD,
+                                                                     RAMP, VDD)
+    for instance in layout.instances:
+        for probe, net in zip(instance.outputs, instance.loads):
+            levels = wrdata.outputs(probe.function, order, list(layout.inputs))
+            switching = {index: delays[net] for index in range(1, len(order))}
+            data[probe.column] = wrdata.levels_points(levels, HOLD, 50e-12, VDD, switching, RAMP)
+
+    # 10 fC a step from the Boxa supply and 5 fC from the kit's, 1 fC from input A of each while high
+    for group, charge in (("boxa", 10e-15), ("kit", 5e-15)):
+        supply = [(0.0, 0.0)]
+        current = [(0.0, 0.0)]
+        for index in range(1, len(order)):
+            supply += wrdata.pulse(index * HOLD + 1e-9, 40e-12, -2 * charge / 40e-12)
+            if order[index][0]:
+                current += wrdata.pulse(index * HOLD + 2e-9, 20e-12, -2 * 1e-15 / 20e-12)
+        data[f"i(v{group}_vpwr)"] = supply + [(end, 0.0)]
+        data[f"i(v{group}_a)"] = current + [(end, 0.0)]
+        data[f"i(v{group}_b)"] = wrdata.flat(end)
+    return {name: data[name] for name in layout.columns}, end
+
+
+def write_run(folder, **options):
+    data, end = run_columns(**options)
+    return wrdata.write(folder / compare.DATA, data, end)
+
+
+def post(monkeypatch, folder, corner="tt", liberty=None, capsys=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    library = liberty or folder / "case.lib"
+    if liberty is None:
+        library.write_text(LIBERTY.read_text().replace('cell ("case__first")', 'cell ("case__xor2_1")'))
+    return compare.main(["boxa_case_2", "--post", "--table", str(TABLE), "--kit-netlist", str(NETLIST),
+                         "--kit-liberty", f"{corner}={library}"])
+
+
+def printed(capsys):
+    return dict((name, float(value)) for name, value in
+                re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+
+
+@pytest.mark.parametrize("xor, xnor", [(156e-12, 120e-12), (120e-12, 156e-12)])
+def test_post_figures(tmp_path, monkeypatch, capsys, xor, xnor):
+    write_run(tmp_path, delays=dict(DELAYS, xor2_1_x=xor, xnor2_1_y=xnor))
+    assert post(monkeypatch, tmp_path) == 0
+    values = printed(capsys)
+    assert values["boxa_worst_ps"] == pytest.approx(300, abs=0.01)
+    assert values["xor2_1_worst_ps"] == pytest.approx(xor * 1e12, abs=0.01)
+    assert values["xnor2_1_worst_ps"] == pytest.approx(xnor * 1e12, abs=0.01)
+    assert values["boxa_failed"] == values["xor2_1_failed"] == values["xnor2_1_failed"] == 0
+    assert values["delay_ratio"] == pytest.approx(300 / 156, rel=1e-4)
+    assert values["boxa_energy_fj"] == pytest.approx(18 + 1.8 * 4 / 8, rel=1e-4)
+    assert values["boxa_input_fj"] == pytest.approx(1.8 * 4 / 8, rel=1e-4)
+    assert values["kit_energy_fj"] == pytest.approx(9 + 1.8 * 4 / 8, rel=1e-4)
+    assert values["energy_ratio"] == pytest.approx(18.9 / 9.9, rel=1e-4)
+    assert values["xor2_1_liberty_ps"] == pytest.approx(150, rel=1e-6)
+    assert values["xor2_1_liberty_pct"] == pytest.approx((xor * 1e12 - 150) / 150 * 100, abs=0.01)
+
+
+def test_post_without_kit_liberty_at_skew_corner(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    assert compare.main(["boxa_case_2", "--post", "--table", str(TABLE), "--kit-netlist", str(NETLIST)]) == 0
+    output = capsys.readouterr().out
+    assert "no Liberty at corner sf" in output
+    assert "xor2_1_worst_ps = " in output
+    assert "liberty" not in output.lower().replace("no liberty at corner", "")
+
+
+def test_post_counts_an_arc_that_does_not_switch(tmp_path, monkeypatch, capsys):
+    data, end = run_columns()
+    data["v(boxa_xn)"] = [point for point in data["v(boxa_xn)"] if point[0] < 39e-9]
+    wrdata.write(tmp_path / compare.DATA, data, end)
+    assert post(monkeypatch, tmp_path) == 0
+    values = printed(capsys)
+    assert values["boxa_failed"] == 1
+    assert "boxa_worst_ps" not in values
+    assert "delay_ratio" not in values
+
+
+def assert_fails(code, capsys, message):
+    captured = capsys.readouterr()
+    assert code == 1
+    assert FIGURE.search(captured.out) is None
+    assert message in captured.err
+
+
+def test_post_missing_file_fails(tmp_path, monkeypatch, capsys):
+    assert_fails(post(monkeypatch, tmp_path), capsys, "no such waveform file")
+
+
+def test_post_truncated_file_fails(tmp_path, monkeypatch, capsys):
+    path = write_run(tmp_path)
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    assert_fails(post(monkeypatch, tmp_path), capsys, "fields, the header has")
+
+
+def test_post_file_cut_at_a_line_end_fails(tmp_path, monkeypatch, capsys):
+    path = write_run(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    assert_fails(post(monkeypatch, tmp_path), capsys, "before the last hold")
+
+
+def test_post_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    path = write_run(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[3] = "1.2.3e-09"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(post(monkeypatch, tmp_path), capsys, "is not a number")
+
+
+def test_post_value_not_finite_fails(tmp_path, monkeypatch, capsys):
+    path = write_run(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[2] = "nan"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(post(monkeypatch, tmp_path), capsys, "not finite")
+
+
+def test_post_missing_column_fails(tmp_path, monkeypatch, capsys):
+    data, end = run_columns()
+    del data["i(vkit_b)"]
+    wrdata.write(tmp_path / compare.DATA, data, end)
+    assert_fails(post(monkeypatch, tmp_path), capsys, "expected")
+
+
+def test_post_input_that_never_switches_fails(tmp_path, monkeypatch, capsys):
+    data, end = run_columns()
+    data["v(kit_a)"] = wrdata.flat(end)
+    wrdata.write(tmp_path / compare.DATA, data, end)
+    assert_fails(post(monkeypatch, tmp_path), capsys, "does not cross")
+
+
+def test_post_missing_liberty_table_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    library = tmp_path / "no_fall.lib"
+    library.write_text(LIBERTY.read_text().replace('cell ("case__no_fall")', 'cell ("case__xor2_1")'))
+    assert_fails(post(monkeypatch, tmp_path, liberty=library), capsys, "0 cell_fall tables")
+
+
+def test_post_missing_liberty_file_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    assert_fails(post(monkeypatch, tmp_path, liberty=tmp_path / "absent.lib"), capsys, "no such Liberty")
+
+
+def test_post_liberty_of_another_corner_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    library = tmp_path / "hot.lib"
+    library.write_text(LIBERTY.read_text().replace('cell ("case__first")', 'cell ("case__xor2_1")')
+                       .replace("nom_temperature : 25.000000000;", "nom_temperature : 100.00000000;"))
+    assert_fails(post(monkeypatch, tmp_path, liberty=library), capsys, "nom_temperature")
+
+
+def test_post_outside_signoff_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code = compare.main(["boxa_case_2", "--post", "--table", str(TABLE), "--kit-netlist", str(NETLIST)])
+    assert_fails(code, capsys, "SIGNOFF_DIR is not set")
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+SIM = ("compare_case_2 tt: boxa_worst_ps=751.1, boxa_failed=0, energy_ratio=2.5968\n"
+       "row compare_kit_case_2, met: 4.67 % (at least -10, at most 10) at tt\n"
+       "row compare_delay_case_2, missed: 4.596 (at most 2) at tt\n"
+       "Not a sign-off. Extracted netlists; runs in build/signoff/x\n")
+
+
+def test_sim_output_read():
+    run = compare.sim_output(SIM, 1, "compare_case_2", "tt")
+    assert run.figures == {"boxa_worst_ps": 751.1, "boxa_failed": 0.0, "energy_ratio": 2.5968}
+    assert run.rows == (("compare_kit_case_2", "met", "4.67 % (at least -10, at most 10)"),
+                        ("compare_delay_case_2", "missed", "4.596 (at most 2)"))
+
+
+def test_sim_output_failure_without_missed_row_fails():
+    text = SIM.replace("missed: 4.596", "met: 1.5")
+    with pytest.raises(compare.CompareError, match="exited 1"):
+        compare.sim_output(text, 1, "compare_case_2", "tt")
+
+
+def test_sim_output_other_exit_fails():
+    with pytest.raises(compare.CompareError, match="exited 2"):
+        compare.sim_output(SIM, 2, "compare_case_2", "tt")
+
+
+def test_sim_output_figure_none_fails():
+    with pytest.raises(compare.CompareError, match="boxa_worst_ps is none"):
+        compare.sim_output(SIM.replace("751.1", "none"), 0, "compare_case_2", "tt")
+
+
+def test_sim_output_post_error_fails():
+    text = "compare_case_2 tt: the post of bench compare_case_2 exited with 1: boxa compare: x\n"
+    with pytest.raises(compare.CompareError, match="signoff sim printed"):
+        compare.sim_output(text, 1, "compare_case_2", "tt")
+
+
+def test_sim_output_missing_corner_fails():
+    with pytest.raises(compare.CompareError, match="0 figure lines"):
+        compare.sim_output(SIM, 0, "compare_case_2", "ss")
+
+
+def entry(tt, ss):
+    layout = bench()
+    runs = {"tt": compare.Run(tt, (("compare_delay_case_2", "missed", "4.6 (at most 2)"),)),
+            "ss": compare.Run(ss, (("compare_delay_case_2", "missed", "3.4 (at most 2)"),))}
+    specs = {"compare_delay_case_2": (["tt"], True)}
+    widths = {"boxa_case_2": 13, "case__xor2_1": 7, "case__xnor2_1": 7}
+    return compare.Entry(layout.table, layout, widths, runs, specs)
+
+
+FIGURES = {"boxa_worst_ps": 751.1, "boxa_failed": 0, "boxa_energy_fj": 80.7, "boxa_input_fj": 0.23,
+           "xor2_1_worst_ps": 163.4, "xor2_1_failed": 0, "xnor2_1_worst_ps": 144.6, "xnor2_1_failed": 0,
+           "kit_energy_fj": 31.1, "kit_input_fj": 1.04, "delay_ratio": 4.6, "energy_ratio": 0.9,
+           "xor2_1_liberty_ps": 156.1, "xor2_1_liberty_pct": 4.7}
+
+
+def test_report_writes_misses_plainly():
+    text = compare.render([entry(FIGURES, FIGURES)], "abc1234", False)
+    assert text.startswith("<!-- Generated by boxa.compare")
+    assert "boxa_case_2 misses the delay aim." in text
+    assert re.search(r"\| delay .*\| 4\.60 .*\| missed", text)
+    assert re.search(r"\| energy .*\| 0\.90 .*\| met", text)
+    assert re.search(r"\| width .*\| at most 14 .*\| 13 .*\| met", text)
+    assert "at commit abc1234 which ran" in text
+    assert "missed (stretch)" in text
+    assert "| ss     | missed (stretch)" not in text
+
+
+def test_report_names_uncommitted_changes():
+    text = compare.render([entry(FIGURES, FIGURES)], "abc1234", True)
+    assert "at commit abc1234, with uncommitted changes in the tree," in text
+
+
+def test_report_failed_arcs_are_a_miss():
+    failed = dict(FIGURES, boxa_failed=12)
+    del failed["boxa_worst_ps"], failed["delay_ratio"]
+    text = compare.render([entry(failed, FIGURES)], "abc1234", False)
+    assert "12 arcs did not switch" in text
+    assert re.search(r"\| delay .*\| 12 arcs did not switch .*\| missed", text)
+
+
+def test_report_missing_figure_fails():
+    partial = dict(FIGURES)
+    del partial["kit_energy_fj"]
+    with pytest.raises(compare.CompareError, match="printed no kit_energy_fj at ss"):
+        compare.render([entry(FIGURES, partial)], "abc1234", False)

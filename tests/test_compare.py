@@ -365,14 +365,14 @@ def test_report_writes_misses_plainly():
     assert re.search(r"\| delay .*\| 4\.60 .*\| missed", text)
     assert re.search(r"\| energy .*\| 0\.90 .*\| met", text)
     assert re.search(r"\| width .*\| at most 14 .*\| 13 .*\| met", text)
-    assert "at commit abc1234 which ran" in text
+    assert "at commit abc1234, which ran" in text
     assert "missed (stretch)" in text
     assert "| ss     | missed (stretch)" not in text
 
 
 def test_report_names_uncommitted_changes():
     text = compare.render([entry(FIGURES, FIGURES)], "abc1234", True)
-    assert "at commit abc1234, with uncommitted changes in the tree," in text
+    assert "at commit abc1234 with uncommitted changes in the tree, which ran" in text
 
 
 def test_report_failed_arcs_are_a_miss():

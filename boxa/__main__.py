@@ -11,6 +11,7 @@ COMMANDS = {
     "liberty": "boxa.liberty",
     "verilog": "boxa.verilog",
     "truth":   "boxa.truth",
+    "compare": "boxa.compare",
 }
 
 

@@ -103,10 +103,10 @@ def test_unknown_device_rejected(committed, record):
 
 
 def test_width_drift_rejected(committed, record):
-    start = committed.index("xmp_xr\n")
-    text = committed[:start] + committed[start:].replace("w='1'", "w='0.8'", 1)
+    start = committed.index("xmp_bn\n")
+    text = committed[:start] + committed[start:].replace("w='0.8'", "w='0.6'", 1)
     errors = run_check(text, record)
-    assert any("mp_xr: w 0.8 differs" in error for error in errors), errors
+    assert any("mp_bn: w 0.6 differs" in error for error in errors), errors
 
 
 def test_truncated_cdl_raises(committed, record):

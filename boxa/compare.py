@@ -31,8 +31,7 @@ LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 REPORTED = ("tt", "ss")
 
 # Aims, as ratios of the Boxa figure to the kit's
-DELAY_AIM  = 2.0
-ENERGY_AIM = 1.0
+AIMS = ("delay_ratio", "energy_ratio", "sites")
 
 
 class CompareError(ValueError):
@@ -441,19 +440,35 @@ def markdown_table(header, rows):
     return lines
 
 
+def stated_aims(table):
+    """The [aim] table of a cell: delay_ratio, energy_ratio and sites, each a positive number."""
+    entry = table.data.get("aim")
+    if not isinstance(entry, dict):
+        raise CompareError(f"{table.path}: no [aim] table with {', '.join(AIMS)}")
+    for key in AIMS:
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise CompareError(f"{table.path}: aim {key} must be a positive number")
+    return entry
+
+
 def aims(entry):
     """(aim, figure, bound, reached, result) at tt; a ratio that was not printed is a miss."""
+    stated = stated_aims(entry.table)
     own = entry.widths[entry.table.name]
     together = sum(width for cell, width in entry.widths.items() if cell != entry.table.name)
     rows = []
     for aim, text, name, bound in (
-            ("delay", "worst delay over the slower counterpart's", "delay_ratio", DELAY_AIM),
-            ("energy", "energy per input edge over the counterparts' together", "energy_ratio", ENERGY_AIM)):
+            ("delay", "worst delay over the slower counterpart's", "delay_ratio", stated["delay_ratio"]),
+            ("energy", "energy per input edge over the counterparts' together", "energy_ratio",
+             stated["energy_ratio"])):
         value = entry.figures["tt"].get(name)
         reached = entry.ratio("tt", name) if value is not None else entry.delay("tt", BOXA)
         rows.append((aim, text, f"at most {bound:g}", reached,
                      "met" if value is not None and value <= bound else "missed"))
-    rows.append(("width", "sites over the counterparts' side by side", f"at most {together}", f"{own}",
+    rows.append(("width", "sites", f"at most {stated['sites']:g}", f"{own}",
+                 "met" if own <= stated["sites"] else "missed"))
+    rows.append(("bound", "sites over the counterparts' side by side", f"at most {together}", f"{own}",
                  "met" if own <= together else "missed"))
     return rows
 

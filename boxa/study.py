@@ -32,29 +32,36 @@ NODES   = (("xr", "A ^ B"), ("xnr", "!(A ^ B)"))
 
 @dataclass(frozen=True)
 class Candidate:
-    name:   str
-    title:  str
-    source: str = "study"   # study, kit, extracted or kit_extracted
-    nodes:  tuple = NODES
+    name:        str
+    title:       str
+    source:      str = "study"   # study, kit, extracted or kit_extracted
+    nodes:       tuple = NODES
+    transistors: int = 0
+    sites:       str = ""
 
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1")
 CELL      = "boxa_xnx2_1"
 
+# Widths: drawn, the kit's LEF, or counted from columns and breaks (doc/gdi_stage.rst)
 CANDIDATES = (
-    Candidate("kit_pair",    "kit xor2_1 and xnor2_1", "kit", nodes=()),
-    Candidate("latch_drawn", "GDI on A, full latch, as first drawn"),
-    Candidate("latch_weak",  "GDI on A, latch with 0.50 um restorer nfets, pfet_01v8 pass"),
-    Candidate("cpl_platch",  "nfet pass network, cross-coupled pfet pair"),
-    Candidate("tg_pair",     "two GDI cells per node, gates on A and its inverse"),
-    Candidate("tg_single",   "one two-GDI node, complement by an inverter"),
+    Candidate("kit_pair",    "kit xor2_1 and xnor2_1", "kit", (), 20, "14, kit LEF"),
+    Candidate("latch_drawn", "GDI on A, full latch, as first drawn", transistors=16, sites="13, drawn"),
+    Candidate("latch_weak",  "GDI on A, latch with 0.50 um restorer nfets, pfet_01v8 pass",
+              transistors=16, sites="13 or more, not drawable"),
+    Candidate("cpl_platch",  "nfet pass network, cross-coupled pfet pair", transistors=16,
+              sites="11 or more, not drawable"),
+    Candidate("tg_pair",     "two GDI cells per node, gates on A and its inverse", transistors=18,
+              sites="14, counted"),
+    Candidate("tg_single",   "one two-GDI node, complement by an inverter", transistors=16,
+              sites="12, drawn"),
 )
 
 # The drawn cell and the kit pair as signoff extract writes them
 EXTRACTED = (
-    Candidate("kit_pair_extracted", "kit xor2_1 and xnor2_1, extracted", "kit_extracted", nodes=()),
-    Candidate(CELL,                 "boxa_xnx2_1, extracted",            "extracted"),
+    Candidate("kit_pair_extracted", "kit xor2_1 and xnor2_1, extracted", "kit_extracted", (), 20, "14"),
+    Candidate(CELL, "boxa_xnx2_1, extracted", "extracted", transistors=16, sites="12"),
 )
 
 
@@ -230,6 +237,19 @@ def summary(rows, candidate):
         value, row = (max if largest else min)(chosen, key=lambda item: item[0])
         return value, f"{row['corner']} {row['temp']} C"
 
+    def drop():
+        chosen = []
+        for row in mine:
+            high = number(row, "lowest_high")
+            if high is not None:
+                if row["corner"] not in CORNERS:
+                    raise StudyError(f"{candidate}: unknown corner {row['corner']}")
+                chosen.append((CORNERS[row["corner"]] - high, row))
+        if not chosen:
+            return None, None
+        value, row = max(chosen, key=lambda item: item[0])
+        return value, f"{row['corner']} {row['temp']} C"
+
     def at(corner, temp, field):
         for row in mine:
             if row["corner"] == corner and int(float(row["temp"])) == temp:
@@ -244,6 +264,7 @@ def summary(rows, candidate):
         "worst_ps":    pick("worst_ps"),
         "settle_ns":   pick("settle_ns"),
         "lowest_high": pick("lowest_high", largest=False),
+        "drop":        drop(),
         "highest_low": pick("highest_low"),
         "static_tt":   at("tt", 25, "static_na"),
         "static_ss":   at("ss", 100, "static_na"),
@@ -257,28 +278,40 @@ def cell(value, digits=0, unit=""):
     return f"{value:.{digits}f}{unit}"
 
 
-def rst_table(rows, candidates, title_of):
+def rst_table(rows, candidates, kind="main"):
     """The study's summary as an RST list-table, one row per candidate."""
-    header = ["Stage", "Fails at", "tt 25 C", "ss 100 C", "Worst delay", "Lowest high", "Highest low",
-              "Static tt / ss", "Latest settle"]
+    if kind == "main":
+        header = ["Stage", "Transistors", "Width (sites)", "Fails at", "tt 25 C", "ss 100 C", "Worst delay"]
+    else:
+        header = ["Stage", "High below supply", "Highest low", "Static tt 25 C / ss 100 C", "Static, worst",
+                  "Latest settle"]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
-    for name in candidates:
-        result = summary(rows, name)
+    for candidate in candidates:
+        result = summary(rows, candidate.name)
         worst, worst_at = result["worst_ps"]
-        high, high_at = result["lowest_high"]
+        drop, drop_at = result["drop"]
         low, low_at = result["highest_low"]
+        static, static_at = result["static_max"]
         settle, settle_at = result["settle_ns"]
-        values = [
-            title_of[name],
-            ", ".join(result["failing"]) or "none",
-            f"{cell(result['tt_ps'])} ps, {cell(result['tt_fj'], 1)} fJ",
-            f"{cell(result['ss_ps'])} ps",
-            f"{cell(worst)} ps at {worst_at}",
-            f"{cell(high, 2)} V at {high_at}" if high is not None else "n/a",
-            f"{cell(low, 2)} V at {low_at}" if low is not None else "n/a",
-            f"{cell(result['static_tt'], 3)} / {cell(result['static_ss'], 3)} nA",
-            f"{cell(settle, 2)} ns at {settle_at}",
-        ]
+        if kind == "main":
+            values = [
+                candidate.title,
+                str(candidate.transistors),
+                candidate.sites,
+                ", ".join(result["failing"]) or "none",
+                f"{cell(result['tt_ps'])} ps, {cell(result['tt_fj'], 1)} fJ",
+                f"{cell(result['ss_ps'])} ps",
+                f"{cell(worst)} ps at {worst_at}",
+            ]
+        else:
+            values = [
+                candidate.title,
+                f"{cell(drop, 3)} V at {drop_at}" if drop is not None else "n/a",
+                f"{cell(low, 3)} V at {low_at}" if low is not None else "n/a",
+                f"{cell(result['static_tt'], 3)} / {cell(result['static_ss'], 3)} nA",
+                f"{cell(static, 3)} nA at {static_at}",
+                f"{cell(settle, 2)} ns at {settle_at}",
+            ]
         lines.append("   * - " + "\n     - ".join(values))
     return "\n".join(lines) + "\n"
 
@@ -296,8 +329,8 @@ def main(argv=None):
         chosen = EXTRACTED if args.extracted else CANDIDATES
         try:
             rows = read_results(Path(args.out) / "results.csv")
-            print(rst_table(rows, [candidate.name for candidate in chosen],
-                            {candidate.name: candidate.title for candidate in chosen}), end="")
+            print(rst_table(rows, chosen, "main"))
+            print(rst_table(rows, chosen, "levels"), end="")
         except StudyError as error:
             print(f"boxa study: {error}", file=sys.stderr)
             return 1

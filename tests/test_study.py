@@ -24,7 +24,7 @@ def rows_for(candidate, changes=None):
     for corner, temp in CONDITIONS:
         row = {field: "" for field in study.FIELDS}
         row.update(candidate=candidate, corner=corner, temp=temp, errors=0, settle_ns=0.3, static_na=0.03,
-                   lowest_high=1.8, highest_low=0.0, failed_edges=0, worst_ps=200.0, worst_arc="A rise",
+                   lowest_high=study.CORNERS[corner], highest_low=0.0, failed_edges=0, worst_ps=200.0, worst_arc="A rise",
                    energy_fj=20.0, seconds=1.0)
         row.update((changes or {}).get((corner, temp), {}))
         rows.append(row)
@@ -126,8 +126,20 @@ def test_a_candidate_with_no_nodes_has_no_swing(tmp_path):
 
 def test_table_has_a_row_per_candidate(tmp_path):
     rows = rows_for("a") + rows_for("b", {("sf", 25): {"errors": 2}})
-    text = study.rst_table(study.read_results(write(tmp_path / "r.csv", rows)), ["a", "b"],
-                           {"a": "stage a", "b": "stage b"})
+    chosen = [study.Candidate("a", "stage a", transistors=16, sites="12"),
+              study.Candidate("b", "stage b", transistors=18, sites="14")]
+    text = study.rst_table(study.read_results(write(tmp_path / "r.csv", rows)), chosen)
     assert text.count("   * - ") == 3
-    assert "stage a\n     - none" in text
-    assert "stage b\n     - sf 25 C" in text
+    assert "stage a\n     - 16\n     - 12\n     - none" in text
+    assert "stage b\n     - 18\n     - 14\n     - sf 25 C" in text
+
+
+@pytest.mark.parametrize("tt_high, ss_high, drop, where", [
+    (1.71, 1.52, 0.09, "tt 25 C"),     # drops of 0.09 V at tt and 0.08 V at ss
+    (1.75, 1.50, 0.10, "ss 25 C"),     # drops of 0.05 V at tt and 0.10 V at ss
+])
+def test_drop_below_supply_takes_each_corner_supply(tmp_path, tt_high, ss_high, drop, where):
+    rows = rows_for("x", {("tt", 25): {"lowest_high": tt_high}, ("ss", 25): {"lowest_high": ss_high}})
+    result = study.summary(study.read_results(write(tmp_path / "r.csv", rows)), "x")
+    assert result["drop"][1] == where
+    assert abs(result["drop"][0] - drop) < 1e-9

@@ -44,3 +44,8 @@ pins = { A = "A", B = "B", X = "X" }
 [[counterpart]]
 cell = "case__xnor2_1"
 pins = { A = "A", B = "B", Y = "XN" }
+
+[aim]
+delay_ratio  = 2.0
+energy_ratio = 1.0
+sites        = 10

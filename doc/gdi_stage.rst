@@ -1,0 +1,168 @@
+..
+   ----------------------------------------------------------------------------
+   gdi_stage.rst: schematic study of the XOR/XNOR stage
+   ----------------------------------------------------------------------------
+
+=========================
+Boxa XOR/XNOR Stage Study
+=========================
+
+The XOR/XNOR stage of Boxa drives its XOR node ``xr`` from two GDI cells
+in parallel. One has its gates on A, the other on the inverse ``an``, and
+both take their sources from the B inverter (``bn``) and the B buffer
+(``bb``), so that ``xr = A ? bn : bb``. Whatever level ``xr`` must take, a
+pfet and an nfet pass it together, so the node swings from rail to rail
+with every bulk on VPB or VNB and needs no restorer. An inverter makes
+``xnr`` from ``xr``, and output inverters drive X and XN. boxa_xnx2_1 is
+drawn on this stage, and boxa_fa_1 is to be built on it.
+
+The stage was chosen by the schematic study below, run before the cell
+was drawn, and then checked on the extracted netlist of the drawn cell.
+
+1. Candidates
+=============
+
+Five stages were compared with the kit's xor2_1 and xnor2_1. Each keeps
+every GDI source an internal node driven from the rails (the architecture,
+section 2.1, rule 7), and each has A, B and output inverters around its
+core. The decks are in ``benches/study/`` and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Deck
+     - Stage
+   * - ``latch_drawn.sp``
+     - GDI cells on A for ``xr`` and ``xnr``, a full cross-coupled latch
+       of minimum devices, and high-threshold GDI pfets, as boxa_xnx2_1
+       was first drawn.
+   * - ``latch_weak.sp``
+     - The same with 0.50 um restorer nfets and standard-threshold GDI
+       pfets, so that the pass path can overpower the latch.
+   * - ``cpl_platch.sp``
+     - An nfet pass network on A and ``an`` with a cross-coupled pfet
+       pair that lifts the degraded highs.
+   * - ``tg_pair.sp``
+     - Two GDI cells per node, gates on A and ``an``, for ``xr`` and for
+       ``xnr``: eight pass devices.
+   * - ``tg_single.sp``
+     - Two GDI cells for ``xr`` only, and an inverter for ``xnr``: four
+       pass devices.
+
+The three stages without a latch carry the buffer and output sizing of
+the drawn cell: 0.80 um pfets in the A, B and B buffer inverters, a
+0.65 um pfet in the X inverter and minimum devices elsewhere. The two latch
+stages keep the sizing of the first drawn cell and of the first probe.
+
+2. Method
+=========
+
+Each stage runs on its schematic with the kit's combined models at tt
+(1.80 V), ss (1.60 V), ff (1.95 V), sf and fs (1.80 V), each at -40 C,
+25 C and 100 C: 15 conditions, one ngspice run each, one thread per run
+and one folder per run. One transient drives every ordered pair of
+different input vectors with 10 ns holds, ramps of the kit's index-2
+transition (53.1 ps from 20% to 80% on a straight ramp) and the kit's
+index-2 load (2.68 fF) on each output. Gear integration is used, because
+with the trapezoidal method the source currents of an idle cell rang by
+several hundred nA.
+
+The figures are those of the truth bench and the comparison bench
+(``boxa.measure``), taken from the one transient:
+
+- errors are holds after the first whose outputs end more than 10% from
+  the right rail, and an edge that fails is a single-input step on which
+  an output does not cross half the supply;
+- the worst delay is taken from 50% of the input to 50% of the output over
+  every single-input edge in every side state, and the energy is the mean
+  over those edges of the energy from VPWR and the input pins;
+- the high below supply is the largest drop of a high ``xr`` or ``xnr``
+  under the corner's supply, the highest low the highest low level, each
+  sampled at the end of a hold;
+- static current is the current out of VPWR and out of every input held
+  high at the end of each hold, the largest over the holds.
+
+Widths are drawn where a cell was drawn, read from the kit's LEF for the
+kit pair, and otherwise counted from gate columns and diffusion breaks
+(section 4).
+
+The tables of section 3 were made by ``python -m boxa.study`` and
+``python -m boxa.study --table`` at commit COMMIT, on 8 cores with 5
+workers.
+
+3. Results
+==========
+
+The table below gives the failing conditions, transistors, width and
+delay of each stage. The tt and ss columns give the worst delay at tt 25 C
+with the energy per input edge, and the worst delay at ss 100 C.
+
+STUDY_MAIN
+
+The levels, static current and settling of each stage are given below,
+each as the worst over the 15 conditions.
+
+STUDY_LEVELS
+
+The first drawn cell fails at seven of the 15 conditions. At -40 C and at
+sf its high-threshold GDI pfets, in series with the B buffer's pfet, do not
+overpower the restorer nfet, so the latch holds its old state and draws
+tens of uA. Long restorer nfets and standard-threshold pass pfets make the
+latch lose everywhere, but the fight still costs 0.9 ns at sf -40 C, about
+40% more energy than the stages without a latch, and 169 nA at ff 100 C.
+The three stages without a latch work at every condition, within 20% of
+each other in delay and 10% in energy, at about 1.6 times the delay and
+the energy of the kit pair on its schematic.
+
+4. Choice
+=========
+
+The stage chosen is ``tg_single``, two GDI cells on ``xr`` and an inverter
+for ``xnr``. The three stages without a latch differ little in delay and
+energy, so the choice follows the library's goal of least area:
+
+- ``tg_single`` has four pass devices and was drawn in 12 sites
+  (boxa_xnx2_1).
+- ``tg_pair`` has eight pass devices and two joined nodes. By the contact
+  placement that the drawn cell needed, each of its four GDI columns
+  needs a diffusion break beside it, which gives nine columns and four
+  breaks, 14 sites. It was not drawn.
+- ``cpl_platch`` has nine nfets and seven pfets. The template puts a pfet
+  and an nfet in every gate column, so it cannot be drawn without two
+  unused pfets, and by column count it takes 11 sites or more. Its pfet
+  pair also fights the pass path on every edge, which rule 6 allows only
+  with margin at every corner.
+- ``latch_weak`` needs 0.50 um gates, which the template does not draw,
+  and would be no narrower than the 13 sites of the first cell.
+
+The cost of ``tg_single`` is one more inverter delay on X, which is why
+its worst arc ends on X.
+
+5. The Drawn Cell
+=================
+
+boxa_xnx2_1 has eight gate columns and three diffusion breaks in 12 sites.
+The 10-site aim is missed. A gate contact on a track collides with any
+other net's li1 in the slots on either side, and the p and n contacts of
+``xr`` must be joined across every track. The two GDI columns beside the
+``xr`` slot therefore take their contacts on break halves, at a cost of
+two breaks. The A, B and B buffer pfets are 0.80 um and the X pfet is
+0.65 um, which were chosen by trial runs of the extracted netlist with
+those devices widened. The trial decks are not kept; the figures below are
+those of the drawn cell.
+
+The table below gives the drawn cell and the kit pair, both as
+``signoff extract`` writes them, over the same 15 conditions. It was made
+by ``python -m boxa.study --extracted --out build/study_extracted`` and
+the same with ``--table``, at commit COMMIT.
+
+EXTRACTED_MAIN
+
+EXTRACTED_LEVELS
+
+On the extracted netlists the cell is about 1.9 times as slow as the kit
+pair at tt and uses about 1.2 times its energy, where the schematics gave
+1.6 times for both, because its five internal nodes each carry 1 fF to
+1.6 fF of wiring. The comparison at the sign-off corners is in
+``reports/kit_comparison.md``.

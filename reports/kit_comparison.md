@@ -23,7 +23,7 @@ The widths below are read from the committed LEF of boxa_xnx2_1 and from the kit
 
 | Cell                     | Width (um) | Sites |
 |--------------------------|------------|-------|
-| boxa_xnx2_1              | 5.98       | 13    |
+| boxa_xnx2_1              | 5.52       | 12    |
 | sky130_fd_sc_hd__xor2_1  | 3.22       | 7     |
 | sky130_fd_sc_hd__xnor2_1 | 3.22       | 7     |
 
@@ -33,8 +33,8 @@ The worst delay of each cell over every arc of the bench is given below, with th
 
 | Corner | boxa_xnx2_1 (ps) | xor2_1 (ps) | xnor2_1 (ps) | Ratio |
 |--------|------------------|-------------|--------------|-------|
-| tt     | 751.1            | 163.4       | 144.6        | 4.60  |
-| ss     | 830.0            | 243.5       | 205.4        | 3.41  |
+| tt     | 312.0            | 163.4       | 144.6        | 1.91  |
+| ss     | 521.3            | 243.4       | 205.4        | 2.14  |
 
 ### 1.3 Energy
 
@@ -42,18 +42,18 @@ The energy per input edge is given below for boxa_xnx2_1 and for the counterpart
 
 | Corner | boxa_xnx2_1 (fJ) | From its inputs (fJ) | Kit cells (fJ) | From their inputs (fJ) | Ratio |
 |--------|------------------|----------------------|----------------|------------------------|-------|
-| tt     | 80.7             | 0.23                 | 31.1           | 1.04                   | 2.60  |
-| ss     | 47.5             | 0.20                 | 25.4           | 0.90                   | 1.87  |
+| tt     | 36.6             | 0.54                 | 31.1           | 1.04                   | 1.18  |
+| ss     | 29.4             | 0.47                 | 25.4           | 0.90                   | 1.15  |
 
 ### 1.4 Aims
 
-The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the delay and energy aims.
+The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the energy aim.
 
 | Aim    | Figure                                                | Bound      | Reached | Result |
 |--------|-------------------------------------------------------|------------|---------|--------|
-| delay  | worst delay over the slower counterpart's             | at most 2  | 4.60    | missed |
-| energy | energy per input edge over the counterparts' together | at most 1  | 2.60    | missed |
-| width  | sites over the counterparts' side by side             | at most 14 | 13      | met    |
+| delay  | worst delay over the slower counterpart's             | at most 2  | 1.91    | met    |
+| energy | energy per input edge over the counterparts' together | at most 1  | 1.18    | missed |
+| width  | sites over the counterparts' side by side             | at most 14 | 12      | met    |
 
 ### 1.5 Bench Check
 
@@ -62,7 +62,7 @@ The bench is checked by its own worst delay of xor2_1 against the largest cell_r
 | Corner | Liberty                       | Bench (ps) | Liberty (ps) | Difference (%) |
 |--------|-------------------------------|------------|--------------|----------------|
 | tt     | sky130_fd_sc_hd__tt_025C_1v80 | 163.4      | 156.1        | +4.7           |
-| ss     | sky130_fd_sc_hd__ss_100C_1v60 | 243.5      | 282.6        | -13.8          |
+| ss     | sky130_fd_sc_hd__ss_100C_1v60 | 243.4      | 282.6        | -13.8          |
 
 ### 1.6 Sign-off Rows
 
@@ -70,16 +70,16 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 | Row                     | Corner | Result           | Figure (bound)                        |
 |-------------------------|--------|------------------|---------------------------------------|
-| `compare_delay_xnx2_1`  | tt     | missed (stretch) | 4.59601 (at most 2)                   |
-| `compare_energy_xnx2_1` | tt     | missed (stretch) | 2.59683 (at most 1)                   |
-| `compare_kit_xnx2_1`    | tt     | met              | 4.67079 % (at least -10, at most 10)  |
-| `compare_kit_xnx2_1`    | ss     | missed           | -13.8364 % (at least -10, at most 10) |
+| `compare_delay_xnx2_1`  | tt     | met (stretch)    | 1.90909 (at most 2)                   |
+| `compare_energy_xnx2_1` | tt     | missed (stretch) | 1.17824 (at most 1)                   |
+| `compare_kit_xnx2_1`    | tt     | met              | 4.67078 % (at least -10, at most 10)  |
+| `compare_kit_xnx2_1`    | ss     | missed           | -13.8418 % (at least -10, at most 10) |
 | `compare_switch_xnx2_1` | tt     | met              | 0 arcs (at most 0)                    |
 | `compare_switch_xnx2_1` | ss     | met              | 0 arcs (at most 0)                    |
 
 ## 2. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit 7ced525, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit d9f9dab with uncommitted changes in the tree, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

@@ -18,7 +18,7 @@ VIEWS   := lef cdl verilog
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv views commit-views test rebuild signoff check clean
+.PHONY: all venv views commit-views test rebuild signoff check clean report study
 
 # ----------------------------------------------------------------------------
 # Environments
@@ -62,43 +62,42 @@ view-%: layout-%
 	$(PY) -m boxa lef $*
 	$(PY) -m boxa verilog $*
 
-# Truth bench decks, written from each cell table
+# Bench decks, written from each cell table: a truth bench for every cell
+# and a comparison bench for every cell with kit counterparts
+COMPARED := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^\[\[counterpart\]\]' cells/*/cell.toml))
+
 ifeq ($(CELL),)
-views: $(addprefix truth-,$(CELLS))
+views: $(addprefix truth-,$(CELLS)) $(addprefix compare-,$(COMPARED))
 endif
 
 truth-%: venv
 	$(PY) -m boxa truth $*
 
+compare-%: venv
+	$(PY) -m boxa compare $*
+
 # Committed copies of the generated views
 commit-views:
 	for view in $(VIEWS); do mkdir -p $$view; cp build/$$view/* $$view/; done
 	mkdir -p lib && cp build/lib/*.lib lib/
-	mkdir -p benches && cp build/benches/truth_*.sp benches/
+	mkdir -p benches && cp build/benches/*.sp benches/
 
 # ----------------------------------------------------------------------------
-# Kit comparison
+# Reports
 # ----------------------------------------------------------------------------
-
-COMPARED := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^\[\[counterpart\]\]' cells/*/cell.toml))
-
-.PHONY: commit-benches report
-
-ifeq ($(CELL),)
-views: $(addprefix bench-,$(COMPARED))
-endif
-
-bench-%: venv
-	$(PY) -m boxa compare $*
-
-commit-views: commit-benches
-
-commit-benches:
-	mkdir -p benches && cp build/benches/compare_*.sp benches/
 
 # Runs the comparison bench at tt and ss through signoff sim
 report: views
 	$(PY) -m boxa compare --report
+
+# Stage study of doc/gdi_stage.rst: the candidate schematics, then the drawn
+# cell and the kit pair as extracted, 15 conditions each
+study: views
+	$(PY) -m boxa.study
+	signoff extract signoff/boxa.toml boxa_xnx2_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1
+	$(PY) -m boxa.study --extracted --out build/study_extracted
+	$(PY) -m boxa.study --table
+	$(PY) -m boxa.study --table --extracted --out build/study_extracted
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -202,17 +202,7 @@ def deck(bench):
             lines.append(f"{instance.name} {' '.join(instance.nets)} {instance.cell}")
             for net in instance.loads:
                 lines.append(f"c{net} {net} 0 {load:.7g}f")
-    lines += [
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=gear",
-        f"tran {MAX_STEP_PS:g}p {stop:g}n 0 {MAX_STEP_PS:g}p",
-        f"wrdata {DATA} " + " ".join(bench.columns),
-        ".endc",
-        ".end",
-    ]
+    lines += stimulus.transient(stop, MAX_STEP_PS, DATA, bench.columns, step_ps=MAX_STEP_PS)
     return "\n".join(lines) + "\n"
 
 

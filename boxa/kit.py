@@ -77,8 +77,8 @@ def subckt_ports(path, cell):
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 
-def lef_width(path, macro):
-    """Width of a MACRO in um, from its SIZE statement."""
+def lef_size(path, macro):
+    """Width and height of a MACRO as written in its SIZE statement."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such LEF")
@@ -90,12 +90,18 @@ def lef_width(path, macro):
     size = SIZE.search(found.group(1))
     if size is None:
         raise KitError(f"{path}: MACRO {macro} has no SIZE")
+    return size.group(1), size.group(2)
+
+
+def lef_width(path, macro):
+    """Width of a MACRO in um, from its SIZE statement."""
+    text, _ = lef_size(path, macro)
     try:
-        width = float(size.group(1))
+        width = float(text)
     except ValueError:
-        raise KitError(f"{path}: MACRO {macro} has width {size.group(1)!r}") from None
+        raise KitError(f"{path}: MACRO {macro} has width {text!r}") from None
     if not math.isfinite(width) or width <= 0:
-        raise KitError(f"{path}: MACRO {macro} has width {size.group(1)}")
+        raise KitError(f"{path}: MACRO {macro} has width {text}")
     return width
 
 

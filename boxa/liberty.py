@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from boxa.cell import CellTableError, load, render
+from boxa.kit import KitError, lef_size
 
 
 class LibertyError(Exception):
@@ -41,25 +41,18 @@ PG_PINS = {
 # Cell areas from LEF
 # ----------------------------------------------------------------------------
 
-SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
-
 
 def lef_area(path, cell):
     if not path.is_file():
         raise LibertyError(f"{path}: no LEF for {cell}; build it with python -m boxa lef {cell}")
-    text = path.read_text()
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
-                      text, re.M | re.S)
-    if macro is None:
-        raise LibertyError(f"{path}: no MACRO {cell}")
-    size = SIZE.search(macro.group(1))
-    if size is None:
-        raise LibertyError(f"{path}: MACRO {cell} has no SIZE")
     try:
-        width, height = Decimal(size.group(1)), Decimal(size.group(2))
+        width, height = lef_size(path, cell)
+    except KitError as error:
+        raise LibertyError(str(error)) from None
+    try:
+        return Decimal(width) * Decimal(height)
     except InvalidOperation:
-        raise LibertyError(f"{path}: SIZE {size.group(1)} BY {size.group(2)} is not a number pair")
-    return width * height
+        raise LibertyError(f"{path}: SIZE {width} BY {height} is not a number pair") from None
 
 
 # ----------------------------------------------------------------------------

@@ -100,3 +100,20 @@ def pwl_source(name, node, levels, hold_ns, ramp_ps, high="{vdd}"):
         lines.append("+ " + " ".join(values[start:start + 6]))
     lines[-1] += ")"
     return lines
+
+
+def transient(stop_ns, max_step_ps, data, columns, step_ps=1.0, usage=None):
+    """The .control block of a bench: a gear transient and a wrdata table of the columns."""
+    # Gear keeps the idle supply current from ringing as it does under the trapezoidal method
+    lines = [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=gear",
+        f"tran {step_ps:g}p {stop_ns:g}n 0 {max_step_ps:g}p",
+        f"wrdata {data} " + " ".join(columns),
+    ]
+    if usage:
+        lines.append(f"rusage {usage}")
+    return lines + [".endc", ".end"]

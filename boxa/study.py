@@ -119,16 +119,8 @@ def deck(candidate, corner, temp, pdk_root):
         f"xdut a b vgnd vgnd vpwr vpwr x xn {subckt(candidate)}",
         f"cx  x  0 {load}f",
         f"cxn xn 0 {load}f",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10 method=gear",
-        f"tran 1p {stop}n 0 {MAX_STEP_PS}p",
-        "wrdata wave.dat " + " ".join(columns(candidate)),
-        "rusage totaltime",
-        ".endc",
-        ".end",
     ]
+    lines += stimulus.transient(stop, MAX_STEP_PS, "wave.dat", columns(candidate), usage="totaltime")
     return "\n".join(lines) + "\n"
 
 
@@ -139,7 +131,7 @@ def deck(candidate, corner, temp, pdk_root):
 def run_one(job):
     candidate, corner, temp, folder, pdk_root = job
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     (folder / "run.sp").write_text(deck(candidate, corner, temp, pdk_root))
     wave = folder / "wave.dat"
     if wave.exists():

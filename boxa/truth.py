@@ -115,19 +115,7 @@ def deck(table):
     for pin in table.outputs:
         lines.append(f"c{net[pin.name]} {net[pin.name]} 0 {stimulus.INDEX2_LOAD_FF}f")
 
-    # Gear keeps the idle supply current from ringing under the trapezoidal method
-    lines += [
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=gear",
-        f"tran 1p {stop_ns:g}n 0 {MAX_STEP_PS}p",
-        f"wrdata {WAVE} " + " ".join(columns(table)),
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
+    lines += stimulus.transient(stop_ns, MAX_STEP_PS, WAVE, columns(table), usage="time")
     return "\n".join(lines) + "\n"
 
 

@@ -52,8 +52,9 @@ core. The decks are in ``benches/study/`` and are listed below.
 
 The three stages without a latch carry the buffer and output sizing of
 the drawn cell: 0.80 um pfets in the A, B and B buffer inverters, a
-0.65 um pfet in the X inverter and minimum devices elsewhere. The two latch
-stages keep the sizing of the first drawn cell and of the first probe.
+0.65 um pfet in the X inverter and minimum devices elsewhere. The first
+latch stage keeps the sizing of the first drawn cell, and the weakened one
+has 0.65 um output pfets.
 
 2. Method
 =========
@@ -88,8 +89,8 @@ kit pair, and otherwise counted from gate columns and diffusion breaks
 (section 4).
 
 The tables of section 3 were made by ``python -m boxa.study`` and
-``python -m boxa.study --table`` at commit COMMIT, on 8 cores with 5
-workers.
+``python -m boxa.study --table`` at commit 462b277 (``make study``), on
+8 cores with 8 workers.
 
 3. Results
 ==========
@@ -98,22 +99,118 @@ The table below gives the failing conditions, transistors, width and
 delay of each stage. The tt and ss columns give the worst delay at tt 25 C
 with the energy per input edge, and the worst delay at ss 100 C.
 
-STUDY_MAIN
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Transistors
+     - Width (sites)
+     - Fails at
+     - tt 25 C
+     - ss 100 C
+     - Worst delay
+   * - kit xor2_1 and xnor2_1
+     - 20
+     - 14, kit LEF
+     - none
+     - 121 ps, 22.5 fJ
+     - 175 ps
+     - 219 ps at ss -40 C
+   * - GDI on A, full latch, as first drawn
+     - 16
+     - 13, drawn
+     - tt -40 C, ss -40 C, ff -40 C, ff 25 C, sf -40 C, sf 25 C, sf 100 C
+     - 441 ps, 47.0 fJ
+     - 481 ps
+     - 818 ps at ss 25 C
+   * - GDI on A, latch with 0.50 um restorer nfets, pfet_01v8 pass
+     - 16
+     - 13 or more, not drawable
+     - none
+     - 295 ps, 37.6 fJ
+     - 438 ps
+     - 924 ps at sf -40 C
+   * - nfet pass network, cross-coupled pfet pair
+     - 16
+     - 11 or more, not drawable
+     - none
+     - 191 ps, 24.1 fJ
+     - 294 ps
+     - 326 ps at ss -40 C
+   * - two GDI cells per node, gates on A and its inverse
+     - 18
+     - 14, counted
+     - none
+     - 193 ps, 23.0 fJ
+     - 297 ps
+     - 329 ps at ss -40 C
+   * - one two-GDI node, complement by an inverter
+     - 16
+     - 12, drawn
+     - none
+     - 197 ps, 22.8 fJ
+     - 307 ps
+     - 384 ps at ss -40 C
 
 The levels, static current and settling of each stage are given below,
 each as the worst over the 15 conditions.
 
-STUDY_LEVELS
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - High below supply
+     - Highest low
+     - Static tt 25 C / ss 100 C
+     - Static, worst
+     - Latest settle
+   * - kit xor2_1 and xnor2_1
+     - n/a
+     - n/a
+     - 4.554 / 6.021 nA
+     - 6.023 nA at sf 100 C
+     - 0.40 ns at ss -40 C
+   * - GDI on A, full latch, as first drawn
+     - 1.698 V at sf -40 C
+     - 1.950 V at ff -40 C
+     - 0.027 / 0.020 nA
+     - 162070.331 nA at ff 25 C
+     - 10.00 ns at tt -40 C
+   * - GDI on A, latch with 0.50 um restorer nfets, pfet_01v8 pass
+     - 0.001 V at ff 100 C
+     - 0.000 V at tt -40 C
+     - 0.584 / 3.546 nA
+     - 168.509 nA at ff 100 C
+     - 1.03 ns at sf -40 C
+   * - nfet pass network, cross-coupled pfet pair
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.026 / 0.019 nA
+     - 0.630 nA at ff 100 C
+     - 0.48 ns at ss -40 C
+   * - two GDI cells per node, gates on A and its inverse
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.033 / 0.025 nA
+     - 0.682 nA at ff 100 C
+     - 0.49 ns at ss -40 C
+   * - one two-GDI node, complement by an inverter
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.028 / 0.020 nA
+     - 0.630 nA at ff 100 C
+     - 0.51 ns at ss -40 C
 
 The first drawn cell fails at seven of the 15 conditions. At -40 C and at
 sf its high-threshold GDI pfets, in series with the B buffer's pfet, do not
 overpower the restorer nfet, so the latch holds its old state and draws
-tens of uA. Long restorer nfets and standard-threshold pass pfets make the
-latch lose everywhere, but the fight still costs 0.9 ns at sf -40 C, about
-40% more energy than the stages without a latch, and 169 nA at ff 100 C.
-The three stages without a latch work at every condition, within 20% of
-each other in delay and 10% in energy, at about 1.6 times the delay and
-the energy of the kit pair on its schematic.
+up to 160 uA. Long restorer nfets and standard-threshold pass pfets make
+the latch lose everywhere, but the fight still costs 0.9 ns at sf -40 C,
+about 60% more energy than the stages without a latch, and 169 nA at
+ff 100 C. The three stages without a latch work at every condition,
+within 20% of each other in worst delay and 6% in energy. On the
+schematics they take about 1.6 times the delay of the kit pair and about
+its energy.
 
 4. Choice
 =========
@@ -155,14 +252,57 @@ those of the drawn cell.
 The table below gives the drawn cell and the kit pair, both as
 ``signoff extract`` writes them, over the same 15 conditions. It was made
 by ``python -m boxa.study --extracted --out build/study_extracted`` and
-the same with ``--table``, at commit COMMIT.
+the same with ``--table``, at commit 462b277 (``make study``).
 
-EXTRACTED_MAIN
+.. list-table::
+   :header-rows: 1
 
-EXTRACTED_LEVELS
+   * - Stage
+     - Transistors
+     - Width (sites)
+     - Fails at
+     - tt 25 C
+     - ss 100 C
+     - Worst delay
+   * - kit xor2_1 and xnor2_1, extracted
+     - 20
+     - 14
+     - none
+     - 163 ps, 31.1 fJ
+     - 243 ps
+     - 297 ps at ss -40 C
+   * - boxa_xnx2_1, extracted
+     - 16
+     - 12
+     - none
+     - 312 ps, 36.5 fJ
+     - 521 ps
+     - 650 ps at ss -40 C
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - High below supply
+     - Highest low
+     - Static tt 25 C / ss 100 C
+     - Static, worst
+     - Latest settle
+   * - kit xor2_1 and xnor2_1, extracted
+     - n/a
+     - n/a
+     - 10.673 / 11.477 nA
+     - 11.477 nA at ss 100 C
+     - 0.50 ns at ss -40 C
+   * - boxa_xnx2_1, extracted
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.028 / 0.029 nA
+     - 0.639 nA at ff 100 C
+     - 0.80 ns at ss -40 C
 
 On the extracted netlists the cell is about 1.9 times as slow as the kit
 pair at tt and uses about 1.2 times its energy, where the schematics gave
-1.6 times for both, because its five internal nodes each carry 1 fF to
-1.6 fF of wiring. The comparison at the sign-off corners is in
-``reports/kit_comparison.md``.
+1.6 times the delay and the same energy, because its five internal nodes
+each carry 0.9 fF to 1.6 fF of wiring in the extracted netlist. The
+comparison at the sign-off corners is in ``reports/kit_comparison.md``.

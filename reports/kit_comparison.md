@@ -47,13 +47,14 @@ The energy per input edge is given below for boxa_xnx2_1 and for the counterpart
 
 ### 1.4 Aims
 
-The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the energy aim.
+The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the energy and width aims.
 
 | Aim    | Figure                                                | Bound      | Reached | Result |
 |--------|-------------------------------------------------------|------------|---------|--------|
 | delay  | worst delay over the slower counterpart's             | at most 2  | 1.91    | met    |
 | energy | energy per input edge over the counterparts' together | at most 1  | 1.18    | missed |
-| width  | sites over the counterparts' side by side             | at most 14 | 12      | met    |
+| width  | sites                                                 | at most 10 | 12      | missed |
+| bound  | sites over the counterparts' side by side             | at most 14 | 12      | met    |
 
 ### 1.5 Bench Check
 
@@ -79,7 +80,7 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 ## 2. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit d9f9dab with uncommitted changes in the tree, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit 462b277, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

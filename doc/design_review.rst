@@ -207,9 +207,10 @@ of the plan as revised after it. They are listed below.
      - Medium
      - The comparison bench reports energy per input edge from VPWR and
        the input pins (the architecture, sections 5 and 7).
-     - The comparison bench, its tests and ``reports/kit_comparison.md``.
-       Liberty energy is open, issue 4, and is written from the supplies
-       alone (finding 19).
+     - The comparison bench, its tests and ``reports/kit_comparison.md``,
+       and ``tests/test_energy_sim.py``, which holds the energy measure on a
+       kit inverter driving 100 fF to half of C V^2. Liberty energy is open,
+       issue 4, and is written from the supplies alone (finding 19).
    * - 15
      - The restorer fights the pass path
      - The first boxa_xnx2_1 failed to switch at tt -40 C, ss -40 C and

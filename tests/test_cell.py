@@ -133,3 +133,50 @@ def test_malformed_function_is_rejected(function):
 def test_missing_input_value_is_rejected():
     with pytest.raises(FunctionError, match="no value given for pin B"):
         evaluate("A & B", {"A": 1})
+
+
+# ----------------------------------------------------------------------------
+# Internal nodes and kit counterparts
+# ----------------------------------------------------------------------------
+
+COUNTERPART = '\n[[counterpart]]\ncell = "nokit__cell"\npins = { P = "Y" }\n'
+
+
+def test_nodes_and_counterparts_load(tmp_path):
+    path = tmp_path / "cell.toml"
+    path.write_text(CASE.read_text() + COUNTERPART)
+    table = load(path)
+    assert table.nodes["x0"].function == "A & B"
+    assert evaluate(table.nodes["x0"].tree, {"A": 1, "B": 1, "C": 0}) == 1
+    assert table.counterparts[0].cell == "nokit__cell" and table.counterparts[0].pins == {"P": "Y"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nfunction = "A & Y"'), "Y, which is not an input"),
+    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nfunction = "A &"'), "does not parse"),
+    (('[node.x0]\nfunction = "A & B"', '[node.Y]\nfunction = "A & B"'), "must be an internal net name"),
+    (('[node.x0]\nfunction = "A & B"', '[node.x1]\nfunction = "A & B"'), "names no [node.NAME] entry"),
+    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nlevel = 1'), "needs a function string"),
+])
+def test_bad_node_is_rejected(tmp_path, change, message):
+    text = CASE.read_text()
+    assert change[0] in text
+    path = tmp_path / "cell.toml"
+    path.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(CellTableError) as error:
+        load(path)
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("counterpart, message", [
+    ('\n[[counterpart]]\ncell = "nokit__cell"\npins = { P = "VPWR" }\n', "which is no signal pin"),
+    ('\n[[counterpart]]\ncell = "nokit__cell"\npins = { P = "Q" }\n', "which is no signal pin"),
+    ('\n[[counterpart]]\ncell = "nokit__cell"\npins = {}\n', "pins must map kit pins"),
+    ('\n[[counterpart]]\npins = { P = "Y" }\n', "needs a cell name"),
+])
+def test_bad_counterpart_is_rejected(tmp_path, counterpart, message):
+    path = tmp_path / "cell.toml"
+    path.write_text(CASE.read_text() + counterpart)
+    with pytest.raises(CellTableError) as error:
+        load(path)
+    assert message in str(error.value)

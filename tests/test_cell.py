@@ -71,6 +71,11 @@ def test_missing_table_is_rejected(tmp_path):
      'a VPB supply needs use = "power"'),
     (('"Y", "X"]', '"Y", "X", "A"]'), "ports lists A more than once"),
     (('drive   = 1', 'drive   = 0'), "drive must be a positive integer"),
+    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nfunction = "A & Y"'), "Y, which is not an input"),
+    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nfunction = "A &"'), "does not parse"),
+    (('[node.x0]\nfunction = "A & B"', '[node.Y]\nfunction = "A & B"'), "must be an internal net name"),
+    (('[node.x0]\nfunction = "A & B"', '[node.x1]\nfunction = "A & B"'), "names no [node.NAME] entry"),
+    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nlevel = 1'), "needs a function string"),
 ])
 def test_inconsistent_table_is_rejected(tmp_path, change, message):
     text = CASE.read_text()
@@ -149,23 +154,6 @@ def test_nodes_and_counterparts_load(tmp_path):
     assert table.nodes["x0"].function == "A & B"
     assert evaluate(table.nodes["x0"].tree, {"A": 1, "B": 1, "C": 0}) == 1
     assert table.counterparts[0].cell == "nokit__cell" and table.counterparts[0].pins == {"P": "Y"}
-
-
-@pytest.mark.parametrize("change, message", [
-    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nfunction = "A & Y"'), "Y, which is not an input"),
-    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nfunction = "A &"'), "does not parse"),
-    (('[node.x0]\nfunction = "A & B"', '[node.Y]\nfunction = "A & B"'), "must be an internal net name"),
-    (('[node.x0]\nfunction = "A & B"', '[node.x1]\nfunction = "A & B"'), "names no [node.NAME] entry"),
-    (('[node.x0]\nfunction = "A & B"', '[node.x0]\nlevel = 1'), "needs a function string"),
-])
-def test_bad_node_is_rejected(tmp_path, change, message):
-    text = CASE.read_text()
-    assert change[0] in text
-    path = tmp_path / "cell.toml"
-    path.write_text(text.replace(change[0], change[1], 1))
-    with pytest.raises(CellTableError) as error:
-        load(path)
-    assert message in str(error.value)
 
 
 @pytest.mark.parametrize("counterpart, message", [

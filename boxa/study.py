@@ -111,7 +111,7 @@ def deck(candidate, corner, temp, pdk_root):
         "vvpwr vpwr 0 {vdd}",
         "vvgnd vgnd 0 0",
     ]
-    for pin, bit in zip(INPUTS, range(len(INPUTS))):
+    for bit, pin in enumerate(INPUTS):
         levels = [vector[bit] for vector in sequence]
         lines += stimulus.pwl_source(f"v{pin.lower()}", pin.lower(), levels, HOLD_NS, ramp)
     load = stimulus.INDEX2_LOAD_FF
@@ -138,8 +138,7 @@ def run_one(job):
         wave.unlink()
     began = time.monotonic()
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=600)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - began
     if done.returncode != 0:
         raise StudyError(f"{folder}: ngspice exited {done.returncode}")

@@ -229,9 +229,10 @@ of the plan as revised after it. They are listed below.
      - Medium
      - Each bound is the counterpart measured the same way,
        (0.46 N + 0.38) x 3.20 um for N sites (the architecture, section 2).
-     - The locked area rows in every signoff run. area_xnx2_1 passes at
-       18.88 um2 (12 sites) against 21.824 um2, and the unit test that
-       stood in for it was removed.
+     - The locked area rows in every signoff run. area_xnx2_1 passed at
+       18.88 um2 (12 sites) against 21.824 um2 in ``signoff run
+       signoff/boxa.toml`` on a clean clone of commit 79dde8c, and the unit
+       test that stood in for it was removed.
    * - 17
      - The truth rows missed the skew corners and measured no margin
      - The first cell failed at sf 25 C and a slow fight could still end
@@ -273,7 +274,8 @@ of the plan as revised after it. They are listed below.
      - Every bound is at most twice the worst state, rounded down, and a
        locked bound is never raised (the architecture, section 7).
      - The locked static rows in every signoff run; static_ss_xnx2_1
-       passes at 0.029 nA against 11 nA.
+       passed at 0.029 nA against 11 nA in ``signoff run
+       signoff/boxa.toml`` on a clean clone of commit 79dde8c.
    * - 21
      - An out_of_reach area row can never be released
      - A cell granted out_of_reach still holds its pending row, and no

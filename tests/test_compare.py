@@ -240,24 +240,18 @@ def test_post_file_cut_at_a_line_end_fails(tmp_path, monkeypatch, capsys):
     assert_fails(post(monkeypatch, tmp_path), capsys, "before the last hold")
 
 
-def test_post_garbled_file_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("column, text, message", [
+    (3, "1.2.3e-09", "is not a number"),
+    (2, "nan", "not finite"),
+])
+def test_post_bad_value_fails(tmp_path, monkeypatch, capsys, column, text, message):
     path = write_run(tmp_path)
     lines = path.read_text().splitlines()
     fields = lines[5].split()
-    fields[3] = "1.2.3e-09"
+    fields[column] = text
     lines[5] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    assert_fails(post(monkeypatch, tmp_path), capsys, "is not a number")
-
-
-def test_post_value_not_finite_fails(tmp_path, monkeypatch, capsys):
-    path = write_run(tmp_path)
-    lines = path.read_text().splitlines()
-    fields = lines[5].split()
-    fields[2] = "nan"
-    lines[5] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-    assert_fails(post(monkeypatch, tmp_path), capsys, "not finite")
+    assert_fails(post(monkeypatch, tmp_path), capsys, message)
 
 
 def test_post_missing_column_fails(tmp_path, monkeypatch, capsys):

@@ -99,6 +99,15 @@ study: views
 	$(PY) -m boxa.study --table
 	$(PY) -m boxa.study --table --extracted --out build/study_extracted
 
+# Full adder second stage of doc/gdi_stage.rst, on the candidate schematics
+# only until boxa_fa_1 is drawn
+.PHONY: study-fa
+study: study-fa
+
+study-fa: venv
+	$(PY) -m boxa.study --study fa
+	$(PY) -m boxa.study --study fa --table
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------

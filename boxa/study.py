@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# study.py: schematic study of XOR/XNOR stage candidates
+# study.py: schematic studies of GDI stage candidates
 # ----------------------------------------------------------------------------
 
 import argparse
 import csv
+import math
 import os
 import subprocess
 import sys
@@ -20,14 +21,12 @@ DECKS = ROOT / "benches" / "study"
 
 HOLD_NS = 10.0
 MAX_STEP_PS = 10
-INPUTS  = ("A", "B")
 
 # Corners of the study; ff at the kit's 1.95 V ff tables, ss at the sign-off 1.60 V
 CORNERS = {"tt": 1.80, "ss": 1.60, "ff": 1.95, "sf": 1.80, "fs": 1.80}
 TEMPS   = (-40, 25, 100)
 
-OUTPUTS = (("X", "A ^ B"), ("XN", "!(A ^ B)"))
-NODES   = (("xr", "A ^ B"), ("xnr", "!(A ^ B)"))
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 @dataclass(frozen=True)
@@ -35,34 +34,101 @@ class Candidate:
     name:        str
     title:       str
     source:      str = "study"   # study, kit, extracted or kit_extracted
-    nodes:       tuple = NODES
+    nodes:       tuple = None    # None for the study's stated nodes
     transistors: int = 0
-    sites:       str = ""
+    sites:       str = ""        # empty for a width counted from the deck
 
 
-KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_CELLS = ("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1")
-CELL      = "boxa_xnx2_1"
+@dataclass(frozen=True)
+class Study:
+    name:       str
+    title:      str
+    inputs:     tuple
+    outputs:    tuple           # (pin, function) in port order
+    nodes:      tuple           # (node, function)
+    cell:       str
+    kit_cells:  tuple
+    kit_deck:   str             # subckt in benches/study that wraps the kit cells
+    candidates: tuple
+    extracted:  tuple
+    out:        str
+    levels:     tuple = ()      # nodes with their own level columns and table entries
+
+    def nodes_of(self, candidate):
+        return self.nodes if candidate.nodes is None else candidate.nodes
+
+    @property
+    def fields(self):
+        return FIELDS + tuple(f"{node}_{side}" for node in self.levels for side in ("high", "low"))
+
+
+# ----------------------------------------------------------------------------
+# XOR/XNOR stage
+# ----------------------------------------------------------------------------
 
 # Widths: drawn, the kit's LEF, or counted from columns and breaks (doc/gdi_stage.rst)
-CANDIDATES = (
-    Candidate("kit_pair",    "kit xor2_1 and xnor2_1", "kit", (), 20, "14, kit LEF"),
-    Candidate("latch_drawn", "GDI on A, full latch, as first drawn", transistors=16, sites="13, drawn"),
-    Candidate("latch_weak",  "GDI on A, latch with 0.50 um restorer nfets, pfet_01v8 pass",
-              transistors=16, sites="13 or more, not drawable"),
-    Candidate("cpl_platch",  "nfet pass network, cross-coupled pfet pair", transistors=16,
-              sites="11 or more, not drawable"),
-    Candidate("tg_pair",     "two GDI cells per node, gates on A and its inverse", transistors=18,
-              sites="14, counted"),
-    Candidate("tg_single",   "one two-GDI node, complement by an inverter", transistors=16,
-              sites="12, drawn"),
+STAGE = Study(
+    name="stage",
+    title="XOR/XNOR stage",
+    inputs=("A", "B"),
+    outputs=(("X", "A ^ B"), ("XN", "!(A ^ B)")),
+    nodes=(("xr", "A ^ B"), ("xnr", "!(A ^ B)")),
+    cell="boxa_xnx2_1",
+    kit_cells=("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__xnor2_1"),
+    kit_deck="kit_pair",
+    candidates=(
+        Candidate("kit_pair",    "kit xor2_1 and xnor2_1", "kit", (), 20, "14, kit LEF"),
+        Candidate("latch_drawn", "GDI on A, full latch, as first drawn", transistors=16, sites="13, drawn"),
+        Candidate("latch_weak",  "GDI on A, latch with 0.50 um restorer nfets, pfet_01v8 pass",
+                  transistors=16, sites="13 or more, not drawable"),
+        Candidate("cpl_platch",  "nfet pass network, cross-coupled pfet pair", transistors=16,
+                  sites="11 or more, not drawable"),
+        Candidate("tg_pair",     "two GDI cells per node, gates on A and its inverse", transistors=18,
+                  sites="14, counted"),
+        Candidate("tg_single",   "one two-GDI node, complement by an inverter", transistors=16,
+                  sites="12, drawn"),
+    ),
+    # The drawn cell and the kit pair as signoff extract writes them
+    extracted=(
+        Candidate("kit_pair_extracted", "kit xor2_1 and xnor2_1, extracted", "kit_extracted", (), 20, "14"),
+        Candidate("boxa_xnx2_1", "boxa_xnx2_1, extracted", "extracted", transistors=16, sites="12"),
+    ),
+    out="build/study",
 )
 
-# The drawn cell and the kit pair as signoff extract writes them
-EXTRACTED = (
-    Candidate("kit_pair_extracted", "kit xor2_1 and xnor2_1, extracted", "kit_extracted", (), 20, "14"),
-    Candidate(CELL, "boxa_xnx2_1, extracted", "extracted", transistors=16, sites="12"),
+
+# ----------------------------------------------------------------------------
+# Full adder second stage
+# ----------------------------------------------------------------------------
+
+SUM_FUNCTION  = "A ^ B ^ CIN"
+COUT_FUNCTION = "(A & B) | (CIN & (A ^ B))"
+
+# Every candidate has the first stage of tg_single, so xr and xnr are stated for all
+FULL_ADDER = Study(
+    name="fa",
+    title="full adder second stage",
+    inputs=("A", "B", "CIN"),
+    outputs=(("COUT", COUT_FUNCTION), ("SUM", SUM_FUNCTION)),
+    nodes=(("xr", "A ^ B"), ("xnr", "!(A ^ B)"), ("sumn", f"!({SUM_FUNCTION})"), ("coutn", f"!({COUT_FUNCTION})")),
+    cell="boxa_fa_1",
+    kit_cells=("sky130_fd_sc_hd__fa_1",),
+    kit_deck="kit_fa",
+    candidates=(
+        Candidate("kit_fa",        "kit fa_1", "kit", (), 28, "16, kit LEF"),
+        Candidate("fa_gdi_single", "one GDI cell per second-stage node", transistors=22),
+        Candidate("fa_tg",         "two GDI cells per node, sumn from xr and xnr", transistors=26),
+        Candidate("fa_tg_xgate",   "two GDI cells per node, sumn from cn and cb", transistors=28),
+        Candidate("fa_tg_wide",    "fa_tg with 0.80 um A, B and B buffer pfets", transistors=26),
+        Candidate("fa_tg_out",     "fa_tg with 0.65 um output pfets", transistors=26),
+    ),
+    # Waits for the drawn boxa_fa_1
+    extracted=(),
+    out="build/study_fa",
+    levels=("sumn", "coutn"),
 )
+
+STUDIES = {study.name: study for study in (STAGE, FULL_ADDER)}
 
 
 class StudyError(RuntimeError):
@@ -73,30 +139,36 @@ class StudyError(RuntimeError):
 # Decks
 # ----------------------------------------------------------------------------
 
-def columns(candidate):
-    names = ["v(a)", "v(b)", "v(x)", "v(xn)"]
-    names += [f"v(xdut.{node})" for node, _ in candidate.nodes]
-    return names + ["i(vvpwr)", "i(va)", "i(vb)"]
+def columns(study, candidate):
+    names = [f"v({pin.lower()})" for pin in study.inputs]
+    names += [f"v({pin.lower()})" for pin, _ in study.outputs]
+    names += [f"v(xdut.{node})" for node, _ in study.nodes_of(candidate)]
+    return names + ["i(vvpwr)"] + [f"i(v{pin.lower()})" for pin in study.inputs]
 
 
-def includes(candidate, pdk_root):
+def includes(study, candidate, pdk_root):
     extracted = ROOT / "build" / "extracted"
+    wrapper = DECKS / f"{study.kit_deck}.sp"
     if candidate.source == "kit":
-        return [Path(pdk_root) / KIT_SPICE, DECKS / "kit_pair.sp"]
+        return [Path(pdk_root) / KIT_SPICE, wrapper]
     if candidate.source == "kit_extracted":
-        return [extracted / f"{cell}.spice" for cell in KIT_CELLS] + [DECKS / "kit_pair.sp"]
+        return [extracted / f"{cell}.spice" for cell in study.kit_cells] + [wrapper]
     if candidate.source == "extracted":
         return [extracted / f"{candidate.name}.spice"]
     return [DECKS / f"{candidate.name}.sp"]
 
 
-def subckt(candidate):
-    return "kit_pair" if candidate.source.startswith("kit") else candidate.name
+def missing_includes(study, candidate, pdk_root):
+    return [path for path in includes(study, candidate, pdk_root) if not path.is_file()]
 
 
-def deck(candidate, corner, temp, pdk_root):
+def subckt(study, candidate):
+    return study.kit_deck if candidate.source.startswith("kit") else candidate.name
+
+
+def deck(study, candidate, corner, temp, pdk_root):
     vdd = CORNERS[corner]
-    sequence = stimulus.ordered_pairs(len(INPUTS))
+    sequence = stimulus.ordered_pairs(len(study.inputs))
     ramp = stimulus.full_ramp_ps(stimulus.INDEX2_TRANSITION_PS)
     stop = len(sequence) * HOLD_NS
     models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -106,21 +178,21 @@ def deck(candidate, corner, temp, pdk_root):
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
-    lines += [f".include {path}" for path in includes(candidate, pdk_root)]
+    lines += [f".include {path}" for path in includes(study, candidate, pdk_root)]
     lines += [
         "vvpwr vpwr 0 {vdd}",
         "vvgnd vgnd 0 0",
     ]
-    for bit, pin in enumerate(INPUTS):
+    for bit, pin in enumerate(study.inputs):
         levels = [vector[bit] for vector in sequence]
         lines += stimulus.pwl_source(f"v{pin.lower()}", pin.lower(), levels, HOLD_NS, ramp)
     load = stimulus.INDEX2_LOAD_FF
-    lines += [
-        f"xdut a b vgnd vgnd vpwr vpwr x xn {subckt(candidate)}",
-        f"cx  x  0 {load}f",
-        f"cxn xn 0 {load}f",
-    ]
-    lines += stimulus.transient(stop, MAX_STEP_PS, "wave.dat", columns(candidate), usage="totaltime")
+    ports = [pin.lower() for pin in study.inputs] + ["vgnd", "vgnd", "vpwr", "vpwr"]
+    ports += [pin.lower() for pin, _ in study.outputs]
+    lines.append(f"xdut {' '.join(ports)} {subckt(study, candidate)}")
+    for pin, _ in study.outputs:
+        lines.append(f"{'c' + pin.lower():<3} {pin.lower():<2} 0 {load}f")
+    lines += stimulus.transient(stop, MAX_STEP_PS, "wave.dat", columns(study, candidate), usage="totaltime")
     return "\n".join(lines) + "\n"
 
 
@@ -129,10 +201,13 @@ def deck(candidate, corner, temp, pdk_root):
 # ----------------------------------------------------------------------------
 
 def run_one(job):
-    candidate, corner, temp, folder, pdk_root = job
+    study, candidate, corner, temp, folder, pdk_root = job
+    missing = missing_includes(study, candidate, pdk_root)
+    if missing:
+        raise StudyError(f"{candidate.name}: no {' '.join(str(path) for path in missing)}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
-    (folder / "run.sp").write_text(deck(candidate, corner, temp, pdk_root))
+    (folder / "run.sp").write_text(deck(study, candidate, corner, temp, pdk_root))
     wave = folder / "wave.dat"
     if wave.exists():
         wave.unlink()
@@ -142,24 +217,30 @@ def run_one(job):
     seconds = time.monotonic() - began
     if done.returncode != 0:
         raise StudyError(f"{folder}: ngspice exited {done.returncode}")
-    return figures(candidate, corner, temp, wave) | {"seconds": round(seconds, 1)}
+    return figures(study, candidate, corner, temp, wave) | {"seconds": round(seconds, 1)}
 
 
-def figures(candidate, corner, temp, path):
+def rounded(value):
+    return round(value, 3) if value is not None else ""
+
+
+def figures(study, candidate, corner, temp, path):
     vdd = CORNERS[corner]
-    table = waveform.read(path, columns(candidate))
-    sequence = stimulus.ordered_pairs(len(INPUTS))
+    table = waveform.read(path, columns(study, candidate))
+    sequence = stimulus.ordered_pairs(len(study.inputs))
     hold = HOLD_NS * 1e-9
-    outputs = [measure.Probe(name, f"v({name.lower()})", parse_function(function)) for name, function in OUTPUTS]
-    nodes = [measure.Probe(name, f"v(xdut.{name})", parse_function(function)) for name, function in candidate.nodes]
-    currents = {"A": "i(va)", "B": "i(vb)"}
-    truth = measure.truth(table, sequence, hold, vdd, list(INPUTS), outputs, nodes, "i(vvpwr)", currents)
-    group = measure.Group(candidate.name, tuple(outputs), "i(vvpwr)", {"A": "v(a)", "B": "v(b)"}, currents)
-    edges = measure.edges(table, sequence, hold, vdd, list(INPUTS), group)
+    outputs = [measure.Probe(name, f"v({name.lower()})", parse_function(function)) for name, function in study.outputs]
+    nodes = [measure.Probe(name, f"v(xdut.{name})", parse_function(function))
+             for name, function in study.nodes_of(candidate)]
+    voltages = {pin: f"v({pin.lower()})" for pin in study.inputs}
+    currents = {pin: f"i(v{pin.lower()})" for pin in study.inputs}
+    truth = measure.truth(table, sequence, hold, vdd, list(study.inputs), outputs, nodes, "i(vvpwr)", currents)
+    group = measure.Group(candidate.name, tuple(outputs), "i(vvpwr)", voltages, currents)
+    edges = measure.edges(table, sequence, hold, vdd, list(study.inputs), group)
     worst = edges.worst
     highs = [high for high, _ in truth.swing.values() if high is not None]
     lows = [low for _, low in truth.swing.values() if low is not None]
-    return {
+    result = {
         "candidate":   candidate.name,
         "corner":      corner,
         "temp":        temp,
@@ -173,11 +254,151 @@ def figures(candidate, corner, temp, path):
         "worst_arc":   worst[1] if worst else "",
         "energy_fj":   round(edges.energy_fj, 2),
     }
+    for node in study.levels:
+        high, low = truth.swing.get(node, (None, None))
+        result[f"{node}_high"] = rounded(high)
+        result[f"{node}_low"] = rounded(low)
+    return result
 
 
-def jobs(chosen, out, pdk_root):
-    return [(candidate, corner, temp, out / candidate.name / f"{corner}_{temp}", pdk_root)
+def jobs(study, chosen, out, pdk_root):
+    return [(study, candidate, corner, temp, out / candidate.name / f"{corner}_{temp}", pdk_root)
             for candidate in chosen for corner in CORNERS for temp in TEMPS]
+
+
+# ----------------------------------------------------------------------------
+# Widths counted from a deck
+# ----------------------------------------------------------------------------
+
+SITE_UM   = 0.46
+EDGES_UM  = 0.52        # both cell edges
+COLUMN_UM = 0.42
+BREAK_UM  = 0.52
+STEP_UM   = 0.06        # slot between columns of unequal width
+
+WELLS = {
+    "sky130_fd_pr__nfet_01v8":     ("n", "VNB"),
+    "sky130_fd_pr__pfet_01v8":     ("p", "VPB"),
+    "sky130_fd_pr__pfet_01v8_hvt": ("p", "VPB"),
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name:   str
+    row:    str         # p or n
+    drain:  str
+    gate:   str
+    source: str
+    width:  float
+
+
+@dataclass(frozen=True)
+class Width:
+    columns: int
+    breaks:  int
+    steps:   int
+    um:      float
+    sites:   int
+
+
+def read_devices(path, name):
+    """Devices of one .subckt of a study deck. Any other line inside it fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no such deck")
+    devices, inside, closed = [], False, False
+    for index, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{index}"
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            closed = True
+            break
+        if len(words) != 8 or words[0][0] not in "xXmM":
+            raise StudyError(f"{where}: not a device line: {line.strip()}")
+        label, drain, gate, source, body, model = words[:6]
+        if model not in WELLS:
+            raise StudyError(f"{where}: unknown device {model}")
+        row, well = WELLS[model]
+        if body != well:
+            raise StudyError(f"{where}: {label} has its body on {body}, not {well}")
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            width = float(sizes["w"])
+            float(sizes["l"])
+        except (KeyError, ValueError):
+            raise StudyError(f"{where}: {label} needs w= and l= in um") from None
+        devices.append(Device(label, row, drain, gate, source, width))
+    if not closed:
+        raise StudyError(f"{path}: no complete .subckt {name}")
+    if not devices:
+        raise StudyError(f"{path}: .subckt {name} has no devices")
+    return devices
+
+
+def strips(devices):
+    """Fewest diffusion strips of one row. The row's graph has nets as vertices and devices as edges,
+    and each connected part needs max(1, odd nets / 2) Euler trails to cover it."""
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    degree = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            degree[net] = degree.get(net, 0) + 1
+        parent[root(device.drain)] = root(device.source)
+    odd = {}
+    for net, count in degree.items():
+        odd.setdefault(root(net), 0)
+        odd[root(net)] += count % 2
+    return sum(max(1, count // 2) for count in odd.values())
+
+
+def counted_width(devices):
+    """Columns, the fewest breaks the diffusion graphs allow, and the width that they take.
+    Columns of equal width are taken as placed together, so each further width costs one step."""
+    gates = {}
+    for device in devices:
+        gates.setdefault(device.gate, {"p": [], "n": []})[device.row].append(device.width)
+    widths = []
+    for gate, found in gates.items():
+        if len(found["p"]) != len(found["n"]):
+            raise StudyError(f"gate {gate} has {len(found['p'])} pfets and {len(found['n'])} nfets, "
+                             "so its devices do not pair into columns")
+        widths += zip(sorted(found["p"]), sorted(found["n"]))
+    rows = {row: [device for device in devices if device.row == row] for row in ("p", "n")}
+    breaks = max(strips(rows["p"]), strips(rows["n"])) - 1
+    steps = len(set(widths)) - 1
+    um = round(EDGES_UM + COLUMN_UM * len(widths) + BREAK_UM * breaks + STEP_UM * steps, 3)
+    return Width(len(widths), breaks, steps, um, to_sites(um))
+
+
+def to_sites(um):
+    return math.ceil(round(um / SITE_UM, 6))
+
+
+def sizes(candidate):
+    """Transistors and width of a table row; a width left empty is counted from the candidate's deck."""
+    if candidate.sites:
+        return str(candidate.transistors), candidate.sites
+    devices = read_devices(DECKS / f"{candidate.name}.sp", candidate.name)
+    if len(devices) != candidate.transistors:
+        raise StudyError(f"{candidate.name}: the deck has {len(devices)} transistors, "
+                         f"the study states {candidate.transistors}")
+    return str(candidate.transistors), f"{counted_width(devices).sites}, counted"
 
 
 # ----------------------------------------------------------------------------
@@ -188,7 +409,7 @@ FIELDS = ("candidate", "corner", "temp", "errors", "settle_ns", "static_na", "lo
           "failed_edges", "worst_ps", "worst_arc", "energy_fj")
 
 
-def read_results(path):
+def read_results(path, fields=FIELDS):
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path}: no study results")
@@ -197,7 +418,7 @@ def read_results(path):
     if not rows:
         raise StudyError(f"{path}: no rows")
     for line, row in enumerate(rows, 2):
-        missing = [field for field in FIELDS if field not in row]
+        missing = [field for field in fields if field not in row]
         if missing:
             raise StudyError(f"{path}:{line}: no {' '.join(missing)}")
     return rows
@@ -213,16 +434,18 @@ def number(row, field):
         raise StudyError(f"{row['candidate']} {row['corner']} {row['temp']}: {field} {text!r} is not a number") from None
 
 
-def summary(rows, candidate):
-    """Figures of one candidate over every condition: failures, the worst of each figure and where."""
+def summary(rows, candidate, levels=()):
+    """Figures of one candidate over every condition: failures, the worst of each figure and where,
+    and the lowest high and highest low of each of the level nodes at ss."""
     mine = [row for row in rows if row["candidate"] == candidate]
     if not mine:
         raise StudyError(f"no results for {candidate}")
     failing = [f"{row['corner']} {row['temp']} C" for row in mine
                if number(row, "errors") or number(row, "failed_edges")]
 
-    def pick(field, largest=True):
-        chosen = [(number(row, field), row) for row in mine if number(row, field) is not None]
+    def pick(field, largest=True, corner=None):
+        chosen = [(number(row, field), row) for row in mine
+                  if number(row, field) is not None and corner in (None, row["corner"])]
         if not chosen:
             return None, None
         value, row = (max if largest else min)(chosen, key=lambda item: item[0])
@@ -260,6 +483,8 @@ def summary(rows, candidate):
         "static_tt":   at("tt", 25, "static_na"),
         "static_ss":   at("ss", 100, "static_na"),
         "static_max":  pick("static_na"),
+        "levels_ss":   {node: (pick(f"{node}_high", largest=False, corner="ss"),
+                               pick(f"{node}_low", corner="ss")) for node in levels},
     }
 
 
@@ -269,31 +494,54 @@ def cell(value, digits=0, unit=""):
     return f"{value:.{digits}f}{unit}"
 
 
-def rst_table(rows, candidates, kind="main"):
+def level_text(high, low):
+    """Lowest high and highest low at ss, each with its temperature."""
+    if high[0] is None and low[0] is None:
+        return "n/a"
+    parts = []
+    for value, where in (high, low):
+        parts.append("n/a" if value is None else f"{value:.3f} V at {where.removeprefix('ss ')}")
+    return " / ".join(parts)
+
+
+def rst_table(rows, candidates, kind="main", study=STAGE):
     """The study's summary as an RST list-table, one row per candidate."""
     if kind == "main":
         header = ["Stage", "Transistors", "Width (sites)", "Fails at", "tt 25 C", "ss 100 C", "Worst delay"]
-    else:
+        header += [f"{node} at ss, high / low" for node in study.levels]
+    elif kind == "levels":
         header = ["Stage", "High below supply", "Highest low", "Static tt 25 C / ss 100 C", "Static, worst",
                   "Latest settle"]
+    else:
+        header = ["Stage", "Columns", "Breaks", "Width steps", "Width (um)", "Width (sites)"]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
     for candidate in candidates:
-        result = summary(rows, candidate.name)
+        if kind == "widths":
+            if candidate.sites:
+                continue
+            width = counted_width(read_devices(DECKS / f"{candidate.name}.sp", candidate.name))
+            values = [candidate.title, str(width.columns), str(width.breaks), str(width.steps),
+                      f"{width.um:.2f}", str(width.sites)]
+            lines.append("   * - " + "\n     - ".join(values))
+            continue
+        result = summary(rows, candidate.name, study.levels)
         worst, worst_at = result["worst_ps"]
         drop, drop_at = result["drop"]
         low, low_at = result["highest_low"]
         static, static_at = result["static_max"]
         settle, settle_at = result["settle_ns"]
         if kind == "main":
+            transistors, sites = sizes(candidate)
             values = [
                 candidate.title,
-                str(candidate.transistors),
-                candidate.sites,
+                transistors,
+                sites,
                 ", ".join(result["failing"]) or "none",
                 f"{cell(result['tt_ps'])} ps, {cell(result['tt_fj'], 1)} fJ",
                 f"{cell(result['ss_ps'])} ps",
                 f"{cell(worst)} ps at {worst_at}",
             ]
+            values += [level_text(*result["levels_ss"][node]) for node in study.levels]
         else:
             values = [
                 candidate.title,
@@ -310,18 +558,32 @@ def rst_table(rows, candidates, kind="main"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m boxa.study")
     parser.add_argument("candidates", nargs="*")
+    parser.add_argument("--study", choices=sorted(STUDIES), default=STAGE.name,
+                        help="stage (the XOR/XNOR stage, default) or fa (the full adder second stage)")
     parser.add_argument("--extracted", action="store_true",
-                        help="the drawn cell and the kit pair from build/extracted instead")
-    parser.add_argument("--out", default="build/study")
+                        help="the drawn cell and the kit cells from build/extracted instead")
+    parser.add_argument("--out", help="results folder; the study's own by default")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--table", action="store_true", help="print the summary of results.csv in --out")
     args = parser.parse_args(argv)
+    study = STUDIES[args.study]
+    pool_of = study.extracted if args.extracted else study.candidates
+    out = Path(args.out or study.out)
+    if not pool_of:
+        print(f"boxa study: the {study.name} study has no extracted candidates until {study.cell} is drawn",
+              file=sys.stderr)
+        return 1
+    if args.workers < 1:
+        print(f"boxa study: {args.workers} workers", file=sys.stderr)
+        return 1
     if args.table:
-        chosen = EXTRACTED if args.extracted else CANDIDATES
         try:
-            rows = read_results(Path(args.out) / "results.csv")
-            print(rst_table(rows, chosen, "main"))
-            print(rst_table(rows, chosen, "levels"), end="")
+            rows = read_results(out / "results.csv", study.fields)
+            print(rst_table(rows, pool_of, "main", study))
+            print(rst_table(rows, pool_of, "levels", study), end="")
+            if any(not candidate.sites for candidate in pool_of):
+                print()
+                print(rst_table(rows, pool_of, "widths", study), end="")
         except StudyError as error:
             print(f"boxa study: {error}", file=sys.stderr)
             return 1
@@ -330,14 +592,16 @@ def main(argv=None):
     if not pdk_root:
         print("boxa study: PDK_ROOT is not set", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    pool_of = EXTRACTED if args.extracted else CANDIDATES
     unknown = set(args.candidates) - {candidate.name for candidate in pool_of}
     if unknown:
         print(f"boxa study: unknown candidate {' '.join(sorted(unknown))}", file=sys.stderr)
         return 1
     chosen = [candidate for candidate in pool_of if not args.candidates or candidate.name in args.candidates]
-    todo = jobs(chosen, out, pdk_root)
+    missing = [path for candidate in chosen for path in missing_includes(study, candidate, pdk_root)]
+    if missing:
+        print(f"boxa study: no {' '.join(str(path) for path in missing)}", file=sys.stderr)
+        return 1
+    todo = jobs(study, chosen, out, pdk_root)
     began = time.monotonic()
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         rows = list(pool.map(run_one, todo))

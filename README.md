@@ -27,7 +27,7 @@ The library is built and checked with the first two commands below. The other tw
 | `make`        | installs `.venv` and `build/venv-hdl21`, builds every view and bench deck of every cell and refreshes the committed LEF, CDL, Verilog, Liberty and decks |
 | `make check`  | runs the unit tests, rebuilds every view from source into `build/` and runs `signoff run signoff/boxa.toml` whole; it fails when sign-off fails |
 | `make report` | runs the comparison bench of every cell with kit counterparts at tt and ss through `signoff sim` and writes `reports/kit_comparison.md` |
-| `make study`  | runs the stage study of `doc/gdi_stage.rst` on the candidate schematics and on the extracted cell and kit pair, and prints its tables |
+| `make study`  | runs the stage study of `doc/gdi_stage.rst` on the candidate schematics and on the extracted cell and kit pair, and the full adder study on its candidate schematics, and prints their tables |
 
 ## 4. Views
 

@@ -227,3 +227,9 @@ def test_fa_tg_takes_thirteen_columns_and_one_break():
                          ids=lambda candidate: candidate.name)
 def test_each_deck_has_its_stated_transistors(candidate):
     assert device_count(candidate.name) == candidate.transistors
+
+
+def test_the_count_is_below_the_drawn_stage():
+    # boxa_xnx2_1 was drawn with three breaks in 12 sites, because of where the xr contacts can go
+    width = study.counted_width(study.read_devices(study.DECKS / "tg_single.sp", "tg_single"))
+    assert (width.columns, width.breaks, width.steps, width.sites) == (8, 1, 2, 10)

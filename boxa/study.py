@@ -116,11 +116,11 @@ FULL_ADDER = Study(
     kit_deck="kit_fa",
     candidates=(
         Candidate("kit_fa",        "kit fa_1", "kit", (), 28, "16, kit LEF"),
-        Candidate("fa_gdi_single", "one GDI cell per second-stage node", transistors=22),
-        Candidate("fa_tg",         "two GDI cells per node, sumn from xr and xnr", transistors=26),
-        Candidate("fa_tg_xgate",   "two GDI cells per node, sumn from cn and cb", transistors=28),
-        Candidate("fa_tg_wide",    "fa_tg with 0.80 um A, B and B buffer pfets", transistors=26),
-        Candidate("fa_tg_out",     "fa_tg with 0.65 um output pfets", transistors=26),
+        Candidate("fa_gdi_single", "fa_gdi_single", transistors=22),
+        Candidate("fa_tg",         "fa_tg", transistors=26),
+        Candidate("fa_tg_xgate",   "fa_tg_xgate", transistors=28),
+        Candidate("fa_tg_wide",    "fa_tg_wide", transistors=26),
+        Candidate("fa_tg_out",     "fa_tg_out", transistors=26),
     ),
     # Waits for the drawn boxa_fa_1
     extracted=(),

@@ -60,7 +60,7 @@ def test_the_full_adder_study_is_picked_by_name(tmp_path, capsys):
     assert study.main(["--study", "fa", "--table", "--out", str(tmp_path)]) == 0
     text = capsys.readouterr().out
     assert "kit fa_1\n     - 28\n     - 16, kit LEF" in text
-    assert "fa_tg with 0.80 um A, B and B buffer pfets\n     - 26\n     - 15, counted" in text
+    assert "fa_tg_wide\n     - 26\n     - 15, counted" in text
     assert "sumn at ss, high / low" in text and "kit xor2_1" not in text
 
 

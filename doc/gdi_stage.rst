@@ -1,11 +1,11 @@
 ..
    ----------------------------------------------------------------------------
-   gdi_stage.rst: schematic study of the XOR/XNOR stage
+   gdi_stage.rst: schematic studies of the XOR/XNOR and full adder stages
    ----------------------------------------------------------------------------
 
-=========================
-Boxa XOR/XNOR Stage Study
-=========================
+====================
+Boxa GDI Stage Study
+====================
 
 The XOR/XNOR stage of Boxa drives its XOR node ``xr`` from two GDI cells
 in parallel. One has its gates on A, the other on the inverse ``an``, and
@@ -18,6 +18,8 @@ drawn on this stage, and boxa_fa_1 is to be built on it.
 
 The stage was chosen by the schematic study below, run before the cell
 was drawn, and then checked on the extracted netlist of the drawn cell.
+The second stage of boxa_fa_1, which makes SUM and COUT from ``xr`` and
+``xnr``, was chosen on the schematics by the study of section 6.
 
 1. Candidates
 =============
@@ -306,3 +308,299 @@ pair at tt and uses about 1.2 times its energy, where the schematics gave
 1.6 times the delay and the same energy, because its five internal nodes
 each carry 0.9 fF to 1.6 fF of wiring in the extracted netlist. The
 comparison at the sign-off corners is in ``reports/kit_comparison.md``.
+
+6. Full Adder Second Stage
+==========================
+
+boxa_fa_1 takes the stage of section 4 as its first stage and adds a CIN
+inverter (``cn``) and a second stage that makes ``sumn``, the inverse of
+SUM, and ``coutn``, the inverse of COUT. Output inverters drive SUM and
+COUT from them. The second stage was chosen on the schematic before the
+cell was drawn.
+
+6.1 Candidates
+--------------
+
+Five second stages were compared with the kit's fa_1. Every candidate has
+the first stage of ``tg_single``, pfet_01v8_hvt pfets, every nfet body on
+VNB and every pfet body on VPB. Every device is 0.42 um wide unless the
+table below says otherwise. The decks are in ``benches/study/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Deck
+     - Transistors
+     - Second stage
+   * - ``fa_gdi_single.sp``
+     - 22
+     - One GDI cell per node, as in the GDI full adder paper: ``sumn``
+       from a cell gated by CIN with ``xr`` on its nfet and ``xnr`` on its
+       pfet, ``coutn`` from a cell gated by ``xr`` with ``cn`` on its nfet
+       and ``an`` on its pfet.
+   * - ``fa_tg.sp``
+     - 26
+     - ``sumn = CIN ? xr : xnr`` from two GDI cells gated by CIN and
+       ``cn``, and ``coutn = xr ? cn : an`` from two GDI cells gated by
+       ``xr`` and ``xnr``.
+   * - ``fa_tg_xgate.sp``
+     - 28
+     - As ``fa_tg``, but ``sumn = xr ? cb : cn`` from two GDI cells gated
+       by ``xr`` and ``xnr``, with a CIN buffer ``cb``, so that ``xr`` and
+       ``xnr`` drive gates only.
+   * - ``fa_tg_wide.sp``
+     - 26
+     - ``fa_tg`` with 0.80 um pfets in the A, B and B buffer inverters, as
+       boxa_xnx2_1 has them.
+   * - ``fa_tg_out.sp``
+     - 26
+     - ``fa_tg`` with 0.65 um pfets in the SUM and COUT inverters.
+   * - ``kit_fa.sp``
+     - 28
+     - The kit's fa_1 schematic from the kit's SPICE file.
+
+In ``fa_gdi_single`` each node takes one of its levels through the wrong
+device, a high through an nfet or a low through a pfet, with the body on
+its rail. The other stages pass every level through a pfet and an nfet
+together.
+
+6.2 Method
+----------
+
+The method is that of section 2, with three inputs: one transient drives
+every ordered pair of the eight input vectors (57 holds of 10 ns) with the
+kit's index-2 load on SUM and COUT, at the same 15 conditions. Energy and
+static current count the A, B and CIN sources as well as VPWR. The stated
+nodes are ``xr``, ``xnr``, ``sumn`` and ``coutn``, and the table gives the
+lowest high and the highest low of ``sumn`` and ``coutn`` over the three
+ss temperatures.
+
+The kit's fa_1 is 16 sites wide by its LEF. The other widths are counted
+from the decks, not drawn. A column is one pfet and one nfet on one gate,
+and the width is 0.52 um plus 0.42 um per column, 0.52 um per break and
+0.06 um per slot between columns of unequal width, rounded up to whole
+0.46 um sites. The breaks are the fewest that the diffusion allows. In
+each row the nets are vertices and the devices edges, a strip of
+diffusion is an Euler trail, so a connected part with k nets of odd
+degree needs at least k/2 strips (one if k is 0), and the row with more
+strips sets the breaks. Columns of equal width are taken as placed
+together, so each further column width adds one width step of 0.06 um.
+The counts are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Columns
+     - Breaks
+     - Width steps
+     - Width (um)
+     - Width (sites)
+   * - fa_gdi_single
+     - 11
+     - 3
+     - 0
+     - 6.70
+     - 15
+   * - fa_tg
+     - 13
+     - 1
+     - 0
+     - 6.50
+     - 15
+   * - fa_tg_xgate
+     - 14
+     - 1
+     - 0
+     - 6.92
+     - 16
+   * - fa_tg_wide
+     - 13
+     - 1
+     - 1
+     - 6.56
+     - 15
+   * - fa_tg_out
+     - 13
+     - 1
+     - 1
+     - 6.56
+     - 15
+
+In ``fa_tg`` the nets of odd degree are VPWR or VGND, SUM, COUT and ``xr``
+in each row, so each row needs two strips and the cell one break. The
+count is a lower bound: it gives ``tg_single`` one break and 10 sites,
+where boxa_xnx2_1 was drawn with three breaks in 12 sites for the reason
+given in section 5.
+
+The tables of this section were made by
+``python -m boxa.study --study fa --workers 4`` at commit 8ffb620, 90 runs
+on 4 workers of an 8-core machine in 497 s, and by
+``python -m boxa.study --study fa --table`` at commit 2b9153a, whose
+study driver and decks differ from those of 8ffb620 only in the names of
+the table rows. ``make study`` runs both
+with one worker per core. The extracted part of this study follows when
+boxa_fa_1 is drawn.
+
+6.3 Results
+-----------
+
+The table below gives the failing conditions, size and delay of each
+stage, as the table of section 3 does, and the levels of ``sumn`` and
+``coutn`` at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Transistors
+     - Width (sites)
+     - Fails at
+     - tt 25 C
+     - ss 100 C
+     - Worst delay
+     - sumn at ss, high / low
+     - coutn at ss, high / low
+   * - kit fa_1
+     - 28
+     - 16, kit LEF
+     - none
+     - 359 ps, 19.0 fJ
+     - 605 ps
+     - 689 ps at ss -40 C
+     - n/a
+     - n/a
+   * - fa_gdi_single
+     - 22
+     - 15, counted
+     - tt -40 C, tt 25 C, ss -40 C, ss 25 C, ss 100 C, ff -40 C, sf -40 C, sf 25 C, sf 100 C
+     - 354 ps, 31.4 fJ
+     - 1078 ps
+     - 2512 ps at fs -40 C
+     - 0.803 V at -40 C / 0.965 V at -40 C
+     - 0.803 V at -40 C / 0.964 V at -40 C
+   * - fa_tg
+     - 26
+     - 15, counted
+     - none
+     - 322 ps, 22.5 fJ
+     - 579 ps
+     - 695 ps at ss -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+   * - fa_tg_xgate
+     - 28
+     - 16, counted
+     - none
+     - 321 ps, 23.9 fJ
+     - 553 ps
+     - 638 ps at ss -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+   * - fa_tg_wide
+     - 26
+     - 15, counted
+     - none
+     - 270 ps, 22.8 fJ
+     - 454 ps
+     - 544 ps at ss -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+   * - fa_tg_out
+     - 26
+     - 15, counted
+     - none
+     - 333 ps, 23.5 fJ
+     - 606 ps
+     - 719 ps at ss -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+
+The levels, static current and settling of each stage are given below,
+each as the worst over the 15 conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - High below supply
+     - Highest low
+     - Static tt 25 C / ss 100 C
+     - Static, worst
+     - Latest settle
+   * - kit fa_1
+     - n/a
+     - n/a
+     - 6.146 / 7.541 nA
+     - 9.006 nA at fs 100 C
+     - 0.79 ns at ss -40 C
+   * - fa_gdi_single
+     - 0.833 V at fs -40 C
+     - 1.016 V at sf -40 C
+     - 3537.842 / 956.207 nA
+     - 8825.898 nA at ff -40 C
+     - 10.00 ns at tt -40 C
+   * - fa_tg
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.055 / 0.037 nA
+     - 0.627 nA at fs 100 C
+     - 0.79 ns at ss -40 C
+   * - fa_tg_xgate
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.057 / 0.038 nA
+     - 0.709 nA at fs 100 C
+     - 0.75 ns at ss -40 C
+   * - fa_tg_wide
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.053 / 0.037 nA
+     - 0.763 nA at ff 100 C
+     - 0.66 ns at ss -40 C
+   * - fa_tg_out
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.054 / 0.037 nA
+     - 0.670 nA at fs 100 C
+     - 0.81 ns at ss -40 C
+
+``fa_gdi_single`` fails at nine of the 15 conditions. At ss its ``sumn``
+and ``coutn`` highs fall to 0.803 V and its lows rise to 0.965 V, so a
+high is no longer above a low, and its static current is 92 nA to
+8.8 uA at every condition. Where it does not fail, its worst delay reaches 2.5 ns at
+fs -40 C.
+
+The four stages with two GDI cells per node work at every condition,
+with ``sumn`` and ``coutn`` at the rails and at most 0.76 nA of static
+current. ``fa_tg`` is 10% faster than the kit's fa_1 at tt 25 C, about as
+slow at its worst (695 ps against 689 ps, both at ss -40 C), and takes
+18% more energy. ``fa_tg_xgate`` has the delay of ``fa_tg`` at tt 25 C,
+4% less at ss 100 C and 8% less at its worst, for 6% more energy.
+``fa_tg_wide`` cuts the delay of ``fa_tg`` by 16% at tt 25 C and by 22%
+at ss 100 C and at its worst, for 2% more energy. ``fa_tg_out`` is 4% to
+5% slower than ``fa_tg`` and takes 4% more energy. Its worst arcs end on
+a falling SUM or COUT, which the wider pfet does not drive, and the
+wider gate loads ``sumn`` and ``coutn``.
+
+6.4 Choice
+----------
+
+The second stage chosen is ``fa_tg``:
+
+- It keeps ``sumn`` and ``coutn`` at the rails at every condition,
+  where ``fa_gdi_single`` degrades them at every condition and fails at
+  nine.
+- It has two transistors fewer than ``fa_tg_xgate`` and counts 15 sites
+  against 16, which is worth more to the library than the 8% of worst
+  delay that ``fa_tg_xgate`` saves.
+- The 0.80 um pfets of ``fa_tg_wide`` buy 16% to 22% of delay for 2% of
+  energy and add one width step, which leaves the count at 15 sites, so
+  the numbers support them as in boxa_xnx2_1. Whether the step costs a
+  site shows only when the cell is drawn.
+- The 0.65 um output pfets of ``fa_tg_out`` are not taken, because they
+  make every delay of the table longer.
+
+Two more breaks, as boxa_xnx2_1 needed for its ``xr`` contacts, would
+take ``fa_tg`` to 7.54 um, 17 sites, one site more than fa_1.

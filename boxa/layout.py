@@ -26,6 +26,8 @@ SLOT_TO_GATE = 0.21         # contact 0.17, contact to gate 0.05, half gate 0.07
 BREAK = 0.52                # two contacts across a diffusion gap of 0.27
 STEP_SLOT = 0.24            # half pitch at a width step
 EDGE_SLOT = 0.26            # diffusion 0.135 from the cell edge
+PITCH_MIN = 2 * SLOT_TO_GATE
+PITCH_GRID = 2 * GRID       # each half on the grid
 
 N_BOTTOM = 0.235
 P_TOP = 2.485
@@ -110,9 +112,30 @@ class Position:
         return self.index % 2 == 0
 
 
+def slot_pitches(stick):
+    """Column to column pitch of every slot the sp row widens."""
+    pitches = {}
+    if stick.pitch is None:
+        return pitches
+    for index, token in enumerate(stick.pitch.tokens):
+        if token.text == ".":
+            continue
+        value = float(token.text)
+        if value < PITCH_MIN - 1e-9:
+            raise StickError(stick.path, token.line, token.column,
+                             f"slot pitch {value} um is under the minimum of {PITCH_MIN} um")
+        if abs(round(value / PITCH_GRID) * PITCH_GRID - value) > 1e-9:
+            raise StickError(stick.path, token.line, token.column,
+                             f"slot pitch {value} um is off the {PITCH_GRID} um grid")
+        pitches[index] = value
+    return pitches
+
+
 def positions(stick):
     """Grid positions and the content width. A slot between gates of unequal width is widened, so that
-    the wider device keeps its 0.25 um source and drain while the narrower gate stays 0.075 um off it."""
+    the wider device keeps its 0.25 um source and drain while the narrower gate stays 0.075 um off it.
+    A pitch from the sp row applies where it is the larger of the two."""
+    pitches = slot_pitches(stick)
     widths = {}
     for row in (stick.pwidth, stick.nwidth):
         for index, token in enumerate(row.tokens):
@@ -128,6 +151,8 @@ def positions(stick):
         if index % 2 == 0 and 0 < index < last and not stick.is_break(index):
             if widths[index - 1] != widths[index + 1]:
                 step = STEP_SLOT
+            if index in pitches:
+                step = max(step, pitches[index] / 2)
         if stick.is_break(index):
             result.append(Position(index, 1, x))
             x += BREAK
@@ -218,11 +243,11 @@ class Drawing:
     # Diffusion, contacts and their li1
     def diffusion(self, row):
         row_tokens = entries(self.stick, getattr(self.stick, row), self.grid)
+        reach = GATE_LENGTH / 2 + SOURCE_DRAIN
         for number, position in enumerate(self.grid):
             text, token = row_tokens[number]
             if not position.slot:
                 low, high = self.device_span(row, position.index)
-                reach = GATE_LENGTH / 2 + SOURCE_DRAIN
                 self.add(Box("diff", snap(position.x - reach), low, snap(position.x + reach), high, row, token))
                 continue
             neighbours = []
@@ -236,6 +261,13 @@ class Drawing:
             if len(neighbours) == 1:
                 half = LICON / 2 + DIFF_END
                 self.add(Box("diff", snap(position.x - half), low, snap(position.x + half), high, row, token))
+
+            # A slot widened past 0.65 um would part the diffusions of its two gates, so it is bridged
+            if len(neighbours) == 2:
+                left, right = self.grid[number - 1].x, self.grid[number + 1].x
+                if right - left > 2 * reach + 1e-9:
+                    self.add(Box("diff", left, low, right, high, row, token))
+
             if text.startswith("~"):
                 continue
             self.contacts(row, position, text, token, low, high)

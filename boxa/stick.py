@@ -2,13 +2,14 @@
 # stick.py: stick grid reader
 # ----------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 NET_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 SUPPLIES = ("VPWR", "VGND")
-ROW_KINDS = ("p", "n", "li", "m1", "pw", "nw", "pt")
+ROW_KINDS = ("p", "n", "li", "m1", "pw", "nw", "pt", "sp")
 PFET_TYPES = ("hvt",)
 
 
@@ -52,6 +53,7 @@ class Stick:
     pwidth: Row = None
     nwidth: Row = None
     ptype: Row = None
+    pitch: Row = None
 
     # Grid positions: even indices are slots, odd ones are gate columns
     @property
@@ -169,8 +171,8 @@ def _arrange(stick, rows):
         raise StickError(path, stick.tracks[3].line, 1, "the template holds three li1 tracks")
 
     for row in rows:
-        if row.kind in ("pw", "nw", "pt"):
-            slot = {"pw": "pwidth", "nw": "nwidth", "pt": "ptype"}[row.kind]
+        if row.kind in ("pw", "nw", "pt", "sp"):
+            slot = {"pw": "pwidth", "nw": "nwidth", "pt": "ptype", "sp": "pitch"}[row.kind]
             if getattr(stick, slot) is not None:
                 raise StickError(path, row.line, 1, f"second {row.kind} row")
             setattr(stick, slot, row)
@@ -221,11 +223,36 @@ def _check_tokens(stick, supplies):
                 if token.text not in PFET_TYPES:
                     raise StickError(stick.path, token.line, token.column,
                                      f"pfet type '{token.text}' is not one the template draws ({', '.join(PFET_TYPES)})")
-            else:
-                try:
-                    float(token.text)
-                except ValueError:
-                    raise StickError(stick.path, token.line, token.column, f"width '{token.text}' is not a number") from None
+            elif _number(token.text) is None:
+                raise StickError(stick.path, token.line, token.column, f"width '{token.text}' is not a number")
+
+    if stick.pitch is not None:
+        for index, token in enumerate(stick.pitch.tokens):
+            if token.text != ".":
+                _check_pitch(stick, index, token, breaks)
+
+
+def _check_pitch(stick, index, token, breaks):
+    if index % 2:
+        message = "gate columns carry no slot pitch"
+    elif index in (0, len(stick.p.tokens) - 1):
+        message = "a slot pitch cannot sit at the cell edge"
+    elif index in breaks:
+        message = "a break slot takes no slot pitch"
+    elif _number(token.text) is None:
+        message = f"slot pitch '{token.text}' is not a number"
+    else:
+        return
+    raise StickError(stick.path, token.line, token.column, message)
+
+
+def _number(text):
+    # float() takes nan and inf, which no width or pitch can be
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
 
 
 def _check_entry(stick, row, index, token, text, supplies):

@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import gdstk
@@ -13,6 +15,7 @@ import pytest
 
 from boxa import layout
 from boxa.__main__ import main
+from boxa.stick import read
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases" / "stick"
@@ -309,6 +312,9 @@ def test_width_in_range_passes(work, capsys, name, row, value):
     ("inv",     "nw", "0.66", 9, "nfet width 0.66 um is over the 0.65 um that the template rows hold"),
     ("pad_low", "pw", "1.01", 3, "pfet width 1.01 um is over the 1.0 um that the template rows hold"),
     ("inv",     "nw", "0.422", 9, "nfet width 0.422 um is off the 0.005 um grid"),
+    ("inv",     "nw", "wide", 9, "width 'wide' is not a number"),
+    ("inv",     "pw", "nan",  4, "width 'nan' is not a number"),
+    ("inv",     "nw", "inf",  9, "width 'inf' is not a number"),
 ])
 def test_width_out_of_range_fails(work, capsys, name, row, value, line, message):
     stick = variant(work, name, row, "0.42", value)
@@ -368,3 +374,176 @@ def test_strap_leaving_band_is_rejected(work, capsys, monkeypatch, row, height, 
 def test_same_net_pads_too_close_are_rejected(work, capsys):
     stick = CASES / "pads_same_net.stick"
     rejects(work, stick, capsys, 8, 21, "li1 of A is 0.090 um from li1 of A (line 8, column 11); 0.17 um is needed")
+
+
+# ----------------------------------------------------------------------------
+# Slot pitch
+# ----------------------------------------------------------------------------
+
+XNX2_PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X", "XN"]
+
+
+def with_pitch(work, name, index, value):
+    """Copy of a case with one sp entry replaced, the other entries left where they were."""
+    lines = (CASES / f"{name}.stick").read_text().splitlines()
+    number = next(number for number, line in enumerate(lines) if line.split()[:1] == ["sp"])
+    match = list(re.finditer(r"\S+", lines[number]))[index + 1]
+    lines[number] = lines[number][:match.start()] + value + lines[number][match.end():]
+    path = work / "variants" / f"{name}_sp{index}_{value}.stick"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def drawn(stick):
+    with open(CASES / "cell.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return layout.convert(stick, table)
+
+
+def columns(drawing):
+    """x of every position from the first, in um."""
+    return [round(position.x - drawing.grid[0].x, 3) for position in drawing.grid]
+
+
+def listing(path):
+    stick = read(path, XNX2_PORTS)
+    drawing = layout.Drawing(stick, {"name": stick.cell, "ports": XNX2_PORTS}).build()
+    lines = []
+    for item in drawing.boxes:
+        where = f"{item.token.line}:{item.token.column}" if item.token else "-"
+        lines.append(f"{item.layer} {item.x0:.3f} {item.y0:.3f} {item.x1:.3f} {item.y1:.3f} {item.net or '-'} {where}")
+    for layer, text, x, y in drawing.labels:
+        lines.append(f"{layer} {text} {x:.3f} {y:.3f}")
+    return lines
+
+
+@pytest.mark.parametrize("value, offsets, sites", [
+    ("0.42", [0, 0.21, 0.42, 0.63, 0.84, 1.05, 1.26], 4),
+    ("0.43", [0, 0.21, 0.425, 0.64, 0.85, 1.06, 1.27], 4),
+    ("0.52", [0, 0.21, 0.47, 0.73, 0.94, 1.15, 1.36], 5),
+    ("0.80", [0, 0.21, 0.61, 1.01, 1.22, 1.43, 1.64], 5),
+])
+def test_widened_slot_moves_later_columns(work, capsys, value, offsets, sites):
+    stick = variant(work, "pitch_fingers", "sp", "0.42", value)
+    assert columns(drawn(stick)) == offsets
+    cell, report = converts(work, stick, capsys)
+    assert report.endswith(f"{sites} sites, {sites * SITE:.2f} um x 2.72 um\n")
+    assert spacing_faults(cell) == []
+
+    # Content centred in the outline to within two grid steps, as the inverter case is
+    diffs = boxes(cell, DIFF)
+    left, right = min(item[0] for item in diffs), max(item[2] for item in diffs)
+    assert abs(left - (sites * SITE - right)) <= 0.01 + EPS
+    assert right - left + 2 * 0.135 > (sites - 1) * SITE
+
+
+@pytest.mark.parametrize("value", ["0.42", "0.66", "0.80", "1.20"])
+def test_widened_slot_keeps_diffusion_whole(work, capsys, value):
+    stick = variant(work, "pitch_fingers", "sp", "0.42", value)
+    cell, _ = converts(work, stick, capsys)
+    diffs = boxes(cell, DIFF)
+    assert len(diffs) == 2
+
+    # VPWR and VGND contacts of slot 2 centred between columns 1 and 3
+    drawing = drawn(stick)
+    first, slot, third = (drawing.grid[index].x for index in (1, 2, 3))
+    assert round(slot - first, 3) == round(third - slot, 3) == round(float(value) / 2, 3)
+    contacts = [item for item in boxes(cell, LICON) if abs(centre(item)[0] - slot) < EPS and centre(item)[1] != 1.34]
+    assert sorted(centre(item)[1] for item in contacts) == [0.445, 2.275]
+    for item in contacts:
+        assert any(inside((item[0] - 0.04, item[1] - 0.04), diff) and inside((item[2] + 0.04, item[3] + 0.04), diff)
+                   for diff in diffs)
+
+
+@pytest.mark.parametrize("value, pitch", [
+    ("0.42", 0.48),
+    ("0.45", 0.48),
+    ("0.48", 0.48),
+    ("0.49", 0.49),
+    ("0.56", 0.56),
+])
+def test_width_step_takes_larger_pitch(work, capsys, value, pitch):
+    stick = variant(work, "pitch_step", "sp", "0.42", value)
+    offsets = columns(drawn(stick))
+    assert offsets[3] - offsets[1] == pytest.approx(pitch, abs=EPS)
+    assert offsets[5] - offsets[3] == pytest.approx(0.42, abs=EPS)
+    cell, _ = converts(work, stick, capsys)
+    assert spacing_faults(cell) == []
+
+
+@pytest.mark.parametrize("name, index, value, column, message", [
+    ("pitch_fingers", 1, "0.50", 11, "gate columns carry no slot pitch"),
+    ("pitch_fingers", 0, "0.50",  6, "a slot pitch cannot sit at the cell edge"),
+    ("pitch_fingers", 6, "0.50", 36, "a slot pitch cannot sit at the cell edge"),
+    ("pitch_break",   2, "0.60", 16, "a break slot takes no slot pitch"),
+    ("pitch_fingers", 2, "wide", 16, "slot pitch 'wide' is not a number"),
+    ("pitch_fingers", 2, "nan",  16, "slot pitch 'nan' is not a number"),
+    ("pitch_fingers", 2, "inf",  16, "slot pitch 'inf' is not a number"),
+    ("pitch_fingers", 2, "0.41", 16, "slot pitch 0.41 um is under the minimum of 0.42 um"),
+    ("pitch_fingers", 2, "-0.5", 16, "slot pitch -0.5 um is under the minimum of 0.42 um"),
+    ("pitch_fingers", 2, "0.425", 16, "slot pitch 0.425 um is off the 0.01 um grid"),
+    ("pitch_fingers", 2, "0.515", 16, "slot pitch 0.515 um is off the 0.01 um grid"),
+])
+def test_bad_slot_pitch_is_rejected(work, capsys, name, index, value, column, message):
+    rejects(work, with_pitch(work, name, index, value), capsys, 6, column, message)
+
+
+def test_second_sp_row_is_rejected(work, capsys):
+    lines = (CASES / "pitch_fingers.stick").read_text().splitlines()
+    lines.append("sp   .    .    .    .    .    .    .")
+    stick = work / "second_sp.stick"
+    stick.write_text("\n".join(lines) + "\n")
+    rejects(work, stick, capsys, len(lines), 1, "second sp row")
+
+
+def test_break_case_draws_without_pitch(work, capsys):
+    cell, _ = converts(work, CASES / "pitch_break.stick", capsys)
+    assert spacing_faults(cell) == []
+
+
+# Contacts on neighbouring columns: 0.405 um between the top and middle
+# tracks leaves the 0.33 um poly pads 0.075 um apart in y, so they need
+# 0.21 um in x, and one track needs the 0.33 um li1 pads 0.17 um apart.
+@pytest.mark.parametrize("name, line, message", [
+    ("pads_top_middle",    11, "poly of B is {gap} um from poly of A (line 10, column 11); 0.21 um is needed"),
+    ("pads_middle_bottom", 12, "poly of B is {gap} um from poly of A (line 11, column 11); 0.21 um is needed"),
+    ("pads_split",         11, "poly of C is {gap} um from poly of A (line 10, column 11); 0.21 um is needed"),
+])
+def test_contacts_on_adjacent_tracks_need_048(work, capsys, name, line, message):
+    for value, distance in (("0.42", "0.150"), ("0.47", "0.200")):
+        rejects(work, variant(work, name, "sp", "0.42", value), capsys, line, 21, message.format(gap=distance))
+    cell, _ = converts(work, variant(work, name, "sp", "0.42", "0.48"), capsys)
+    assert spacing_faults(cell) == []
+
+
+def test_contacts_on_one_track_need_050(work, capsys):
+    message = "li1 of B is {gap} um from li1 of A (line 10, column 11); 0.17 um is needed"
+    for value, distance in (("0.42", "0.090"), ("0.48", "0.150"), ("0.49", "0.160")):
+        rejects(work, variant(work, "pads_one_track", "sp", "0.42", value), capsys, 10, 21,
+                message.format(gap=distance))
+    cell, _ = converts(work, variant(work, "pads_one_track", "sp", "0.42", "0.50"), capsys)
+    assert spacing_faults(cell) == []
+    pieces = slice_at(cell, LI1, 1.745)
+    assert len(pieces) == 2
+    assert gap(*pieces) == 0.17
+
+
+def test_contacts_on_top_and_bottom_pass_at_default(work, capsys):
+    cell, _ = converts(work, CASES / "pads_top_bottom.stick", capsys)
+    assert spacing_faults(cell) == []
+
+
+def test_stick_without_sp_row_draws_as_before():
+    golden = [line for line in (CASES / "xnx2_boxes.txt").read_text().splitlines()
+              if line and not line.startswith("#")]
+    assert listing(CASES / "xnx2.stick") == golden
+
+
+def test_sp_row_of_dots_draws_as_without(work):
+    text = (CASES / "xnx2.stick").read_text()
+    width = len(read(CASES / "xnx2.stick", XNX2_PORTS).p.tokens)
+    stick = work / "xnx2_dots.stick"
+    stick.write_text(text + "sp " + " .".join([""] * (width + 1)) + "\n")
+    assert len(read(stick, XNX2_PORTS).pitch.tokens) == width
+    assert listing(stick) == listing(CASES / "xnx2.stick")

@@ -53,6 +53,15 @@ diffusion, so it takes the break pitch in place of a single position. The
 content is then centred in the smallest whole number of sites that holds
 it, on the 0.005 um grid.
 
+A slot between two gate columns can be widened from the ``sp`` row, which
+gives the centre to centre distance of those two columns. The slot stays
+centred between them, its diffusion runs unbroken from one gate to the
+other, and every later position and the content width grow by the extra
+pitch before the content is centred in whole sites. Where the
+slot is also between gates of unequal width, the larger of the given pitch
+and the 0.48 um width step applies. Wider slots are needed where gate
+contacts sit on neighbouring columns (section 4).
+
 .. list-table::
    :header-rows: 1
    :widths: 40 12 48
@@ -73,10 +82,13 @@ it, on the 0.005 um grid.
      - 0.24 um
      - Each side, so that the wider device keeps 0.25 um of source or
        drain and the narrower gate stays 0.075 um from it
+   * - Slot given in the ``sp`` row
+     - Half the pitch
+     - Each side. The pitch is at least 0.42 um, in steps of 0.01 um
 
 The rows must follow the order below. The ``pw`` and ``nw`` rows are
-required and the ``pt`` row is optional. These three may be placed
-anywhere in the file, but they follow the same columns.
+required and the ``pt`` and ``sp`` rows are optional. These four may be
+placed anywhere in the file, but they follow the same columns.
 
 1. ``p``, exactly once, as the first grid row.
 2. ``li``, up to three rows.
@@ -162,12 +174,18 @@ position.
      - Gate column
      - ``hvt``
      - pfet type, the only one the template draws
+   * - ``sp``
+     - Slot
+     - Number
+     - Pitch in um of the two gate columns on either side of the slot
 
 Breaks are defined by the ``p`` row. A slot that is a break there must be
 written as ``left|right`` in the ``n`` row and as ``left|right`` or ``.``
 in the ``li`` and ``m1`` rows, and a ``|`` is refused anywhere else. A
 break cannot be placed in the first or last slot. Device rows carry ``.``
-in every slot.
+in every slot. The ``sp`` row holds ``.`` on every gate column, and a
+number only on a slot between two gate columns of one diffusion, never on
+a break or on the first or last slot.
 
 VPWR may appear in the ``p`` row and VGND in the ``n`` row only, and a
 gate cannot be tied to either rail. The rails are drawn by the template,
@@ -268,11 +286,31 @@ template and cannot be changed from a stick file.
      - One 0.17 um licon per slot
      - Centred at y = 2.275 um (p) and 0.445 um (n), so that every strip
        stays clear of the li1 tracks
+   * - Pitch for gate contacts on neighbouring columns, top and bottom
+       tracks
+     - 0.42 um
+     - The default pitch
+   * - Pitch for gate contacts on neighbouring columns, adjacent tracks
+     - 0.48 um
+     - Poly pads closer than 0.21 um in y, so 0.21 um is needed in x
+   * - Pitch for gate contacts on neighbouring columns, one track
+     - 0.50 um
+     - li1 pads 0.17 um apart
 
 The track heights put a gate contact on the top track exactly 0.235 um
 from a 0.42 um pfet and a contact on the bottom track exactly 0.19 um from
 a 0.42 um nfet. A wider device therefore moves its gate contacts to the
 middle track or to a track further from that diffusion.
+
+The contact pitches are measured between gate contacts on the gate
+columns themselves. Adjacent tracks are 0.405 um (top and middle) and
+0.41 um (middle and bottom) apart, and the two tracks of a two-track cell
+count as top and bottom. A split gate column carries contacts on the top
+and bottom tracks, so a neighbouring column can carry a contact only
+across a slot widened to 0.48 um (middle track) or 0.50 um (top or bottom
+track). The converter's spacing checks accept each pair at its pitch and
+refuse the adjacent-track pair at 0.47 um and the one-track pair at
+0.49 um (``python -m pytest tests/test_stick.py`` at commit bada540).
 
 4.1 Layers
 ----------
@@ -373,6 +411,10 @@ listed below.
    * - ``width 'X' is not a number``, ``slots carry no device entry``,
        ``pfet type 'X' is not one the template draws (hvt)``
      - Device rows
+   * - ``slot pitch 'X' is not a number``, ``gate columns carry no slot
+       pitch``, ``a break slot takes no slot pitch``, ``a slot pitch cannot
+       sit at the cell edge``
+     - Slot pitch row
 
 5.2 Drawing Errors
 ------------------
@@ -398,6 +440,10 @@ Its messages are listed below.
      - Width above the template row
    * - ``nfet width W um is off the 0.005 um grid``
      - Width not a multiple of 0.005 um
+   * - ``slot pitch P um is under the minimum of 0.42 um``
+     - Slot pitch below 0.42 um
+   * - ``slot pitch P um is off the 0.01 um grid``
+     - Slot pitch not a multiple of 0.01 um
    * - ``contact to X has no X gate beside it``
      - A slot contact with no gate of its net beside it
    * - ``contact to X on a column whose gates are P and N``

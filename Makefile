@@ -5,6 +5,8 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CELLS   := $(notdir $(wildcard cells/*))
+DRAWN   := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).stick),$(cell)))
+UNDRAWN := $(filter-out $(DRAWN),$(CELLS))
 CELL    ?=
 
 VENV    := .venv
@@ -43,17 +45,20 @@ $(HDL21)/.done:
 # Views
 # ----------------------------------------------------------------------------
 
-# Every view of every cell and the Liberty of each corner; with CELL=NAME only
-# that cell's GDS and CDL, which is what a planted fault needs rebuilt
+# Every view of every drawn cell and the Liberty of each corner; with CELL=NAME
+# only that cell's GDS and CDL, which is what a planted fault needs rebuilt. A
+# cell table without a stick is not drawn yet, so only its CDL is built.
 ifeq ($(CELL),)
-views: venv $(addprefix view-,$(CELLS))
-	$(PY) -m boxa liberty --out build/lib
+views: venv $(addprefix view-,$(DRAWN)) $(addprefix cdl-,$(UNDRAWN))
+	$(PY) -m boxa liberty --out build/lib $(DRAWN)
 else
 views: venv layout-$(CELL)
 endif
 
-layout-%: venv
+layout-%: venv cdl-%
 	$(PY) -m boxa layout $*
+
+cdl-%: venv
 	$(HDLPY) -m boxa.cdl $* --out build/cdl/$*.cdl
 
 view-%: layout-%

@@ -141,8 +141,12 @@ def library(corner, cells):
 # Command line
 # ----------------------------------------------------------------------------
 
-def collect(cells_folder, lef_folder):
-    tables = sorted(Path(cells_folder).glob("*/cell.toml"))
+def collect(cells_folder, lef_folder, names=()):
+    """Cell tables with their LEF area: the named cells, or every table in the folder."""
+    if names:
+        tables = [Path(cells_folder, name, "cell.toml") for name in names]
+    else:
+        tables = sorted(Path(cells_folder).glob("*/cell.toml"))
     if not tables:
         raise LibertyError(f"{cells_folder}: no cell tables (CELL/cell.toml)")
     cells = []
@@ -161,10 +165,11 @@ def main(argv=None):
     parser.add_argument("--cells", type=Path, default=Path("cells"), help="cell folders")
     parser.add_argument("--lef", type=Path, default=Path("build", "lef"), help="LEF folder")
     parser.add_argument("--out", type=Path, default=Path("build", "lib"), help="Liberty folder")
+    parser.add_argument("names", nargs="*", metavar="CELL", help="cells to list (default: every cell table)")
     args = parser.parse_args(argv)
 
     try:
-        cells = collect(args.cells, args.lef)
+        cells = collect(args.cells, args.lef, args.names)
     except (CellTableError, LibertyError) as error:
         print(f"boxa liberty: {error}", file=sys.stderr)
         return 1

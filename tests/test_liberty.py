@@ -244,6 +244,14 @@ def test_command_line_dispatch(tmp_path):
     assert sorted(path.name for path in (tmp_path / "lib").iterdir()) == sorted(FILES)
 
 
+def test_named_cells_only(tmp_path):
+    arguments = tree(tmp_path, with_lef=False)
+    assert liberty.main([*arguments, "boxa_xnx2_1"]) == 0
+    text = (tmp_path / "lib" / FILES[0]).read_text()
+    assert 'cell ("boxa_xnx2_1")' in text
+    assert "boxa_case_1" not in text
+
+
 # ----------------------------------------------------------------------------
 # Errors
 # ----------------------------------------------------------------------------
@@ -253,6 +261,20 @@ def test_missing_lef_fails(tmp_path, capsys):
     message = capsys.readouterr().err
     assert code != 0
     assert "boxa_case_1.lef" in message and "no LEF" in message
+    assert not (tmp_path / "lib").exists()
+
+
+def test_named_cell_without_lef_fails(tmp_path, capsys):
+    arguments = tree(tmp_path, with_lef=False)
+    assert liberty.main([*arguments, "boxa_xnx2_1", "boxa_case_1"]) != 0
+    assert "boxa_case_1.lef" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_named_cell_without_table_fails(tmp_path, capsys):
+    arguments = tree(tmp_path)
+    assert liberty.main([*arguments, "boxa_nocell_1"]) != 0
+    assert "boxa_nocell_1" in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
 
 

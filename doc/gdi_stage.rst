@@ -596,11 +596,43 @@ The second stage chosen is ``fa_tg``:
   against 16, which is worth more to the library than the 8% of worst
   delay that ``fa_tg_xgate`` saves.
 - The 0.80 um pfets of ``fa_tg_wide`` buy 16% to 22% of delay for 2% of
-  energy and add one width step, which leaves the count at 15 sites, so
-  the numbers support them as in boxa_xnx2_1. Whether the step costs a
-  site shows only when the cell is drawn.
+  energy, so the schematic of boxa_fa_1 takes them, as boxa_xnx2_1 does.
 - The 0.65 um output pfets of ``fa_tg_out`` are not taken, because they
   make every delay of the table longer.
 
 Two more breaks, as boxa_xnx2_1 needed for its ``xr`` contacts, would
 take ``fa_tg`` to 7.54 um, 17 sites, one site more than fa_1.
+
+6.5 Drawing
+-----------
+
+boxa_fa_1 is not drawn yet. Its schematic, cell table, CDL and bench
+decks are committed, and the layout stays open in ``signoff/pending``.
+What was found while trying to draw it is given here, because it limits
+the width more than the count of section 6.2.
+
+Each of the three two-GDI nodes passes its two sources crosswise: the
+pfet of a GDI cell passes one source and its nfet the other, so across a
+node the two sources sit at opposite ends in the p row and in the n row.
+With a pfet and an nfet on one gate in every column, the rows then chain
+only where a column takes a split gate. An exhaustive search over the
+column orders of the 13 columns with one break found none with fewer
+than five split gates. A split gate needs its p contact on the top track
+and its n contact on the bottom track, so at the 0.42 um pitch neither
+neighbouring column can hold a contact; the slot pitch row of the stick
+format was added for this, and two contacts on neighbouring columns need
+0.48 um on adjacent tracks and 0.50 um on one track.
+
+Every internal net (``an``, ``bn``, ``bb``, ``cn``, ``xr``, ``xnr``,
+``sumn`` and ``coutn``) has contacts in both diffusion rows. A join of the
+two rows takes all three li1 tracks at its slot, which keeps gate contacts
+out of both neighbouring columns, or a met1 strap through all five met1
+rows. Drawn as boxa_xnx2_1 is, with each two-GDI node between two breaks
+and its gate contacts on the break halves, the cell takes six breaks,
+9.10 um or 20 sites, four more than fa_1. A negotiated router run over
+such grids, at 20 to 23 sites and with widened slots, ended every attempt
+with at least one spacing conflict left. The search and the router were
+one-off scripts and are not kept. Neither the 16-site bound nor the
+13-site aim is reached by any order tried, and a denser arrangement is
+the open part of this cell.
+

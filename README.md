@@ -51,15 +51,15 @@ The Liberty is functional for now: it holds pins, functions and area, and no tim
 
 ## 5. Flow Times
 
-The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit ee2d667, run with an empty HOME and held to two cores by `taskset -c 0,1` on an 8-core machine. The run ended with `SIGNOFF OPEN`, every failing item on the pending list, and 311 unit tests passed. The plan's budget is 60 minutes on 2 cores.
+The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit cd08017, run with an empty HOME and held to two cores by `taskset -c 0,1` on an 8-core machine. The run ended with `SIGNOFF OPEN`, every failing item on the pending list, and 418 unit tests passed. The plan's budget is 60 minutes on 2 cores.
 
 | Step                                   | Minutes |
 |----------------------------------------|---------|
 | Install (apt packages)                 | 0.1     |
-| venv (`.venv`, `build/venv-hdl21`)     | 1.0     |
-| Unit tests                             | 0.4     |
+| venv (`.venv`, `build/venv-hdl21`)     | 1.1     |
+| Unit tests                             | 1.1     |
 | Rebuild of every view                  | 0.1     |
-| signoff run, whole                     | 0.9     |
-| Total                                  | 2.4     |
+| signoff run, whole                     | 1.4     |
+| Total                                  | 3.8     |
 
-In that run the truth bench of boxa_xnx2_1 ran at eight conditions (tt and ss at -40 C, 25 C and 100 C, sf and fs at 25 C), each with 13 holds, and printed 0.012 s to 0.022 s of analysis per hold. The comparison bench ran once at each of the four corners.
+In that run the truth bench of boxa_xnx2_1 ran at eight conditions (tt and ss at -40 C, 25 C and 100 C, sf and fs at 25 C), each with 13 holds, and printed 0.019 s to 0.031 s of analysis per hold. boxa_fa_1's rows were read and failed for want of a layout, so its bench did not run. The comparison bench ran once at each of the four corners.

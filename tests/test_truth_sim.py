@@ -2,46 +2,21 @@
 # test_truth_sim.py: truth figures against a direct measurement
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from boxa import stimulus, truth
 from boxa.cell import evaluate, load
+from ngspice_run import models, ngspice
 
 ROOT   = Path(__file__).resolve().parents[1]
 TABLE  = ROOT / "cells" / "boxa_xnx2_1" / "cell.toml"
 CDL    = ROOT / "cdl" / "boxa_xnx2_1.cdl"
 VDD    = 1.8
 TEMP   = 25
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 MEASURE   = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
-
-
-def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
-
-
-def ngspice(folder, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(text)
-    with open(folder / truth.LOG, "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    assert done.returncode == 0, (folder / truth.LOG).read_text()[-2000:]
-    return (folder / truth.LOG).read_text()
 
 
 def corner_lines():

@@ -620,8 +620,9 @@ column orders of the 13 columns with one break found none with fewer
 than five split gates. A split gate needs its p contact on the top track
 and its n contact on the bottom track, so at the 0.42 um pitch neither
 neighbouring column can hold a contact; the slot pitch row of the stick
-format was added for this, and two contacts on neighbouring columns need
-0.48 um on adjacent tracks and 0.50 um on one track.
+format was added for this. Two contacts on neighbouring columns need
+0.48 um on adjacent tracks and 0.50 um on one track, as the stick format
+document gives them in its template table (section 4).
 
 Every internal net (``an``, ``bn``, ``bb``, ``cn``, ``xr``, ``xnr``,
 ``sumn`` and ``coutn``) has contacts in both diffusion rows. A join of the

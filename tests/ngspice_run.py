@@ -13,14 +13,22 @@ LOG       = "run.log"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
-def models():
+def kit_file(*parts):
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = Path(root, *parts)
     if not path.is_file():
         pytest.fail(f"{path} is missing")
     return path
+
+
+def models():
+    return kit_file("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+
+def kit_cells():
+    return kit_file("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
 def ngspice(folder, text):

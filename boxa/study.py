@@ -121,6 +121,7 @@ FULL_ADDER = Study(
         Candidate("fa_tg_xgate",   "fa_tg_xgate", transistors=28),
         Candidate("fa_tg_wide",    "fa_tg_wide", transistors=26),
         Candidate("fa_tg_out",     "fa_tg_out", transistors=26),
+        Candidate("fa_tg_bn",      "fa_tg_bn", transistors=26),
     ),
     # Waits for the drawn boxa_fa_1
     extracted=(),

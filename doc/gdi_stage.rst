@@ -356,6 +356,12 @@ table below says otherwise. The decks are in ``benches/study/``.
    * - ``fa_tg_out.sp``
      - 26
      - ``fa_tg`` with 0.65 um pfets in the SUM and COUT inverters.
+   * - ``fa_tg_bn.sp``
+     - 26
+     - ``fa_tg_wide`` with ``bn`` in place of ``an`` as the carry source,
+       ``coutn = xr ? cn : bn``, which is equal because ``an`` and ``bn``
+       are equal whenever ``xr`` is low. It was added for the drawing
+       (section 6.5): ``an`` then feeds one gate only.
    * - ``kit_fa.sp``
      - 28
      - The kit's fa_1 schematic from the kit's SPICE file.
@@ -427,6 +433,12 @@ The counts are given below.
      - 1
      - 6.56
      - 15
+   * - fa_tg_bn
+     - 13
+     - 2
+     - 1
+     - 7.08
+     - 16
 
 In ``fa_tg`` the nets of odd degree are VPWR or VGND, SUM, COUT and ``xr``
 in each row, so each row needs two strips and the cell one break. The
@@ -435,13 +447,12 @@ where boxa_xnx2_1 was drawn with three breaks in 12 sites for the reason
 given in section 5.
 
 The tables of this section were made by
-``python -m boxa.study --study fa --workers 4`` at commit 8ffb620, 90 runs
-on 4 workers of an 8-core machine in 497 s, and by
-``python -m boxa.study --study fa --table`` at commit 2b9153a, whose
-study driver and decks differ from those of 8ffb620 only in the names of
-the table rows. ``make study`` runs both
-with one worker per core. The extracted part of this study follows when
-boxa_fa_1 is drawn.
+``python -m boxa.study --study fa --workers 3`` at commit ea872d9, 105
+runs on 3 workers of an 8-core machine in 748 s, and by
+``python -m boxa.study --study fa --table`` at the same commit. The rows
+other than ``fa_tg_bn`` are the same as those of the first run, at commit
+8ffb620. ``make study`` runs both with one worker per core. The extracted
+part of this study follows when boxa_fa_1 is drawn.
 
 6.3 Results
 -----------
@@ -516,6 +527,15 @@ stage, as the table of section 3 does, and the levels of ``sumn`` and
      - 719 ps at ss -40 C
      - 1.600 V at -40 C / 0.000 V at -40 C
      - 1.600 V at -40 C / 0.000 V at -40 C
+   * - fa_tg_bn
+     - 26
+     - 16, counted
+     - none
+     - 277 ps, 22.8 fJ
+     - 463 ps
+     - 586 ps at ss -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
 
 The levels, static current and settling of each stage are given below,
 each as the worst over the 15 conditions.
@@ -565,6 +585,12 @@ each as the worst over the 15 conditions.
      - 0.054 / 0.037 nA
      - 0.670 nA at fs 100 C
      - 0.81 ns at ss -40 C
+   * - fa_tg_bn
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.052 / 0.036 nA
+     - 0.784 nA at ff 100 C
+     - 0.68 ns at ss -40 C
 
 ``fa_gdi_single`` fails at nine of the 15 conditions. At ss its ``sumn``
 and ``coutn`` highs fall to 0.803 V and its lows rise to 0.965 V, so a
@@ -599,6 +625,10 @@ The second stage chosen is ``fa_tg``:
   energy, so the schematic of boxa_fa_1 takes them, as boxa_xnx2_1 does.
 - The 0.65 um output pfets of ``fa_tg_out`` are not taken, because they
   make every delay of the table longer.
+- ``fa_tg_bn`` is 3% slower than ``fa_tg_wide`` at tt 25 C (277 ps
+  against 270 ps) and 8% in the worst delay (586 ps against 544 ps), for
+  the same energy. It is not taken while no drawing needs it (section
+  6.5).
 
 Two more breaks, as boxa_xnx2_1 needed for its ``xr`` contacts, would
 take ``fa_tg`` to 7.54 um, 17 sites, one site more than fa_1.
@@ -624,16 +654,67 @@ format was added for this. Two contacts on neighbouring columns need
 0.48 um on adjacent tracks and 0.50 um on one track, as the stick format
 document gives them in its template table (section 4).
 
+Split gates also close the rows into rings. The B inverter and the B
+buffer, drawn as two split columns around one rail slot, end in the slots
+(``bb``, ``bn``) and (``bn``, ``bb``), which are the two ends of the
+``xr`` node, so the four columns chain with no break; the A and CIN
+inverters do the same for the ``coutn`` node. Two such rings and the
+``sumn`` node take 13 columns and two breaks, 16 sites with the widened
+slots that the split columns need. They cannot keep the 0.80 um pfets:
+a top-track gate contact must stay 0.235 um from the p diffusion, which
+only a 0.42 um pfet allows.
+
 Every internal net (``an``, ``bn``, ``bb``, ``cn``, ``xr``, ``xnr``,
 ``sumn`` and ``coutn``) has contacts in both diffusion rows. A join of the
 two rows takes all three li1 tracks at its slot, which keeps gate contacts
 out of both neighbouring columns, or a met1 strap through all five met1
 rows. Drawn as boxa_xnx2_1 is, with each two-GDI node between two breaks
 and its gate contacts on the break halves, the cell takes six breaks,
-9.10 um or 20 sites, four more than fa_1. A negotiated router run over
-such grids, at 20 to 23 sites and with widened slots, ended every attempt
-with at least one spacing conflict left. The search and the router were
-one-off scripts and are not kept. Neither the 16-site bound nor the
-13-site aim is reached by any order tried, and a denser arrangement is
-the open part of this cell.
+9.10 um and 0.06 um for each width step, 20 sites, four more than fa_1.
 
+The routing of such grids was searched with a constraint solver. Every
+li1 track entry, met1 entry, gate contact and mcon of a stick grid was a
+variable, the spacing rules were those of the converter's own checks
+(the pitches of the template table of the stick format document, section
+4), and each net had to join its diffusion contacts and gates. The
+search was a one-off script outside the repository, run with Yices 2 and
+Z3, and it is not kept; its answers below are what it printed, one
+region of the grid at a time, with the nets that leave a region fixed on
+a chosen track or row at the break that bounds it.
+
+- The two-ring order at 16 sites has no routing, with three slots
+  widened to 0.50 um or with five widened to 0.48 um.
+- The region of the SUM inverter, the ``xnr`` inverter, the ``sumn`` node
+  and the CIN inverter, between the cell edge and a break, routes with
+  ``cn`` on the top track and ``xr`` and ``xnr`` on two met1 rows at the
+  break.
+- The ``coutn`` node between two breaks, followed by the COUT inverter
+  and the B buffer, routes on its own for only two of the 13 choices
+  tried for ``xr`` and ``xnr`` at its left break, with ``cn`` on the top
+  track: ``xnr`` on the bottom track's met1 row and ``xr`` on the top
+  track's or the p-side met1 row. ``xr``, one of the node's two gates,
+  cannot then also leave on its right: with ``xr`` on the top track's
+  row, on none of the three li1 tracks and five met1 rows, and with
+  ``xr`` on the p-side row, on none of the five tried.
+- No routing was found with ``bn`` crossing the ``sumn`` node between two
+  breaks. Of 48 choices of track or row for ``xr``, ``bn`` and ``xnr`` at
+  its left break, 27 have no routing and 17 were left undecided after
+  200 s (4 were still running when that batch was stopped). Of those 17,
+  11 were run again for 1400 s: ten have no routing and one stayed
+  undecided; the other 6 were not run again.
+- In the XOR stage as boxa_xnx2_1 draws it, every met1 row at the half
+  beside the B buffer holds the ``bb`` strap and the three li1 tracks
+  hold ``bn``, the buffer's gate contact and ``xr``, so only ``xr`` and
+  ``bn`` leave it, on that side alone (read from its stick). ``an`` cannot
+  leave it, which is why ``fa_tg_bn`` was simulated (sections 6.1 and
+  6.3).
+
+So with 26 transistors every order of the XOR stage and the two nodes
+asks for a crossing that was not found: ``xr`` across the carry node
+(XOR stage, carry node, sum node), ``bn`` across the sum node (XOR stage,
+sum node, carry node), or ``xnr`` and ``cn`` across the XOR stage as
+boxa_xnx2_1 draws it (either node on each side of it). Neither the
+16-site bound nor the 13-site aim is reached by any order tried. What is
+open is an XOR stage drawn to let more nets through, a denser
+arrangement than these, or a circuit that duplicates a signal on both
+sides of a node, at two more transistors for each signal.

@@ -14,7 +14,7 @@ The cells built so far are listed below with their kit counterpart and the locke
 
 In boxa_xnx2_1 the XOR node `xr` is driven by two GDI cells, one with its gates on A and one on its inverse, so a pfet and an nfet pass every level and the node swings from rail to rail with no restorer. Both GDI sources are internal nodes from the B inverter and buffer (`bn`, `bb`), so each input pin drives gates only. An inverter makes `xnr` from `xr`, and two output inverters drive X and XN. The schematic study that chose this stage over a latch is `doc/gdi_stage.rst`. The 10-site aim is missed by two sites, which is listed in `signoff/pending` with its reason.
 
-boxa_fa_1, the GDI full adder, has its circuit chosen and its schematic, cell table, CDL and bench decks committed, but it is not drawn yet. Its second stage makes the inverses of SUM and COUT from two GDI cells each, `sumn = CIN ? xr : xnr` with gates on CIN and its inverse and `coutn = xr ? cn : an` with gates on `xr` and `xnr`, on the XOR/XNOR stage of boxa_xnx2_1. It has 26 transistors, a GDI core of 14 and 12 that SKY130 adds, against the 24 of the GDI full adder paper (section III). Section 6 of the GDI stage study chose it at 15 conditions, and its section 6.5 gives what keeps the layout above the 16-site bound so far. Until the cell is drawn, `make` builds only its CDL and decks, and its sign-off rows stay on the pending list.
+boxa_fa_1, the GDI full adder, has its circuit chosen and its schematic, cell table, CDL and bench decks committed, but it is not drawn yet. Its second stage makes the inverses of SUM and COUT from two GDI cells each, `sumn = CIN ? xr : xnr` with gates on CIN and its inverse and `coutn = xr ? cn : an` with gates on `xr` and `xnr`, on the XOR/XNOR stage of boxa_xnx2_1. It has 26 transistors, a GDI core of 14 and 12 that SKY130 adds, against the 24 of the GDI full adder paper (section III). Section 6 of the GDI stage study chose it at 15 conditions, and its section 6.5 gives what keeps it from being drawn so far: in the routings searched, `xr` could not cross the carry node, no routing was found with `bn` across the sum node, and the XOR stage as boxa_xnx2_1 draws it lets only `xr` and `bn` out, while every order of the three parts with 26 transistors needs one of these crossings. Until the cell is drawn, `make` builds only its CDL and decks, and its sign-off rows stay on the pending list.
 
 ## 2. Tools
 

@@ -702,6 +702,14 @@ a chosen track or row at the break that bounds it.
   200 s (4 were still running when that batch was stopped). Of those 17,
   11 were run again for 1400 s: ten have no routing and one stayed
   undecided; the other 6 were not run again.
+  With the middle slots of the sum and carry nodes widened to 0.84 um,
+  two of four of those choices have no routing and two stayed undecided
+  after 600 s.
+- The whole 20-site order of the XOR stage, the ``xnr`` inverter, the
+  carry node, the CIN and COUT inverters, the sum node and the SUM
+  inverter, on ``fa_tg_bn`` and with the XOR stage fixed as boxa_xnx2_1
+  draws it, has no routing, also with one to four of its slots widened to 0.50 um or
+  0.54 um.
 - In the XOR stage as boxa_xnx2_1 draws it, every met1 row at the half
   beside the B buffer holds the ``bb`` strap and the three li1 tracks
   hold ``bn``, the buffer's gate contact and ``xr``, so only ``xr`` and

@@ -708,8 +708,8 @@ a chosen track or row at the break that bounds it.
 - The whole 20-site order of the XOR stage, the ``xnr`` inverter, the
   carry node, the CIN and COUT inverters, the sum node and the SUM
   inverter, on ``fa_tg_bn`` and with the XOR stage fixed as boxa_xnx2_1
-  draws it, has no routing, also with one to four of its slots widened to 0.50 um or
-  0.54 um.
+  draws it, has no routing, also with one to four of its slots widened
+  to 0.50 um or 0.54 um.
 - In the XOR stage as boxa_xnx2_1 draws it, every met1 row at the half
   beside the B buffer holds the ``bb`` strap and the three li1 tracks
   hold ``bn``, the buffer's gate contact and ``xr``, so only ``xr`` and

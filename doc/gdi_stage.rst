@@ -698,10 +698,11 @@ a chosen track or row at the break that bounds it.
   ``xr`` on the p-side row, on none of the five tried.
 - No routing was found with ``bn`` crossing the ``sumn`` node between two
   breaks. Of 48 choices of track or row for ``xr``, ``bn`` and ``xnr`` at
-  its left break, 27 have no routing and 17 were left undecided after
-  200 s (4 were still running when that batch was stopped). Of those 17,
-  11 were run again for 1400 s: ten have no routing and one stayed
-  undecided; the other 6 were not run again.
+  its left break, 27 have no routing, 19 were left undecided after 200 s
+  and 2 were stopped before they ended. Of those 19, 16 were run again
+  for 1400 s to 2100 s: 15 have no routing and one stayed undecided; the
+  other 3 were not run again, and the XOR stage has no routing on its
+  side for two of them.
   With the middle slots of the sum and carry nodes widened to 0.84 um,
   two of four of those choices have no routing and two stayed undecided
   after 600 s.

@@ -677,10 +677,13 @@ li1 track entry, met1 entry, gate contact and mcon of a stick grid was a
 variable, the spacing rules were those of the converter's own checks
 (the pitches of the template table of the stick format document, section
 4), and each net had to join its diffusion contacts and gates. The
-search was a one-off script outside the repository, run with Yices 2 and
-Z3, and it is not kept; its answers below are what it printed, one
-region of the grid at a time, with the nets that leave a region fixed on
-a chosen track or row at the break that bounds it.
+search was a one-off script outside the repository, run on 2026-12-20
+with Yices 2.7.0 and Z3 4.13.3 against the converter and template of
+commit 3cada01. It is not kept, so its answers cannot be run again from
+the repository, and none of them gates anything. They are given below as
+it printed them, one region of the grid at a time, with the nets that
+leave a region fixed on a chosen track or row at the break that bounds
+it.
 
 - The two-ring order at 16 sites has no routing, with three slots
   widened to 0.50 um or with five widened to 0.48 um.

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 SHELL   := /bin/bash
-PYTHON  ?= python3
+PYTHON  ?= python3.11
 CELLS   := $(notdir $(wildcard cells/*))
 DRAWN   := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).stick),$(cell)))
 UNDRAWN := $(filter-out $(DRAWN),$(CELLS))

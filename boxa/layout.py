@@ -12,90 +12,15 @@ from pathlib import Path
 import gdstk
 
 from boxa.geometry import connected
+from boxa.poly import PolyMixin
 from boxa.stick import StickError, Token, read
-
-# ----------------------------------------------------------------------------
-# Template
-# ----------------------------------------------------------------------------
-
-GRID = 0.005
-SITE = 0.46
-HEIGHT = 2.72
-
-SLOT_TO_GATE = 0.21         # contact 0.17, contact to gate 0.05, half gate 0.075
-BREAK = 0.52                # two contacts across a diffusion gap of 0.27
-STEP_SLOT = 0.24            # half pitch at a width step
-EDGE_SLOT = 0.26            # diffusion 0.135 from the cell edge
-PITCH_MIN = 2 * SLOT_TO_GATE
-PITCH_GRID = 2 * GRID       # each half on the grid
-
-N_BOTTOM = 0.235
-P_TOP = 2.485
-N_WIDTH = (0.42, 0.65)
-P_WIDTH = (0.42, 1.00)
-
-TRACK_Y = {1: [1.34], 2: [1.745, 0.93], 3: [1.745, 1.34, 0.93]}
-METAL_Y = {"p": 2.225, "n": 0.495}
-STRAP_LIMITS = (0.38, 2.34)
-
-LICON = 0.17
-P_CONTACT_Y = 2.275
-N_CONTACT_Y = 0.445
-DIFF_END = 0.04
-DIFF_SIDE = 0.06
-GATE_LENGTH = 0.15
-GATE_OVERHANG = 0.13
-SOURCE_DRAIN = 0.25
-PAD = (0.27, 0.33)
-LI_WIDTH = 0.17
-LI_END = 0.08
-STRAP = 0.23
-MCON_PAD = (0.29, 0.23)
-NPC_ENCLOSE = 0.10
-NPC_WIDTH = 0.27
-IMPLANT_ENCLOSE = 0.125
-
-SPACING = {"li1": 0.17, "met1": 0.14, "poly": 0.21, "mcon": 0.19, "polycont": 0.17}
-PAD_TO_NDIFF = 0.19
-PAD_TO_PDIFF = 0.235
-
-LAYERS = {
-    "nwell":    (64, 20), "nwell_pin": (64, 16), "nwell_label": (64, 5),
-    "pwell_pin": (122, 16), "pwell_label": (64, 59),
-    "diff":     (65, 20), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "li1":      (67, 20), "li1_pin": (67, 16), "li1_label": (67, 5),
-    "mcon":     (67, 44), "met1": (68, 20), "met1_pin": (68, 16), "met1_label": (68, 5),
-    "nsdm":     (93, 44), "psdm": (94, 20), "hvtp": (78, 44),
-    "areaid_sc": (81, 4), "boundary": (235, 4),
-}
-
-SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-@dataclass
-class Box:
-    layer: str
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-    net: str = None
-    token: object = None
-
-    def gap(self, other):
-        gx = max(other.x0 - self.x1, self.x0 - other.x1, 0.0)
-        gy = max(other.y0 - self.y1, self.y0 - other.y1, 0.0)
-        return max(gx, gy)
-
-
-def box(layer, cx, cy, width, height, net=None, token=None):
-    return Box(layer, snap(cx - width / 2), snap(cy - height / 2), snap(cx + width / 2), snap(cy + height / 2),
-               net, token)
-
+from boxa.template import (
+    BREAK, Box, DIFF_END, DIFF_SIDE, EDGE_SLOT, GATE_LENGTH, GRID, HEIGHT, IMPLANT_ENCLOSE, LAYERS, LICON,
+    LI_END, LI_WIDTH, METAL_Y, NPC_ENCLOSE, NPC_WIDTH, N_BOTTOM, N_CONTACT_Y, N_WIDTH, PAD_TO_NDIFF, PAD_TO_PDIFF,
+    PITCH_GRID, PITCH_MIN, POLY_TO_DIFF, P_CONTACT_Y, P_TOP, P_WIDTH, SITE, SLOT_TO_GATE, SOURCE_DRAIN, SPACING, STEP_SLOT,
+    SUPPLY_PORTS, box, snap,
+)
+from boxa.wiring import WiringMixin
 
 # ----------------------------------------------------------------------------
 # Grid positions
@@ -182,7 +107,7 @@ def entries(stick, row, grid):
 # Drawing
 # ----------------------------------------------------------------------------
 
-class Drawing:
+class Drawing(PolyMixin, WiringMixin):
     def __init__(self, stick, cell_table):
         self.stick = stick
         self.cell_table = cell_table
@@ -202,6 +127,13 @@ class Drawing:
         self.gates = self._gates()
         self.widths = self._widths()
         self.strips = {}
+        self.pads = {}
+        self.pad_y = {}
+        self.reach = {}
+        self.layers = ([("p", stick.p)] + [(row.kind, row) for row in stick.stack] + [("n", stick.n)])
+
+    def entries(self, row):
+        return entries(self.stick, row, self.grid)
 
     def error(self, token, message):
         return StickError(self.stick.path, token.line, token.column, message)
@@ -288,173 +220,6 @@ class Drawing:
                      net, token))
         self.strips[(row, position.x)] = (net, strip_low, strip_high)
 
-    # li1 tracks and gate contacts
-    def tracks(self):
-        stick = self.stick
-        ys = TRACK_Y[len(stick.tracks)] if stick.tracks else []
-        self.track_y = {id(row): y for row, y in zip(stick.tracks, ys)}
-        self.pads = {}
-        for row, y in zip(stick.tracks, ys):
-            row_entries = entries(stick, row, self.grid)
-            for number, position in enumerate(self.grid):
-                text, token = row_entries[number]
-                if text == ".":
-                    continue
-                net = text.lstrip("*")
-                if text.startswith("*"):
-                    self.pad(number, position, net, y, token)
-                else:
-                    self.add(box("li1", position.x, y, LI_WIDTH, LI_WIDTH, net, token))
-                if number + 1 < len(self.grid):
-                    after, _ = row_entries[number + 1]
-                    if after != "." and after.lstrip("*") == net:
-                        other = self.grid[number + 1]
-                        self.add(Box("li1", snap(position.x - LI_WIDTH / 2), snap(y - LI_WIDTH / 2),
-                                     snap(other.x + LI_WIDTH / 2), snap(y + LI_WIDTH / 2), net, token))
-
-        # vertical li1 down the stack of rows
-        stack = [("p", None)] + [("li", row) for row in stick.tracks] + [("n", None)]
-        for upper, lower in zip(stack, stack[1:]):
-            upper_entries = self.row_entries(upper)
-            lower_entries = self.row_entries(lower)
-            for number, position in enumerate(self.grid):
-                (top_text, token), (bottom_text, _) = upper_entries[number], lower_entries[number]
-                if top_text in (".",) or bottom_text in (".",):
-                    continue
-                if top_text.startswith("~") or bottom_text.startswith("~"):
-                    continue
-                if top_text.lstrip("*") != bottom_text.lstrip("*"):
-                    continue
-                if (upper[0] in ("p", "n") or lower[0] in ("p", "n")) and not position.slot:
-                    continue
-                net = top_text.lstrip("*")
-                high = self.level(upper, position, "bottom")
-                low = self.level(lower, position, "top")
-                self.add(Box("li1", snap(position.x - LI_WIDTH / 2), low, snap(position.x + LI_WIDTH / 2), high,
-                             net, token))
-
-    def row_entries(self, item):
-        kind, row = item
-        if kind == "p":
-            return entries(self.stick, self.stick.p, self.grid)
-        if kind == "n":
-            return entries(self.stick, self.stick.n, self.grid)
-        return entries(self.stick, row, self.grid)
-
-    def level(self, item, position, edge):
-        kind, row = item
-        if kind in ("p", "n"):
-            _, low, high = self.strips[(kind, position.x)]
-            return low if edge == "bottom" else high
-        y = self.track_y[id(row)]
-        return snap(y + LI_WIDTH / 2) if edge == "bottom" else snap(y - LI_WIDTH / 2)
-
-    def pad(self, number, position, net, y, token):
-        if position.slot:
-            owners = []
-            for step in (-1, 1):
-                if 0 <= number + step < len(self.grid):
-                    neighbour = self.grid[number + step]
-                    if not neighbour.slot and net in self.gates[neighbour.index][:2]:
-                        owners.append(neighbour)
-            if position.side:
-                owners = [owner for owner in owners
-                          if (owner.x < position.x) == (position.side == 1)]
-            if not owners:
-                raise self.error(token, f"contact to {net} has no {net} gate beside it")
-        else:
-            if net not in self.gates[position.index][:2]:
-                p_net, n_net, _ = self.gates[position.index]
-                raise self.error(token, f"contact to {net} on a column whose gates are {p_net} and {n_net}")
-            owners = [position]
-        for owner in owners:
-            self.pads.setdefault(owner.index, []).append((net, y, token))
-        self.add(box("poly", position.x, y, PAD[0], PAD[1], net, token))
-        xs = [owner.x for owner in owners] + [position.x]
-        if len(xs) > 2 or owners[0] is not position:
-            self.add(Box("poly", snap(min(xs) - GATE_LENGTH / 2), snap(y - PAD[1] / 2),
-                         snap(max(xs) + GATE_LENGTH / 2), snap(y + PAD[1] / 2), net, token))
-        self.add(box("licon", position.x, y, LICON, LICON, net, token))
-        self.add(box("polycont", position.x, y, LICON, LICON, net, token))
-        self.add(box("li1", position.x, y, LICON + 2 * LI_END, LI_WIDTH, net, token))
-
-    # Gates
-    def poly(self):
-        top = snap(P_TOP + GATE_OVERHANG)
-        bottom = snap(N_BOTTOM - GATE_OVERHANG)
-        for position in self.grid:
-            if position.slot:
-                continue
-            p_net, n_net, token = self.gates[position.index]
-            pads = self.pads.get(position.index, [])
-            half = GATE_LENGTH / 2
-            if p_net == n_net:
-                if not any(net == p_net for net, _, _ in pads):
-                    raise self.error(token, f"gate {p_net} has no contact")
-                self.add(Box("poly", snap(position.x - half), bottom, snap(position.x + half), top, p_net, token))
-                continue
-            p_pads = [y for net, y, _ in pads if net == p_net]
-            n_pads = [y for net, y, _ in pads if net == n_net]
-            if not p_pads or not n_pads:
-                raise self.error(token, f"split gate {p_net}/{n_net} needs a contact for each part")
-            self.add(Box("poly", snap(position.x - half), snap(min(p_pads)), snap(position.x + half), top,
-                         p_net, token))
-            self.add(Box("poly", snap(position.x - half), bottom, snap(position.x + half), snap(max(n_pads)),
-                         n_net, token))
-
-    # Metal 1 straps
-    def metal(self):
-        stick = self.stick
-        self.mcons = []
-        previous = None
-        for row in stick.metal:
-            attached = row.attached
-            if attached.kind in ("p", "n"):
-                y = METAL_Y[attached.kind]
-            else:
-                y = self.track_y[id(attached)]
-            row_entries = entries(stick, row, self.grid)
-            below = entries(stick, attached, self.grid)
-            for number, position in enumerate(self.grid):
-                text, token = row_entries[number]
-                if text == ".":
-                    continue
-                net = text.lstrip("@")
-                if text.startswith("@"):
-                    self.mcon(attached, position, below[number], net, y, token)
-                    self.add(box("met1", position.x, y, MCON_PAD[0], MCON_PAD[1], net, token))
-                else:
-                    self.add(box("met1", position.x, y, STRAP, STRAP, net, token))
-                if number + 1 < len(self.grid):
-                    after, _ = row_entries[number + 1]
-                    if after != "." and after.lstrip("@") == net:
-                        other = self.grid[number + 1]
-                        self.add(Box("met1", position.x, snap(y - STRAP / 2), other.x, snap(y + STRAP / 2),
-                                     net, token))
-                if previous is not None:
-                    upper_text, _ = entries(stick, previous[0], self.grid)[number]
-                    if upper_text != "." and upper_text.lstrip("@") == net:
-                        self.add(Box("met1", snap(position.x - STRAP / 2), y, snap(position.x + STRAP / 2),
-                                     previous[1], net, token))
-            previous = (row, y)
-            low, high = STRAP_LIMITS
-            for item in self.boxes:
-                if item.layer == "met1" and item.token is not None and item.token.line == row.line:
-                    if item.y0 < low - 1e-9 or item.y1 > high + 1e-9:
-                        raise self.error(item.token, f"met1 strap leaves the band {low} to {high} um")
-
-    def mcon(self, attached, position, below, net, y, token):
-        text, _ = below
-        if attached.kind in ("p", "n"):
-            if not position.slot or text != net:
-                raise self.error(token, f"mcon to {net} lands on no {net} diffusion contact")
-            _, low, high = self.strips[(attached.kind, position.x)]
-            if y - LICON / 2 < low - 1e-9 or y + LICON / 2 > high + 1e-9:
-                raise self.error(token, f"mcon to {net} does not fit on its diffusion contact")
-        elif text == "." or text.lstrip("*") != net:
-            raise self.error(token, f"mcon to {net} lands on no {net} li1")
-        self.add(box("mcon", position.x, y, LICON, LICON, net, token))
-
     # Rails, wells, implants, marks
     def template(self):
         width = self.width
@@ -527,12 +292,23 @@ class Drawing:
                 if pad.gap(diff) < need - 1e-9:
                     raise self.error(pad.token, f"gate contact is {pad.gap(diff):.3f} um from the {diff.net} "
                                                 f"diffusion; {need} um is needed")
+        for item in self.boxes:
+            if item.layer != "poly" or item.part == "gate":
+                continue
+            for diff in diffs:
+                if item.gap(diff) < POLY_TO_DIFF - 1e-9:
+                    raise self.error(item.token, f"poly of {item.net} is {item.gap(diff):.3f} um from the "
+                                                 f"{diff.net} diffusion; {POLY_TO_DIFF} um is needed")
 
     def build(self):
         self.diffusion("p")
         self.diffusion("n")
         self.tracks()
+        self.runs()
+        self.poly_rows()
+        self.joins()
         self.poly()
+        self.check_poly()
         self.metal()
         self.template()
         self.pins()

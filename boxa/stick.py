@@ -9,7 +9,8 @@ from pathlib import Path
 
 NET_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 SUPPLIES = ("VPWR", "VGND")
-ROW_KINDS = ("p", "n", "li", "m1", "pw", "nw", "pt", "sp")
+ROW_KINDS = ("p", "n", "li", "po", "pl", "nl", "m1", "pw", "nw", "pt", "sp")
+GRID_KINDS = ("p", "n", "li", "po", "pl", "nl", "m1")
 PFET_TYPES = ("hvt",)
 
 
@@ -49,6 +50,9 @@ class Stick:
     p: Row = None
     n: Row = None
     tracks: list = field(default_factory=list)
+    poly: list = field(default_factory=list)
+    runs: dict = field(default_factory=dict)
+    stack: list = field(default_factory=list)
     metal: list = field(default_factory=list)
     pwidth: Row = None
     nwidth: Row = None
@@ -126,7 +130,7 @@ def read(path, ports, supplies=SUPPLIES):
 
 def _arrange(stick, rows):
     path = stick.path
-    grid = [row for row in rows if row.kind in ("p", "n", "li", "m1")]
+    grid = [row for row in rows if row.kind in GRID_KINDS]
     if not grid:
         raise StickError(path, stick.cell_line, 1, "no p row")
     width = len(grid[0].tokens)
@@ -141,7 +145,8 @@ def _arrange(stick, rows):
     if width < 3 or width % 2 == 0:
         raise StickError(path, grid[0].line, 1, "a row needs an odd number of entries, slots around columns")
 
-    # p first, then tracks, then n; m1 rows ride on the row above them
+    # p first, its li1 run, tracks and poly rows, the n run, then n; m1 rows
+    # ride on the p, li or n row above them
     order = [row.kind for row in grid]
     if order[0] != "p":
         raise StickError(path, grid[0].line, 1, "the first grid row must be p")
@@ -151,24 +156,25 @@ def _arrange(stick, rows):
             if stick.p is not None:
                 raise StickError(path, row.line, 1, "second p row")
             stick.p = row
-        elif row.kind == "li":
-            if stick.n is not None:
-                raise StickError(path, row.line, 1, "li row below the n row")
-            stick.tracks.append(row)
-        elif row.kind == "n":
-            if stick.n is not None:
-                raise StickError(path, row.line, 1, "second n row")
-            stick.n = row
         elif row.kind == "m1":
-            if previous is None or previous.kind == "m1":
+            if previous is None or previous.kind not in ("p", "li", "n"):
                 raise StickError(path, row.line, 1, "an m1 row must follow a p, li or n row")
             row.attached = previous
             stick.metal.append(row)
+        elif stick.n is not None:
+            message = "second n row" if row.kind == "n" else f"{row.kind} row below the n row"
+            raise StickError(path, row.line, 1, message)
+        elif row.kind == "n":
+            stick.n = row
+        else:
+            _place(stick, row)
         previous = row
     if stick.n is None:
         raise StickError(path, grid[-1].line, 1, "no n row")
     if len(stick.tracks) > 3:
         raise StickError(path, stick.tracks[3].line, 1, "the template holds three li1 tracks")
+    if "n" in stick.runs and stick.stack[-1] is not stick.runs["n"]:
+        raise StickError(path, stick.runs["n"].line, 1, "the nl row must sit right above the n row")
 
     for row in rows:
         if row.kind in ("pw", "nw", "pt", "sp"):
@@ -179,6 +185,28 @@ def _arrange(stick, rows):
     for kind, slot in (("pw", "pwidth"), ("nw", "nwidth")):
         if getattr(stick, slot) is None:
             raise StickError(path, stick.p.line, 1, f"no {kind} row")
+
+
+def _place(stick, row):
+    """One row of the stack between the p and n rows."""
+    path = stick.path
+    if row.kind == "pl":
+        if "p" in stick.runs:
+            raise StickError(path, row.line, 1, "second pl row")
+        if stick.stack:
+            raise StickError(path, row.line, 1, "the pl row must sit right below the p row")
+        stick.runs["p"] = row
+    elif row.kind == "nl":
+        if "n" in stick.runs:
+            raise StickError(path, row.line, 1, "second nl row")
+        stick.runs["n"] = row
+    elif row.kind == "li":
+        stick.tracks.append(row)
+    else:
+        stick.poly.append(row)
+    if "n" in stick.runs and row is not stick.runs["n"]:
+        raise StickError(path, row.line, 1, "the nl row must sit right above the n row")
+    stick.stack.append(row)
 
 
 # ----------------------------------------------------------------------------
@@ -201,7 +229,7 @@ def _check_tokens(stick, supplies):
             token = stick.p.tokens[index]
             raise StickError(stick.path, token.line, token.column, "a break cannot sit at the cell edge")
 
-    for row in [stick.p, stick.n] + stick.tracks + stick.metal:
+    for row in [stick.p, stick.n] + stick.stack + stick.metal:
         for index, token in enumerate(row.tokens):
             parts = token.text.split("|")
             if index in breaks:
@@ -271,13 +299,13 @@ def _check_entry(stick, row, index, token, text, supplies):
         return
     if text == ".":
         return
-    if row.kind == "li":
+    if row.kind in ("li", "po"):
         name = text[1:] if text.startswith("*") else text
         _net(stick, token, name)
         if name in supplies:
             raise StickError(stick.path, token.line, token.column, "rails are drawn by the template")
         return
-    name = text[1:] if text.startswith("@") else text
+    name = text[1:] if text.startswith("@") and row.kind == "m1" else text
     _net(stick, token, name)
     if name in supplies:
         raise StickError(stick.path, token.line, token.column, "rails are drawn by the template")

@@ -285,6 +285,7 @@ class Drawing(PolyMixin, WiringMixin):
                         detail = f" (line {other.line}, column {other.column})" if other is not where else ""
                         raise self.error(where, f"{layer} of {b.net} is {gap:.3f} um from {layer} of "
                                                 f"{a.net}{detail}; {need} um is needed")
+        self.check_notches()
         diffs = [item for item in self.boxes if item.layer == "diff"]
         for pad in (item for item in self.boxes if item.layer == "polycont"):
             for diff in diffs:
@@ -299,6 +300,29 @@ class Drawing(PolyMixin, WiringMixin):
                 if item.gap(diff) < POLY_TO_DIFF - 1e-9:
                     raise self.error(item.token, f"poly of {item.net} is {item.gap(diff):.3f} um from the "
                                                  f"{diff.net} diffusion; {POLY_TO_DIFF} um is needed")
+
+    def check_notches(self):
+        """Shapes of one net that merge into one piece can still leave a slit or a notch narrower than the
+        spacing between them, which the kit's rules flag like any other gap."""
+        for layer in ("li1", "met1", "poly"):
+            need = SPACING[layer]
+            nets = {}
+            for item in self.boxes:
+                if item.layer == layer and item.net is not None:
+                    nets.setdefault(item.net, []).append(item)
+            for net, items in nets.items():
+                shapes = gdstk.boolean([gdstk.rectangle((a.x0, a.y0), (a.x1, a.y1)) for a in items], [], "or")
+                grown = gdstk.offset(shapes, need / 2 - 0.001, join="miter", tolerance=2, precision=1e-4)
+                closed = gdstk.offset(grown, 0.001 - need / 2, join="miter", tolerance=2, precision=1e-4)
+                for gap in gdstk.boolean(closed, shapes, "not"):
+                    if gap.area() < 1e-5:
+                        continue
+                    (x0, y0), (x1, y1) = gap.bounding_box()
+                    near = [a for a in items if a.x0 <= x1 + 1e-6 and x0 <= a.x1 + 1e-6
+                            and a.y0 <= y1 + 1e-6 and y0 <= a.y1 + 1e-6 and a.token is not None]
+                    width = min(x1 - x0, y1 - y0)
+                    raise self.error(near[-1].token, f"{layer} of {net} leaves a gap of {width:.3f} um within "
+                                                     f"itself; {need} um is needed")
 
     def build(self):
         self.diffusion("p")

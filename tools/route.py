@@ -1,0 +1,681 @@
+# ----------------------------------------------------------------------------
+# route.py: fills the li1 and met1 rows of a stick placement
+# ----------------------------------------------------------------------------
+
+import argparse
+import bisect
+import sys
+import time
+from collections import defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+from pysat.card import CardEnc, EncType
+from pysat.solvers import Solver
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boxa import template as t  # noqa: E402
+from boxa.geometry import connected  # noqa: E402
+from boxa.layout import Drawing, convert, load_table  # noqa: E402
+from boxa.stick import StickError, read  # noqa: E402
+from boxa.wiring import RUN_Y  # noqa: E402
+
+SUPPLIES = ("VPWR", "VGND")
+LAYERS = ("li1", "met1", "poly", "mcon", "polycont")
+
+
+class RouteError(Exception):
+    pass
+
+
+@dataclass
+class Shape:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str
+    when: int            # literal that holds exactly when the shape is drawn; None for the placement's own
+    nodes: tuple = ()
+
+    def gap(self, other):
+        return max(other.x0 - self.x1, self.x0 - other.x1, other.y0 - self.y1, self.y0 - other.y1, 0.0)
+
+    def touches(self, other):
+        return self.x0 <= other.x1 and other.x0 <= self.x1 and self.y0 <= other.y1 and other.y0 <= self.y1
+
+
+def rect(layer, x, y, width, height, net, when, nodes=()):
+    return Shape(layer, t.snap(x - width / 2), t.snap(y - height / 2), t.snap(x + width / 2), t.snap(y + height / 2),
+                 net, when, tuple(nodes))
+
+
+# ----------------------------------------------------------------------------
+# Fixed part of the placement
+# ----------------------------------------------------------------------------
+
+def blank(stick):
+    """The placement with every li and m1 row emptied, as the converter would draw it."""
+    saved = {}
+    for row in stick.tracks + stick.metal:
+        saved[id(row)] = [token.text for token in row.tokens]
+        for token in row.tokens:
+            token.text = "."
+    return saved
+
+
+def restore(stick, saved):
+    for row in stick.tracks + stick.metal:
+        for token, text in zip(row.tokens, saved[id(row)]):
+            token.text = text
+
+
+def fixed_drawing(stick, table):
+    saved = blank(stick)
+    try:
+        drawing = Drawing(stick, table)
+        drawing.diffusion("p")
+        drawing.diffusion("n")
+        drawing.tracks()
+        drawing.runs()
+        drawing.poly_rows()
+        drawing.joins()
+        drawing.poly()
+        drawing.template()
+    finally:
+        restore(stick, saved)
+    return drawing
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+class Router:
+    def __init__(self, stick, table, nets=None):
+        self.stick = stick
+        self.table = table
+        self.drawing = fixed_drawing(stick, table)
+        self.grid = self.drawing.grid
+        self.nets = sorted(nets or (stick.nets - set(SUPPLIES) - {"VPB", "VNB"}))
+        self.count = 0
+        self.vars = {}
+        self.clauses = []
+        self.shapes = []
+        self.links = defaultdict(list)   # node -> [(other node, net, literal that activates the link or None)]
+        self.terminals = defaultdict(set)
+        self.fixed_net = {}
+        self.forms = {}
+        self.conjunctions = {}
+        self.held = {}
+        self._rows()
+        self._variables()
+        self._fixed_nodes()
+        self._shapes()
+
+    def new(self):
+        self.count += 1
+        return self.count
+
+    # Wiring rows and their heights
+    def _rows(self):
+        drawing = self.drawing
+        self.tracks = list(self.stick.tracks)
+        self.metal = list(self.stick.metal)
+        self.track_y = {id(row): drawing.track_y[id(row)] for row in self.tracks}
+        self.metal_y = {}
+        for row in self.metal:
+            attached = row.attached
+            self.metal_y[id(row)] = t.METAL_Y[attached.kind] if attached.kind in ("p", "n") \
+                else drawing.track_y[id(attached)]
+
+    def given(self, row, number):
+        text, _ = self.drawing.entries(row)[number]
+        return text
+
+    # One variable per row, position, net and form
+    def _variables(self):
+        for row in self.tracks:
+            for number, position in enumerate(self.grid):
+                options = []
+                for net in self.nets:
+                    options.append(("li", net))
+                    if self.owners(number, net):
+                        options.append(("pad", net))
+                self._choose(("li", id(row), number), options, self.given(row, number))
+        for row in self.metal:
+            attached = row.attached
+            for number, position in enumerate(self.grid):
+                options = []
+                for net in self.nets:
+                    options.append(("strap", net))
+                    if attached.kind in ("p", "n"):
+                        text, _ = self.drawing.entries(attached)[number]
+                        if position.slot and text == net:
+                            options.append(("mcon", net))
+                    else:
+                        options.append(("mcon", net))
+                self._choose(("m1", id(row), number), options, self.given(row, number))
+
+    def _choose(self, node, options, text):
+        literals = []
+        for form, net in options:
+            variable = self.new()
+            self.vars[(node, form, net)] = variable
+            self.forms[variable] = (node, form, net)
+            literals.append(variable)
+        for first in range(len(literals)):
+            for second in range(first + 1, len(literals)):
+                self.clauses.append([-literals[first], -literals[second]])
+        for net in {net for _, net in options}:
+            forms = [self.vars[(node, form, other)] for form, other in options if other == net]
+            held = self.new()
+            self.held[(node, net)] = held
+            self.clauses.append([-held] + forms)
+            for form in forms:
+                self.clauses.append([held, -form])
+        if text == ".":
+            return
+        form = "pad" if text.startswith("*") else "mcon" if text.startswith("@") else None
+        net = text.lstrip("*@")
+        if form is None:
+            form = "li" if node[0] == "li" else "strap"
+        key = (node, form, net)
+        if key not in self.vars:
+            raise RouteError(f"given entry {text} at {node} is not one the router can draw")
+        self.clauses.append([self.vars[key]])
+
+    def owners(self, number, net):
+        """Unsplit gate columns of the net that a contact at this position would sit on or tie to."""
+        position = self.grid[number]
+        if not position.slot:
+            return [position] if self.unsplit(position) and net in self.gate_nets(position) else []
+        found = []
+        for step in (-1, 1):
+            if 0 <= number + step < len(self.grid):
+                neighbour = self.grid[number + step]
+                if not neighbour.slot and self.unsplit(neighbour) and net in self.gate_nets(neighbour):
+                    found.append(neighbour)
+        if position.side:
+            found = [owner for owner in found if (owner.x < position.x) == (position.side == 1)]
+        return found
+
+    def gate_nets(self, position):
+        p_net, n_net, _ = self.drawing.gates[position.index]
+        return {p_net, n_net}
+
+    def unsplit(self, position):
+        p_net, n_net, _ = self.drawing.gates[position.index]
+        return p_net == n_net
+
+    def var(self, node, form, net):
+        return self.vars.get((node, form, net))
+
+    def any_li(self, node, net):
+        return [self.held[(node, net)]] if (node, net) in self.held else []
+
+    any_m1 = any_li
+
+    def both(self, first, second):
+        """Literal of two literals together; None stands for true."""
+        if first is None or second is None:
+            return second if first is None else first
+        key = tuple(sorted((first, second)))
+        if key not in self.conjunctions:
+            value = self.new()
+            self.conjunctions[key] = value
+            self.clauses.append([-value, first])
+            self.clauses.append([-value, second])
+            self.clauses.append([value, -first, -second])
+        return self.conjunctions[key]
+
+    # ------------------------------------------------------------------------
+    # Fixed nodes: contact strips, contacts of po rows, poly pieces
+    # ------------------------------------------------------------------------
+
+    def _fixed_nodes(self):
+        drawing = self.drawing
+        for kind in ("p", "n"):
+            for number, (text, _) in enumerate(drawing.entries(getattr(self.stick, kind))):
+                if self.grid[number].slot and text not in (".",) and not text.startswith("~") \
+                        and text not in SUPPLIES:
+                    node = ("strip", kind, number)
+                    self.fixed_net[node] = text
+                    self.terminals[text].add(node)
+
+        # Contacts in po rows and the poly pieces they sit on
+        poly = [item for item in drawing.boxes if item.layer == "poly"]
+        piece = connected(poly, lambda a, b: a.net == b.net and drawing.touch(a, b))
+        self.piece_of_column = defaultdict(set)
+        for number, item in enumerate(poly):
+            if item.part == "gate":
+                column = drawing.column_at(item)
+                self.piece_of_column[column].add(piece[number])
+                node = ("poly", piece[number])
+                self.fixed_net[node] = item.net
+                self.terminals[item.net].add(node)
+        self.po_pads = {}
+        for row in self.stick.poly:
+            for number, (text, _) in enumerate(drawing.entries(row)):
+                if text.startswith("*"):
+                    position = self.grid[number]
+                    y = drawing.pad_y[(id(row), position.index, position.side)]
+                    node = ("popad", id(row), number)
+                    net = text[1:]
+                    self.fixed_net[node] = net
+                    self.terminals[net].add(node)
+                    self.po_pads[node] = y
+                    pad_poly = next(index for index, item in enumerate(poly)
+                                    if item.part == "pad" and abs((item.x0 + item.x1) / 2 - position.x) < 1e-6
+                                    and abs((item.y0 + item.y1) / 2 - y) < 1e-6)
+                    self.link(node, ("poly", piece[pad_poly]), net, None)
+
+        # Gates that no po contact reaches need a contact on a track
+        contacted = {self.po_piece(node) for node in self.po_pads}
+        for position in self.grid:
+            if position.slot:
+                continue
+            for item_piece in self.piece_of_column[position.index]:
+                if item_piece in contacted:
+                    continue
+                net = self.fixed_net[("poly", item_piece)]
+                options = []
+                for row in self.tracks:
+                    for number, other in enumerate(self.grid):
+                        if position in self.owners(number, net):
+                            value = self.var(("li", id(row), number), "pad", net)
+                            if value:
+                                options.append(value)
+                if not options:
+                    raise RouteError(f"gate {net} of column {position.index} has no place for a contact")
+                self.clauses.append(options)
+
+    def po_piece(self, node):
+        for other, _, _ in self.links[node]:
+            if other[0] == "poly":
+                return other[1]
+        return None
+
+    def link(self, a, b, net, literal):
+        self.links[a].append((b, net, literal))
+        self.links[b].append((a, net, literal))
+
+    # ------------------------------------------------------------------------
+    # Shapes of every choice and every join
+    # ------------------------------------------------------------------------
+
+    def _shapes(self):
+        drawing = self.drawing
+        for item in drawing.boxes:
+            if item.layer in LAYERS or item.layer == "diff":
+                net = item.net if item.layer != "diff" else "diff:" + item.net
+                self.shapes.append(Shape(item.layer, item.x0, item.y0, item.x1, item.y1, net, None))
+
+        half = t.LI_WIDTH / 2
+        for row in self.tracks:
+            y = self.track_y[id(row)]
+            for number, position in enumerate(self.grid):
+                node = ("li", id(row), number)
+                for net in self.nets:
+                    plain = self.var(node, "li", net)
+                    self.shapes.append(rect("li1", position.x, y, t.LI_WIDTH, t.LI_WIDTH, net, plain, [node]))
+                    pad = self.var(node, "pad", net)
+                    if pad:
+                        self.shapes.append(rect("poly", position.x, y, t.PAD[0], t.PAD[1], net, pad, [node]))
+                        owners = self.owners(number, net)
+                        if position.slot:
+                            xs = [owner.x for owner in owners] + [position.x]
+                            self.shapes.append(Shape("poly", t.snap(min(xs) - t.GATE_LENGTH / 2),
+                                                     t.snap(y - t.PAD[1] / 2), t.snap(max(xs) + t.GATE_LENGTH / 2),
+                                                     t.snap(y + t.PAD[1] / 2), net, pad, (node,)))
+                        self.shapes.append(rect("polycont", position.x, y, t.LICON, t.LICON, net, pad, [node]))
+                        self.shapes.append(rect("li1", position.x, y, t.LICON + 2 * t.LI_END, t.LI_WIDTH, net,
+                                                pad, [node]))
+                        for owner in owners:
+                            for item_piece in self.piece_of_column[owner.index]:
+                                self.link(node, ("poly", item_piece), net, pad)
+
+                    # join to the next position along the track
+                    if number + 1 < len(self.grid):
+                        after = ("li", id(row), number + 1)
+                        other = self.grid[number + 1]
+                        when = self.both(self.held[(node, net)], self.held[(after, net)])
+                        self.shapes.append(Shape("li1", t.snap(position.x - half), t.snap(y - half),
+                                                 t.snap(other.x + half), t.snap(y + half), net, when, (node, after)))
+                        self.link(node, after, net, None)
+
+        self._vertical()
+        self._metal()
+
+    def stack_items(self, number):
+        """li1-bearing layers at one position, top to bottom, as (node, fixed net or None, top, bottom)."""
+        drawing = self.drawing
+        position = self.grid[number]
+        items = []
+        for kind, row in drawing.layers:
+            if kind in ("p", "n"):
+                node = ("strip", kind, number)
+                if node in self.fixed_net:
+                    _, low, high = drawing.strips[(kind, position.x)]
+                    items.append((node, self.fixed_net[node], high, low))
+            elif kind == "li":
+                y = self.track_y[id(row)]
+                items.append((("li", id(row), number), None, t.snap(y + t.LI_WIDTH / 2), t.snap(y - t.LI_WIDTH / 2)))
+            elif kind == "po":
+                node = ("popad", id(row), number)
+                if node in self.po_pads:
+                    y = self.po_pads[node]
+                    items.append((node, self.fixed_net[node], t.snap(y + t.LI_WIDTH / 2), t.snap(y - t.LI_WIDTH / 2)))
+            elif kind in RUN_Y:
+                raise RouteError("the router draws no pl or nl row")
+        return items
+
+    def _vertical(self):
+        half = t.LI_WIDTH / 2
+        for number, position in enumerate(self.grid):
+            items = self.stack_items(number)
+            for (upper, upper_net, _, upper_low), (lower, lower_net, lower_top, _) in zip(items, items[1:]):
+                if upper_net is not None and lower_net is not None:
+                    continue
+                for net in self.nets:
+                    if upper_net is not None and upper_net != net or lower_net is not None and lower_net != net:
+                        continue
+                    up = None if upper_net else self.held[(upper, net)]
+                    down = None if lower_net else self.held[(lower, net)]
+                    self.shapes.append(Shape("li1", t.snap(position.x - half), lower_top, t.snap(position.x + half),
+                                             upper_low, net, self.both(up, down), (upper, lower)))
+                    self.link(upper, lower, net, None)
+
+    def _metal(self):
+        half = t.STRAP / 2
+        previous = None
+        for row in self.metal:
+            y = self.metal_y[id(row)]
+            attached = row.attached
+            for number, position in enumerate(self.grid):
+                node = ("m1", id(row), number)
+                for net in self.nets:
+                    strap = self.var(node, "strap", net)
+                    self.shapes.append(rect("met1", position.x, y, t.STRAP, t.STRAP, net, strap, [node]))
+                    mcon = self.var(node, "mcon", net)
+                    if mcon:
+                        self.shapes.append(rect("met1", position.x, y, t.MCON_PAD[0], t.MCON_PAD[1], net, mcon,
+                                                [node]))
+                        self.shapes.append(rect("mcon", position.x, y, t.LICON, t.LICON, net, mcon, [node]))
+                        if attached.kind in ("p", "n"):
+                            self.link(node, ("strip", attached.kind, number), net, mcon)
+                        else:
+                            below = ("li", id(attached), number)
+                            self.clauses.append([-mcon] + self.any_li(below, net))
+                            self.link(node, below, net, mcon)
+                    held = self.held[(node, net)]
+                    if number + 1 < len(self.grid):
+                        after = ("m1", id(row), number + 1)
+                        other = self.grid[number + 1]
+                        self.shapes.append(Shape("met1", position.x, t.snap(y - half), other.x, t.snap(y + half), net,
+                                                 self.both(held, self.held[(after, net)]), (node, after)))
+                        self.link(node, after, net, None)
+                    if previous is not None:
+                        upper = ("m1", id(previous[0]), number)
+                        self.shapes.append(Shape("met1", t.snap(position.x - half), y, t.snap(position.x + half),
+                                                 previous[1], net, self.both(held, self.held[(upper, net)]),
+                                                 (node, upper)))
+                        self.link(node, upper, net, None)
+            previous = (row, y)
+
+    # ------------------------------------------------------------------------
+    # Spacing
+    # ------------------------------------------------------------------------
+
+    def spacing(self):
+        by_layer = defaultdict(list)
+        for shape in self.shapes:
+            by_layer[shape.layer].append(shape)
+        self.sorted = {}
+        for layer, shapes in by_layer.items():
+            shapes.sort(key=lambda shape: shape.x0)
+            self.sorted[layer] = (shapes, [shape.x0 for shape in shapes],
+                                  max((shape.x1 - shape.x0 for shape in shapes), default=0.0))
+        for layer in LAYERS:
+            self._pairs(by_layer[layer], layer, t.SPACING[layer], same=True)
+        p_diff = Shape("diff", 0, 0, 0, 0, "diff:p", None)
+        for pad in by_layer["polycont"]:
+            for diff in self.near("diff", pad, t.PAD_TO_PDIFF):
+                need = t.PAD_TO_PDIFF if diff.net == p_diff.net else t.PAD_TO_NDIFF
+                if pad.when and pad.gap(diff) < need - 1e-9:
+                    self.clauses.append([-pad.when])
+        for item in by_layer["poly"]:
+            if item.when is None:
+                continue
+            for diff in self.near("diff", item, t.POLY_TO_DIFF):
+                if item.gap(diff) < t.POLY_TO_DIFF - 1e-9:
+                    self.clauses.append([-item.when])
+
+    def near(self, layer, shape, distance):
+        if layer not in self.sorted:
+            return []
+        shapes, starts, widest = self.sorted[layer]
+        low = bisect.bisect_left(starts, shape.x0 - widest - distance)
+        found = []
+        for index in range(low, len(shapes)):
+            other = shapes[index]
+            if other.x0 > shape.x1 + distance:
+                break
+            if other.x1 >= shape.x0 - distance:
+                found.append(other)
+        return found
+
+    def _pairs(self, shapes, layer, need, same=False):
+        for a in shapes:
+            for b in self.near(layer, a, need):
+                if id(b) <= id(a) or (a.when is None and b.when is None):
+                    continue
+                if a.gap(b) >= need - 1e-9 or a.net == b.net and a.touches(b):
+                    continue
+                if set(a.nodes) & set(b.nodes) and (a.net != b.net or a.when == b.when or True):
+                    if a.net != b.net:
+                        continue
+                    if len(a.nodes) == 1 and len(b.nodes) == 1:
+                        continue
+                clause = [-value for value in (a.when, b.when) if value is not None]
+                if a.net == b.net:
+                    # one net: fine where a third shape of the net fills the gap between them
+                    xs = sorted((a.x0, a.x1, b.x0, b.x1))[1:3]
+                    ys = sorted((a.y0, a.y1, b.y0, b.y1))[1:3]
+                    bridges = [shape for shape in self.near(layer, a, need)
+                               if shape.net == a.net and shape is not a and shape is not b
+                               and shape.x0 <= xs[0] + 1e-9 and shape.x1 >= xs[1] - 1e-9
+                               and shape.y0 <= ys[0] + 1e-9 and shape.y1 >= ys[1] - 1e-9]
+                    if any(shape.when is None for shape in bridges):
+                        continue
+                    clause += [shape.when for shape in bridges]
+                self.clauses.append(clause)
+
+    # ------------------------------------------------------------------------
+    # Search
+    # ------------------------------------------------------------------------
+
+    def active(self, node, other, net, literal):
+        """Literal under which the link from node to other carries the net, given node holds the net."""
+        if other in self.fixed_net:
+            return literal
+        if literal is not None and node[0] == "li" and other[0] == "m1":
+            return literal
+        held = self.held.get((other, net))
+        if held is None:
+            return False
+        return self.both(held, literal) if literal is not None else held
+
+    def degrees(self):
+        """Every wire of a net links to two others of it, and every fixed node of a net with two or more
+        fixed nodes links to one, so that no piece of wire dangles."""
+        counts = defaultdict(int)
+        for node, net in self.fixed_net.items():
+            counts[net] += 1
+        for (node, net), held in self.held.items():
+            links = [self.active(node, other, net, literal) for other, link_net, literal in self.links[node]
+                     if link_net == net]
+            if any(value is None for value in links):
+                continue
+            links = sorted({value for value in links if value})
+            self.clauses.append([-held] + links)
+            for value in links:
+                self.clauses.append([-held] + [other for other in links if other != value])
+        for node, net in self.fixed_net.items():
+            if counts[net] < 2:
+                continue
+            links = [self.active(node, other, net, literal) for other, link_net, literal in self.links[node]
+                     if link_net == net]
+            if any(value is None for value in links):
+                continue
+            self.clauses.append(sorted({value for value in links if value}))
+
+    def solve(self, limit=2000, budget=None):
+        self.spacing()
+        self.degrees()
+        solver = Solver(name="glucose4", bootstrap_with=self.clauses)
+        choices = list(self.forms)
+        solver.set_phases([-value for value in range(1, self.count + 1)])
+        if budget is not None:
+            encoding = CardEnc.atmost(choices, bound=budget, top_id=self.count, encoding=EncType.seqcounter)
+            for clause in encoding.clauses:
+                solver.add_clause(clause)
+        cuts = 0
+        for _ in range(limit):
+            if not solver.solve():
+                return None, cuts
+            model = set(value for value in solver.get_model() if value > 0)
+            chosen = {self.forms[value][0]: self.forms[value] for value in model if value in self.forms}
+            new = self.cuts(chosen, model)
+            if not new:
+                return chosen, cuts
+            for clause in new:
+                solver.add_clause(clause)
+            cuts += len(new)
+        raise RouteError(f"no routing settled within {limit} rounds of connection cuts")
+
+    def cuts(self, chosen, model):
+        clauses = []
+        for net in self.nets:
+            nodes = {node for node, (_, form, chosen_net) in chosen.items() if chosen_net == net}
+            nodes |= {node for node, fixed in self.fixed_net.items() if fixed == net}
+            if not nodes:
+                continue
+
+            # components of the net as drawn
+            seen, parts = set(), []
+            for start in nodes:
+                if start in seen:
+                    continue
+                part, stack = {start}, [start]
+                seen.add(start)
+                while stack:
+                    node = stack.pop()
+                    for other, link_net, literal in self.links[node]:
+                        if link_net != net or other not in nodes or other in seen:
+                            continue
+                        if literal is not None and literal not in model:
+                            continue
+                        seen.add(other)
+                        part.add(other)
+                        stack.append(other)
+                parts.append(part)
+            if len(parts) == 1:
+                continue
+            for part in parts:
+                exits = set()
+                for node in part:
+                    for other, link_net, literal in self.links[node]:
+                        if link_net != net or other in part:
+                            continue
+                        if other in self.fixed_net:
+                            if literal is not None:
+                                exits.add(literal)
+                            continue
+                        form_literals = self.any_li(other, net) if other[0] == "li" else self.any_m1(other, net)
+                        if literal is not None and node[0] == "li" and other[0] == "m1":
+                            form_literals = [literal]
+                        exits.update(form_literals)
+                        if literal is not None and node[0] == "m1":
+                            exits.add(literal)
+                if any(node in self.fixed_net for node in part):
+                    clauses.append(sorted(exits))
+                else:
+                    own = [-value for value in model if value in self.forms and self.forms[value][0] in part
+                           and self.forms[value][2] == net]
+                    clauses.append(sorted(exits) + own)
+        return clauses
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+def render(stick, drawing, chosen, header):
+    lines = stick.path.read_text().splitlines()
+    rows = {row.line: row for row in stick.tracks + stick.metal}
+    grid = drawing.grid
+    out = list(header)
+    for number, line in enumerate(lines, 1):
+        if number not in rows:
+            out.append(line)
+            continue
+        row = rows[number]
+        kind = "li" if row.kind == "li" else "m1"
+        texts = []
+        for index, token in enumerate(row.tokens):
+            halves = [place for place, position in enumerate(grid) if position.index == index]
+            parts = []
+            for place in halves:
+                entry = chosen.get((kind, id(row), place))
+                if entry is None:
+                    parts.append(".")
+                    continue
+                _, form, net = entry
+                parts.append({"pad": "*", "mcon": "@"}.get(form, "") + net)
+            if len(parts) == 2:
+                texts.append("." if parts == [".", "."] else "|".join(parts))
+            else:
+                texts.append(parts[0])
+        widths = [max(len(text), len(token.text)) for text, token in zip(texts, row.tokens)]
+        out.append(f"{row.kind:<4} " + " ".join(f"{text:<{width}}" for text, width in zip(texts, widths)).rstrip())
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python tools/route.py")
+    parser.add_argument("cell")
+    parser.add_argument("placement")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--budget", type=int, help="most wiring entries allowed")
+    args = parser.parse_args(argv)
+
+    began = time.monotonic()
+    table = load_table(args.cell)
+    try:
+        stick = read(args.placement, table["ports"])
+        router = Router(stick, table)
+        chosen, cuts = router.solve(budget=args.budget)
+    except (StickError, RouteError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if chosen is None:
+        print(f"{args.placement}: no routing exists in these rows", file=sys.stderr)
+        return 2
+    header = [f"# Wiring rows written by tools/route.py from {args.placement}; do not edit them by hand"]
+    text = render(stick, router.drawing, chosen, header)
+    Path(args.out).write_text(text)
+    try:
+        convert(args.out, table)
+    except StickError as error:
+        print(f"error: the routed stick fails the converter: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.out}: {len(chosen)} entries, {cuts} connection cuts, {time.monotonic() - began:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

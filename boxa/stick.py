@@ -173,8 +173,6 @@ def _arrange(stick, rows):
         raise StickError(path, grid[-1].line, 1, "no n row")
     if len(stick.tracks) > 3:
         raise StickError(path, stick.tracks[3].line, 1, "the template holds three li1 tracks")
-    if "n" in stick.runs and stick.stack[-1] is not stick.runs["n"]:
-        raise StickError(path, stick.runs["n"].line, 1, "the nl row must sit right above the n row")
 
     for row in rows:
         if row.kind in ("pw", "nw", "pt", "sp"):
@@ -205,7 +203,7 @@ def _place(stick, row):
     else:
         stick.poly.append(row)
     if "n" in stick.runs and row is not stick.runs["n"]:
-        raise StickError(path, row.line, 1, "the nl row must sit right above the n row")
+        raise StickError(path, stick.runs["n"].line, 1, "the nl row must sit right above the n row")
     stick.stack.append(row)
 
 

@@ -70,6 +70,8 @@ class WiringMixin:
                     if bottom_net == top_net:
                         high = self.level(upper, position, "bottom")
                         low = self.level(lower, position, "top")
+                        if low > high:
+                            break
                         self.add(Box("li1", snap(position.x - t.LI_WIDTH / 2), low,
                                      snap(position.x + t.LI_WIDTH / 2), high, top_net, token))
                     break

@@ -11,12 +11,13 @@ A Boxa cell layout is drawn as a stick grid, a plain text file in which
 every entry stands for one position of the sky130_fd_sc_hd template. The
 grid is read left to right as alternating diffusion slots and gate
 columns, starting and ending with a slot. It is read top to bottom as the
-p diffusion row, up to three li1 tracks and the n diffusion row, with
-optional met1 rows riding on the row above them. The converter turns the
-grid into GDS with fixed pitches and heights, so the designer decides
-topology and the template decides geometry. Every error is reported
-against the file, line and column of the entry at fault, and no GDS is
-written when any check fails.
+p diffusion row, an optional li1 run along it, up to three li1 tracks
+mixed with poly rows, an optional li1 run along the n row and the n
+diffusion row, with optional met1 rows riding on the row above them. The
+converter turns the grid into GDS with fixed pitches and heights, so the
+designer decides topology and the template decides geometry. Every error
+is reported against the file, line and column of the entry at fault, and
+no GDS is written when any check fails.
 
 The inverter below is a complete stick file. Column 1 holds gate A, slot 0
 carries the rails and the gate contact, and slot 2 carries the output Y
@@ -60,7 +61,8 @@ other, and every later position and the content width grow by the extra
 pitch before the content is centred in whole sites. Where the
 slot is also between gates of unequal width, the larger of the given pitch
 and the 0.48 um width step applies. Wider slots are needed where gate
-contacts sit on neighbouring columns (section 4).
+contacts sit on neighbouring columns, and where a poly jog or the end of
+an li1 run passes a contact of another net (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -88,12 +90,21 @@ contacts sit on neighbouring columns (section 4).
 
 The rows must follow the order below. The ``pw`` and ``nw`` rows are
 required and the ``pt`` and ``sp`` rows are optional. These four may be
-placed anywhere in the file, but they follow the same columns.
+placed anywhere in the file, but they follow the same columns. The rows
+from ``p`` to ``n`` without the ``m1`` rows form the stack, which sets
+the height of every ``po`` row and the path of every vertical li1 join.
 
 1. ``p``, exactly once, as the first grid row.
-2. ``li``, up to three rows.
-3. ``n``, exactly once, below every ``li`` row.
-4. ``m1``, after a ``p``, ``li`` or ``n`` row, never after another ``m1`` row.
+2. ``pl``, at most once, right below the ``p`` row. Only the ``m1`` row
+   of the ``p`` row may come between them.
+3. ``li``, up to three rows, and ``po`` rows in any number, in any order
+   among themselves. A ``po`` row must sit right under the ``p`` or
+   ``pl`` row, right over the ``n`` or ``nl`` row, or between two ``li``
+   rows.
+4. ``nl``, at most once, right above the ``n`` row.
+5. ``n``, exactly once, below every other row of the stack.
+6. ``m1``, after a ``p``, ``li`` or ``n`` row, never after another ``m1``,
+   ``po``, ``pl`` or ``nl`` row.
 
 2. Header Lines
 ===============
@@ -158,6 +169,20 @@ position.
      - Any
      - ``*net``
      - Gate contact (poly pad, licon and li1 pad)
+   * - ``po``
+     - Any
+     - ``net``
+     - Poly at the row height, joined to neighbouring entries of the net
+       by a 0.15 um bar
+   * - ``po``
+     - Any
+     - ``*net``
+     - Gate contact (poly pad, licon, npc and li1 pad) at the row height,
+       on the bar of its net
+   * - ``pl``, ``nl``
+     - Any
+     - ``net``
+     - li1 at the ``p`` or ``n`` contact height
    * - ``m1``
      - Any
      - ``net``
@@ -181,28 +206,42 @@ position.
 
 Breaks are defined by the ``p`` row. A slot that is a break there must be
 written as ``left|right`` in the ``n`` row and as ``left|right`` or ``.``
-in the ``li`` and ``m1`` rows, and a ``|`` is refused anywhere else. A
-break cannot be placed in the first or last slot. Device rows carry ``.``
-in every slot. The ``sp`` row holds ``.`` on every gate column, and a
-number only on a slot between two gate columns of one diffusion, never on
-a break or on the first or last slot.
+in the ``li``, ``po``, ``pl``, ``nl`` and ``m1`` rows, and a ``|`` is
+refused anywhere else. A break cannot be placed in the first or last
+slot. Device rows carry ``.`` in every slot. The ``sp`` row holds ``.`` on
+every gate column, and a number only on a slot between two gate columns
+of one diffusion, never on a break or on the first or last slot.
 
 VPWR may appear in the ``p`` row and VGND in the ``n`` row only, and a
 gate cannot be tied to either rail. The rails are drawn by the template,
-so VPWR and VGND are refused in ``li`` and ``m1`` rows. A contacted rail
-slot is joined to its rail by li1.
+so VPWR and VGND are refused in ``li``, ``po``, ``pl``, ``nl`` and ``m1``
+rows. A contacted rail slot is joined to its rail by li1. The ``*`` prefix
+is taken in ``li`` and ``po`` rows only and the ``@`` prefix in ``m1``
+rows only, so ``pl`` and ``nl`` rows hold plain net names.
 
 3.1 Connections
 ---------------
 
 Wires are formed from the grid as follows.
 
-- Two neighbouring entries of one net in an ``li`` or ``m1`` row are joined
-  by a straight wire of that layer.
-- Entries of one net at the same position in neighbouring rows of the
-  stack ``p``, ``li`` tracks, ``n`` are joined by vertical li1. Where a
-  diffusion row is one of the two, only slots are joined, and an
-  uncontacted ``~net`` is never joined.
+- Two neighbouring entries of one net in an ``li``, ``pl``, ``nl`` or
+  ``m1`` row are joined by a straight wire of that layer, and in a ``po``
+  row by a 0.15 um poly bar. A ``pl`` or ``nl`` run therefore crosses the
+  devices between its entries.
+- An entry that holds li1 is joined by vertical li1 to the next row down
+  the stack that holds li1 at the same position, if that is the same net.
+  An ``li`` row that holds ``.`` there stops the join, while ``pl``,
+  ``nl`` and ``po`` rows that hold no li1 there let it pass. A ``po`` row
+  holds li1 only at its ``*net`` contacts. Where a diffusion row is one of
+  the two, only slots are joined, and an uncontacted ``~net`` is never
+  joined. ``pl`` and ``nl`` entries join at gate columns too.
+- A ``p`` and an ``n`` contact of one net in one slot are therefore
+  joined whenever only ``pl``, ``nl`` and ``po`` rows without li1 at that
+  slot lie between them. An ``li`` row with ``.`` in the slot keeps them
+  apart.
+- Entries of one net at the same position in two consecutive ``po`` rows
+  are joined by 0.15 um vertical poly. ``li`` rows between the two ``po``
+  rows do not matter.
 - An ``m1`` entry is joined by vertical met1 to an entry of the same net at
   the same position in the previous ``m1`` row.
 
@@ -210,16 +249,83 @@ Wires are formed from the grid as follows.
 ---------------------------
 
 A ``*net`` on a gate column requires that column's p or n gate to be that
-net. A ``*net`` on a slot is tied by poly to each neighbouring gate column
-of that net, and on a break half only to the gate on its own side. Every
-gate column needs at least one contact. A split gate (a p gate net that
-differs from the n gate net) needs one contact for each part, and its p
-poly runs down to the lowest p contact while its n poly runs up to the
-highest n contact.
+net. A ``*net`` on a slot of an ``li`` row is tied by poly to each
+neighbouring gate column of that net, and on a break half only to the
+gate on its own side. A ``*net`` on a slot of a ``po`` row gets no such
+tie. It reaches a gate through the bar of its row, or by touching the
+gate beside it, which its pad does only at the default 0.21 um from slot
+to gate.
+
+Every gate needs a contact that it reaches through poly of its own net,
+that is gate poly, pads, bars and vertical poly that touch. A split gate
+(a p gate net that differs from the n gate net) needs one contact for
+each part. Its p poly runs down to the lowest p contact or ``po`` bar of
+the p net on that column, and its n poly runs up to the highest n contact
+or ``po`` bar of the n net. Every ``po`` contact and bar must in turn
+reach a gate of its net.
 
 An ``@net`` on a track must sit on an ``li`` entry of the same net (plain
 or ``*net``). An ``@net`` on a diffusion row must sit on a contacted slot
 of the same net and fit on its li1 strip.
+
+3.3 Poly Rows
+-------------
+
+A ``po`` row draws poly bars and gate contacts at a height that follows
+from its neighbours in the stack. Its level is set as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 54
+
+   * - Place in the stack
+     - Level
+     - Height
+   * - Right under ``p`` or ``pl``
+     - Upper
+     - Bar top 0.075 um below the lowest p diffusion within 0.075 um of
+       the bar in x. Contact licon top 0.235 um below the lowest p
+       diffusion within 0.235 um of the licon in x
+   * - Right over ``n`` or ``nl``
+     - Lower
+     - Bar bottom 0.075 um above the highest n diffusion within 0.075 um
+       of the bar in x. Contact licon bottom 0.19 um above the highest n
+       diffusion within 0.19 um of the licon in x
+   * - Between two ``li`` rows
+     - Middle
+     - Midway between the two track heights, on the 0.005 um grid. The bar
+       and the contacts are centred on it
+   * - Anywhere else
+     - Refused
+     -
+
+In an upper row the bar of a net is lowered, where needed, so that its
+top meets the top of the lowest contact pad of its run. In a lower row
+it is raised to meet the bottom of the highest pad. A bar entry on a gate
+column joins the gate part of its net there, so on a split column the p
+gate is stretched down to the bar or the n gate up to it. Two consecutive
+``po`` rows with a net at one slot, one under the p row and one over the
+n row, carry a p gate to the n gate of a neighbouring column as a Z
+shaped jog.
+
+A bar of another net may cross a split column in the gap between its p
+and n gates, and the spacing checks decide whether it fits. Because each
+contact follows its own device, the gap between a p contact in an upper
+row and an n contact in a lower row at one position shrinks as the two
+devices widen (section 4).
+
+3.4 li1 Along the Diffusion Rows
+--------------------------------
+
+A ``pl`` row draws li1 centred at y = 2.275 um, the height of the p
+diffusion contacts, and an ``nl`` row draws it at y = 0.445 um, the
+height of the n contacts. An entry in a contacted slot lies on the strip
+of that slot, and neighbouring entries of one net are joined, so the li1
+runs over the devices between them. A run can end on a gate column and
+continue down (``pl``) or up (``nl``) that column by a vertical li1 join,
+which must stand at least two positions from the contact strip that the
+run starts on (section 5.2). A run of one net over a contacted slot of
+another net is refused by the li1 spacing check.
 
 4. Template
 ===========
@@ -296,11 +402,30 @@ template and cannot be changed from a stick file.
    * - Pitch for gate contacts on neighbouring columns, one track
      - 0.50 um
      - li1 pads 0.17 um apart
+   * - Poly bar and vertical poly of a ``po`` row
+     - 0.15 um wide
+     -
+   * - ``pl`` row
+     - 2.275 um
+     - The p contact height
+   * - ``nl`` row
+     - 0.445 um
+     - The n contact height
+   * - Middle ``po`` row, top and middle of three tracks
+     - 1.54 um
+     - 1.5425 um on the 0.005 um grid
+   * - Middle ``po`` row, two tracks
+     - 1.34 um
+     -
+   * - Middle ``po`` row, middle and bottom of three tracks
+     - 1.135 um
+     -
 
 The track heights put a gate contact on the top track exactly 0.235 um
 from a 0.42 um pfet and a contact on the bottom track exactly 0.19 um from
 a 0.42 um nfet. A wider device therefore moves its gate contacts to the
-middle track or to a track further from that diffusion.
+middle track, to a track further from that diffusion or to a ``po`` row,
+whose contacts follow the device.
 
 The contact pitches are measured between gate contacts on the gate
 columns themselves. Adjacent tracks are 0.405 um (top and middle) and
@@ -311,6 +436,76 @@ across a slot widened to 0.48 um (middle track) or 0.50 um (top or bottom
 track). The converter's spacing checks accept each pair at its pitch and
 refuse the adjacent-track pair at 0.47 um and the one-track pair at
 0.49 um (``python -m pytest tests/test_stick.py`` at commit bada540).
+
+A contact in an upper or lower ``po`` row is centred at the heights
+below when the devices beside it have one width. Every device within
+0.235 um (p) or 0.19 um (n) of the licon in x counts, and the widest of
+them sets the height.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Device beside the contact
+     - Upper row
+     - Lower row
+   * - 0.42 um
+     - 1.745 um
+     - 0.93 um
+   * - 0.65 um
+     - 1.515 um
+     - 1.16 um
+   * - 0.80 um (pfet)
+     - 1.365 um
+     -
+   * - 1.00 um (pfet)
+     - 1.165 um
+     -
+
+The limits below follow from the ``po``, ``pl`` and ``nl`` rows and the
+spacings of section 5.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - Construct
+     - Limit
+     - Binding rule
+   * - Z jog through a slot, with a contact on each column beside it
+     - Slot pitch 0.84 um or more
+     - Poly 0.21 um from the jog to each pad
+   * - Run ending on a gate column beside a contact strip of another net
+     - Slot pitch 0.68 um or more
+     - li1 0.17 um
+   * - Split column with an upper and a lower contact
+     - pfet plus nfet width 1.115 um or less
+     - Poly 0.21 um between the pads
+   * - Contact in the middle row at 1.54 um
+     - pfet 0.625 um or less
+     - Contact 0.235 um from the p diffusion
+   * - Contact in the middle row at 1.34 um
+     - pfet 0.825 um or less
+     - Contact 0.235 um from the p diffusion
+   * - Contact in the middle row at 1.135 um
+     - nfet 0.625 um or less
+     - Contact 0.19 um from the n diffusion
+   * - Bar in the middle row at 1.34 um
+     - pfet 0.995 um or less
+     - Poly 0.075 um from the p diffusion
+
+Contacts on neighbouring columns of one ``po`` row sit at one height
+when the devices beside them match, so they take the one-track pitch of
+0.50 um.
+
+The converter accepts each construct at its limit and refuses it one
+step past it, 0.005 um in width or 0.01 um in slot pitch. A slot pitch
+step moves a column 0.005 um from the slot, so the jog and the run are
+refused 0.005 um under their spacing, while two contacts on neighbouring
+columns are refused 0.01 um under it. Magic DRC of the accepted cells
+at their limits finds no error other than the tap and latch-up rules
+(nwell.4, LU.2, LU.3) that every cell without taps has (``python -m
+pytest tests/test_stick_constructs.py`` at commit f1ecf9e).
 
 4.1 Layers
 ----------
@@ -393,11 +588,18 @@ listed below.
        cell line``
      - Header lines
    * - ``no p row``, ``no n row``, ``no pw row``, ``no nw row``, ``second
-       p row`` and the same for other rows
+       p row`` and the same for other rows (``second pl row``, ``second nl
+       row``)
      - A missing or repeated row
-   * - ``the first grid row must be p``, ``li row below the n row``, ``an
-       m1 row must follow a p, li or n row``
+   * - ``the first grid row must be p``, ``X row below the n row`` (for
+       ``li``, ``po``, ``pl`` and ``nl``), ``an m1 row must follow a p, li
+       or n row``
      - Row order
+   * - ``the pl row must sit right below the p row``
+     - A ``pl`` row after another row of the stack
+   * - ``the nl row must sit right above the n row``
+     - An ``li`` or ``po`` row between the ``nl`` and ``n`` rows, reported
+       on that row
    * - ``a row needs an odd number of entries, slots around columns``
      - An even row length, or fewer than three entries
    * - ``the template holds three li1 tracks``
@@ -444,13 +646,20 @@ Its messages are listed below.
      - Slot pitch below 0.42 um
    * - ``slot pitch P um is off the 0.01 um grid``
      - Slot pitch not a multiple of 0.01 um
+   * - ``a po row must sit under the p row, over the n row or between two
+       li rows``
+     - A ``po`` row with no level, reported at its first entry
    * - ``contact to X has no X gate beside it``
-     - A slot contact with no gate of its net beside it
+     - A slot contact in an ``li`` row with no gate of its net beside it,
+       or a ``po`` contact whose poly reaches no gate of its net
    * - ``contact to X on a column whose gates are P and N``
-     - A column contact to another net
+     - A column contact to another net, in an ``li`` or ``po`` row
    * - ``gate X has no contact``, ``split gate P/N needs a contact for
        each part``
-     - A gate that is never contacted
+     - A gate, or a part of a split gate, that reaches no contact through
+       poly of its net
+   * - ``poly of X reaches no gate``
+     - A ``po`` bar that reaches no gate of its net
    * - ``mcon to X lands on no X li1``, ``mcon to X lands on no X
        diffusion contact``
      - An mcon with nothing of its net below it
@@ -461,9 +670,15 @@ Its messages are listed below.
    * - ``LAYER of X is G um from LAYER of Y (line L, column C); S um is
        needed``
      - Spacing between two nets
+   * - ``LAYER of X leaves a gap of G um within itself; S um is needed``
+     - A slit, notch or hole in the merged li1, met1 or poly of one net
    * - ``gate contact is G um from the p diffusion; 0.235 um is needed``,
        and 0.19 um for the n diffusion
      - Gate contact too close to a diffusion
+   * - ``poly of X is G um from the p diffusion; 0.075 um is needed``,
+       and the same for the n diffusion
+     - Poly that is not a gate, such as a bar, a jog or a contact pad, too
+       close to a diffusion
 
 The spacing check compares shapes of different nets with the limits
 below, measured as the larger of the x and y gaps. Separate mcons and
@@ -489,6 +704,8 @@ separate gate contacts of one net are compared as well.
      - 0.19 um
    * - Gate contact to p diffusion
      - 0.235 um
+   * - Poly other than a gate to any diffusion
+     - 0.075 um
 
 On one track, li1 entries of different nets at neighbouring positions are
 0.04 um apart and are refused, while one empty position between them
@@ -500,3 +717,20 @@ of one net placed two positions apart on one track are 0.09 um apart in
 li1 and 0.15 um apart in poly, and the converter refuses them. Such
 contacts must be placed on different tracks or merged into one slot
 contact.
+
+The li1, met1 and poly of one net are then merged, and a slit, notch or
+hole in the merged shape narrower than the layer spacing is refused as
+well. The grids below are refused in this way, and with the check left
+out Magic reports the same gaps as li.3 and li.c2 (li1) or poly.2 (poly)
+(``python -m pytest tests/test_stick_constructs.py`` at commit f1ecf9e).
+
+- A ``pl`` or ``nl`` run from a slot contact to the gate column beside
+  it, continued along that column, leaves 0.04 um of li1 between the
+  column join and the contact strip, which reaches 0.08 um past the run.
+  The join must stand at least two positions from the strip, for
+  example past an uncontacted slot.
+- A slot contact on the bottom track ties its two gates with a poly strap
+  0.17 um under a middle row bar at 1.34 um.
+- A ``po`` contact in a widened slot, joined by its bar to the gates
+  beside it, stands off them above and below the bar (0.13 um in a
+  0.68 um slot).

@@ -516,6 +516,8 @@ class Router:
         for node, net in self.fixed_net.items():
             counts[net] += 1
         for (node, net), held in self.held.items():
+            if counts[net] < 2:
+                continue
             links = [self.active(node, other, net, literal) for other, link_net, literal in self.links[node]
                      if link_net == net]
             if any(value is None for value in links):

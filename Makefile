@@ -33,7 +33,7 @@ venv: $(VENV)/.done $(HDL21)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e '.[test]'
+	$(PY) -m pip install --quiet -e '.[test,route]'
 	touch $@
 
 $(HDL21)/.done:
@@ -112,6 +112,16 @@ study: study-fa
 study-fa: venv
 	$(PY) -m boxa.study --study fa
 	$(PY) -m boxa.study --study fa --table
+
+# Narrower placements of boxa_xnx2_1, each routed or shown to have no wiring
+# (exit 2 of tools/route.py)
+.PHONY: route-study
+route-study: venv
+	@mkdir -p build/route
+	@for place in cells/boxa_xnx2_1/narrower/*.place; do \
+	  $(PY) tools/route.py boxa_xnx2_1 $$place --out build/route/$$(basename $$place .place).stick --complete --rounds 20000; \
+	  echo "$$place: exit $$?"; \
+	done
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -571,8 +571,9 @@ def entry(table, netlist, kit_lef, own_lef, run):
 
 
 def compared_cells():
+    """Cell tables with counterparts whose cell is drawn; an undrawn cell has no LEF or netlist to compare."""
     tables = [load(path) for path in sorted(Path("cells").glob("*/cell.toml"))]
-    return [table for table in tables if table.counterparts]
+    return [table for table in tables if table.counterparts and (table.path.parent / f"{table.name}.stick").is_file()]
 
 
 # ----------------------------------------------------------------------------

@@ -16,7 +16,7 @@ from boxa.poly import PolyMixin
 from boxa.stick import StickError, Token, read
 from boxa.template import (
     BREAK, Box, DIFF_END, DIFF_SIDE, EDGE_SLOT, GATE_LENGTH, GRID, HEIGHT, IMPLANT_ENCLOSE, LAYERS, LICON,
-    LI_END, LI_WIDTH, METAL_Y, NPC_ENCLOSE, NPC_WIDTH, N_BOTTOM, N_CONTACT_Y, N_WIDTH, PAD_TO_NDIFF, PAD_TO_PDIFF,
+    LI_END, LI_WIDTH, METAL_Y, NPC_BAND, NPC_ENCLOSE, NPC_WIDTH, N_BOTTOM, N_CONTACT_Y, N_WIDTH, PAD_TO_NDIFF, PAD_TO_PDIFF,
     PITCH_GRID, PITCH_MIN, POLY_TO_DIFF, P_CONTACT_Y, P_TOP, P_WIDTH, SITE, SLOT_TO_GATE, SOURCE_DRAIN, SPACING, STEP_SLOT,
     SUPPLY_PORTS, box, snap,
 )
@@ -363,13 +363,19 @@ def npc_shapes(drawing):
             if merged:
                 break
 
-    # npc near a side runs out to it, as in the kit's cells, so that a neighbour's npc merges with it
+    # npc near a side runs out to it, as in the kit's cells, so that a neighbour's npc merges with it.
+    # There it also covers the band that the kit's cells carry at their sides, because an npc that met
+    # that band only in part would leave a neck under the 0.27 um width.
+    shapes = []
     for item in boxes:
-        if item[0] < NPC_WIDTH:
-            item[0] = 0.0
-        if item[2] > drawing.width - NPC_WIDTH:
-            item[2] = drawing.width
-    return [gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1))) for x0, y0, x1, y1 in boxes]
+        for edge, side in ((0.0, 0), (drawing.width, 2)):
+            if abs(item[side] - edge) < NPC_WIDTH:
+                item[side] = edge
+                reach = (0.0, NPC_WIDTH) if side == 0 else (drawing.width - NPC_WIDTH, drawing.width)
+                shapes.append(gdstk.rectangle((snap(reach[0]), snap(min(item[1], NPC_BAND[0]))),
+                                              (snap(reach[1]), snap(max(item[3], NPC_BAND[1])))))
+        shapes.append(gdstk.rectangle((snap(item[0]), snap(item[1])), (snap(item[2]), snap(item[3]))))
+    return gdstk.boolean(shapes, [], "or")
 
 
 def to_gds(drawing, path):

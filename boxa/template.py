@@ -43,6 +43,7 @@ STRAP = 0.23
 MCON_PAD = (0.29, 0.23)
 NPC_ENCLOSE = 0.10
 NPC_WIDTH = 0.27
+NPC_BAND = (0.975, 1.345)   # npc at the sides of the kit's cells
 IMPLANT_ENCLOSE = 0.125
 
 POLY_TO_DIFF = 0.075      # poly that is no gate, to any diffusion

@@ -7,7 +7,7 @@
 Boxa Design Review
 ==================
 
-The tables below track the 21 findings of the design review of the Boxa
+The tables below track the 26 findings of the design review of the Boxa
 plan, with the numbers they carry there. Each entry gives the failing
 case, the fix made and the test or run that covers it as the project now
 stands. Where nothing covers an entry yet, it is marked open and the issue
@@ -41,7 +41,7 @@ design review, findings 1 to 10).
        are probed at two grid points and only the slowest is swept. The
        work is budgeted by count, and drive-1 cells drop to a 5 x 5 grid
        if release 0.3 does not fit (the architecture, section 5).
-     - Open, issue 4 (characteriser).
+     - Open, issue 16 (characteriser).
    * - 2
      - Planted faults never reach what signoff reads
      - The fault patches edit the stick and the schematic, but with no
@@ -189,7 +189,7 @@ of the plan as revised after it. They are listed below.
        and 7).
      - The truth bench's static_na and ``tests/test_measure.py``, which
        checks that an input held high adds its current and one held low
-       does not. Liberty leakage is open, issue 4.
+       does not. Liberty leakage is open, issue 16.
    * - 13
      - One visit per input vector can hide a degraded level
      - The level a degraded node holds depends on the vector before it,
@@ -210,7 +210,7 @@ of the plan as revised after it. They are listed below.
      - The comparison bench, its tests and ``reports/kit_comparison.md``,
        and ``tests/test_energy_sim.py``, which holds the energy measure on a
        kit inverter driving 100 fF to half of C V^2. Liberty energy is open,
-       issue 4, and is written from the supplies alone (finding 19).
+       issue 16, and is written from the supplies alone (finding 19).
    * - 15
      - The restorer fights the pass path
      - The first boxa_xnx2_1 failed to switch at tt -40 C, ss -40 C and
@@ -265,7 +265,7 @@ of the plan as revised after it. They are listed below.
        goes into the comparison bench and the datasheet (the architecture,
        sections 2.1 and 5).
      - The comparison bench reports the input-pin energy apart. The
-       characteriser is open, issue 4, with this rule in its pending row.
+       characteriser is open, issue 16, with this rule in its pending row.
    * - 20
      - Static bounds read from the wrong kit states
      - Four ss bounds came from states that are not the worst, or were
@@ -284,3 +284,74 @@ of the plan as revised after it. They are listed below.
      - None; the rule stands, so such a cell must be redrawn to fit (the
        architecture, section 8).
      - ``signoff/pending``, which CI prints.
+
+3. Template Revision Findings
+=============================
+
+Findings 22 to 26 came from a review of the plan after its template was
+revised to add the crossing constructs of the kit's own cells (poly jogs,
+gate contacts at more heights, li1 over the devices). They are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 27 8 24 24
+
+   * - No.
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A fully crossed gate pair does not fit between minimum devices
+     - Between two 0.42 um devices the rows leave 1.41 um, while a jog with
+       a contacted stub above and below it needs 1.435 um.
+     - High
+     - The jog carries one gate net to the other row of a neighbouring
+       column, and a fully crossed pair takes one more pitch (the
+       architecture, section 3).
+     - The Z jog of the stick format's ``po`` rows, accepted at a slot
+       pitch of 0.84 um and refused at 0.83 um in
+       ``tests/test_stick_constructs.py``, with Magic's DRC of the construct
+       cases in the same file. signoff's drc, lvs and abutment items on
+       boxa_xnx2_1, whose crossed GDI pair is drawn with such a jog, in
+       ``signoff run signoff/boxa.toml`` on a clean clone of commit
+       COMMIT.
+   * - 23
+     - The slowest side state differs between rising and falling outputs
+     - Sweeping one side state per arc leaves a table of the kit's fa_1
+       17% fast for one output edge.
+     - High
+     - The slowest state is chosen per output edge and per probe point,
+       and every state slowest anywhere is swept (the architecture,
+       section 5).
+     - Open, issue 16 (characteriser).
+   * - 24
+     - A missed area bound holds back every release
+     - A 26-transistor cell at the density of the kit's fah_1 takes 22
+       sites against the bound of 16.
+     - High
+     - None; the rule stands, and the cell is listed while it is redrawn
+       (the architecture, section 11).
+     - The locked area rows in every signoff run and ``signoff/pending``,
+       which CI prints.
+   * - 25
+     - The ss static bound is far above the counterpart's own leakage
+     - The kit's fa_1 schematic draws 16 pA at ss against 7.42 nA in the
+       kit's Liberty, so the 14 nA row admits a few nA of fight.
+     - Low
+     - None; the 1 nA row at tt and the swing rows are the fine checks (the
+       architecture, section 7).
+     - The static_tt and swing rows of boxa_xnx2_1 in every signoff run.
+   * - 26
+     - A cited search cannot be run again
+     - The search that found no routing of boxa_fa_1 was not kept.
+     - Low
+     - A search that decides an order or a wiring is kept under tools/ with
+       its solver pinned (the architecture, section 4.1).
+     - ``tools/route.py`` with python-sat pinned in the ``route`` extra of
+       pyproject.toml, its tests in ``tests/test_route.py`` (one grid it
+       must route, one it must refuse), and the wiring of
+       ``cells/boxa_xnx2_1/boxa_xnx2_1.stick``, which it writes from
+       ``boxa_xnx2_1.place``.

@@ -531,7 +531,10 @@ mcon.
    * - npc
      - 95/20
      - 0.10 um around each gate contact, merged when closer than 0.27 um
-       and run out to a cell edge within 0.27 um
+       and run out to a cell edge within 0.27 um. At the edge it covers
+       y = 0.975 to 1.345 um, the band that the kit's cells carry at
+       their sides, so that an abutting kit cell's npc meets it without a
+       neck under the 0.27 um width
    * - li1, mcon, met1
      - 67/20, 67/44, 68/20
      - Wires, rails and one rail mcon per site
@@ -734,3 +737,43 @@ out Magic reports the same gaps as li.3 and li.c2 (li1) or poly.2 (poly)
 - A ``po`` contact in a widened slot, joined by its bar to the gates
   beside it, stands off them above and below the bar (0.13 um in a
   0.68 um slot).
+
+6. Wiring Search
+================
+
+The li and m1 rows of a cell can be filled by ``tools/route.py`` from a
+placement, which is a stick file whose device, ``sp`` and ``po`` rows are
+written by hand and whose ``li`` and ``m1`` rows hold ``.`` wherever the
+search may choose. Entries given in those rows are kept. The search needs
+the ``route`` extra of pyproject.toml (python-sat, pinned), which ``make``
+installs.
+
+::
+
+    python tools/route.py CELL PLACEMENT --out STICK [--edges NET,...]
+
+It draws every choice of net and form (li1, gate contact, met1, mcon) at
+every position with the converter's template values, refuses each pair
+of choices that the spacing table of section 5.2 refuses, and asks a SAT
+solver for a choice that contacts every gate. Each net is then checked for
+connection, and a wiring in which a net falls apart is cut off by a clause
+that asks for one more wire of that net beside one of its pieces, until
+every net is whole. The stick is then drawn by the converter, and a grid
+that the converter still refuses (a notch that the pairwise table cannot
+see) is cut off in the same way. The search then asks for fewer entries,
+one less each time, until it finds none within its count of rounds, and
+the stick with the fewest entries is written with a header that names the
+search. ``--edges`` takes the named nets to the first and last position
+of the grid.
+
+By default every wire must join two others of its net, which settles far
+sooner but can miss a wiring that needs a stub to fill a notch.
+``--complete`` drops that rule. Gates of split columns are not contacted
+by the search, so their contacts must be given in ``po`` rows. The search
+draws no ``pl`` or ``nl`` row and puts no contact on a slot of a ``po``
+row. Two shapes of one net closer than the spacing are taken only where
+one other shape of the net fills the gap between them, which can refuse a
+wiring that the converter would accept. A placement that the search
+cannot route is therefore one that has no wiring within these limits. The exit
+status is 0 for a routed stick, 2 when no wiring exists in the given rows
+and 1 for an error in the placement.

@@ -440,3 +440,16 @@ def test_a_changed_aim_row_is_seen():
     row = next(spec for spec in config["spec"] if spec["figure"].endswith(".energy_ratio"))
     row["max"] = row["max"] + 0.5
     assert aim_rows(config) != stated_aim_rows()
+
+
+def test_report_takes_drawn_cells_only(tmp_path, monkeypatch):
+    for name, drawn in (("boxa_case_drawn", True), ("boxa_case_undrawn", False)):
+        folder = tmp_path / "cells" / name
+        folder.mkdir(parents=True)
+        text = TABLE.read_text()
+        original = tomllib.loads(text)["name"]
+        (folder / "cell.toml").write_text(text.replace(f'"{original}"', f'"{name}"', 1))
+        if drawn:
+            (folder / f"{name}.stick").write_text("cell " + name + "\n")
+    monkeypatch.chdir(tmp_path)
+    assert [table.name for table in compare.compared_cells()] == ["boxa_case_drawn"]

@@ -547,3 +547,31 @@ def test_sp_row_of_dots_draws_as_without(work):
     stick.write_text(text + "sp " + " .".join([""] * (width + 1)) + "\n")
     assert len(read(stick, XNX2_PORTS).pitch.tokens) == width
     assert listing(stick) == listing(CASES / "xnx2.stick")
+
+
+# ----------------------------------------------------------------------------
+# npc at the cell sides
+# ----------------------------------------------------------------------------
+
+NPC = (95, 20)
+
+
+def test_npc_at_a_side_covers_the_kit_band(work, capsys):
+    cell, _ = converts(work, CASES / "npc_sides.stick", capsys)
+    width = boxes(cell, OUTLINE)[0][2]
+    npc = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == NPC]
+    for x0, x1 in ((0, 0.27), (width - 0.27, width)):
+        band = gdstk.rectangle((x0, 0.975), (x1, 1.345))
+        assert gdstk.boolean(band, npc, "not") == []
+
+    # each contact keeps its own 0.10 um of npc
+    for contact in (item for item in boxes(cell, LICON) if centre(item)[1] == 1.34):
+        enclosure = gdstk.rectangle((contact[0] - 0.1, contact[1] - 0.1), (contact[2] + 0.1, contact[3] + 0.1))
+        assert gdstk.boolean(enclosure, npc, "not") == []
+
+
+def test_npc_away_from_the_sides_stays_put(work, capsys):
+    cell, _ = converts(work, CASES / "pads_top_bottom.stick", capsys)
+    width = boxes(cell, OUTLINE)[0][2]
+    for item in boxes(cell, NPC):
+        assert item[0] >= 0.27 - EPS and item[2] <= width - 0.27 + EPS

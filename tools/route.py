@@ -10,7 +10,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from pysat.card import CardEnc, EncType
+from pysat.card import ITotalizer
 from pysat.solvers import Solver
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,6 +40,7 @@ class Shape:
     net: str
     when: int            # literal that holds exactly when the shape is drawn; None for the placement's own
     nodes: tuple = ()
+    index: int = 0
 
     def gap(self, other):
         return max(other.x0 - self.x1, self.x0 - other.x1, other.y0 - self.y1, self.y0 - other.y1, 0.0)
@@ -95,8 +96,9 @@ def fixed_drawing(stick, table):
 # ----------------------------------------------------------------------------
 
 class Router:
-    def __init__(self, stick, table, nets=None):
+    def __init__(self, stick, table, nets=None, tidy=True):
         self.stick = stick
+        self.tidy = tidy
         self.table = table
         self.drawing = fixed_drawing(stick, table)
         self.grid = self.drawing.grid
@@ -111,6 +113,12 @@ class Router:
         self.forms = {}
         self.conjunctions = {}
         self.held = {}
+        self.solver = None
+        self.edge_wires = set()
+        self.edge_nets = set()
+        self.refused = []
+        self.added = 0
+        self.chosen = {}
         self._rows()
         self._variables()
         self._fixed_nodes()
@@ -145,7 +153,7 @@ class Router:
                     options.append(("li", net))
                     if self.owners(number, net):
                         options.append(("pad", net))
-                self._choose(("li", id(row), number), options, self.given(row, number))
+                self._choose(("li", row.line, number), options, self.given(row, number))
         for row in self.metal:
             attached = row.attached
             for number, position in enumerate(self.grid):
@@ -158,7 +166,7 @@ class Router:
                             options.append(("mcon", net))
                     else:
                         options.append(("mcon", net))
-                self._choose(("m1", id(row), number), options, self.given(row, number))
+                self._choose(("m1", row.line, number), options, self.given(row, number))
 
     def _choose(self, node, options, text):
         literals = []
@@ -170,7 +178,7 @@ class Router:
         for first in range(len(literals)):
             for second in range(first + 1, len(literals)):
                 self.clauses.append([-literals[first], -literals[second]])
-        for net in {net for _, net in options}:
+        for net in sorted({net for _, net in options}):
             forms = [self.vars[(node, form, other)] for form, other in options if other == net]
             held = self.new()
             self.held[(node, net)] = held
@@ -263,7 +271,7 @@ class Router:
                 if text.startswith("*"):
                     position = self.grid[number]
                     y = drawing.pad_y[(id(row), position.index, position.side)]
-                    node = ("popad", id(row), number)
+                    node = ("popad", row.line, number)
                     net = text[1:]
                     self.fixed_net[node] = net
                     self.terminals[net].add(node)
@@ -286,7 +294,7 @@ class Router:
                 for row in self.tracks:
                     for number, other in enumerate(self.grid):
                         if position in self.owners(number, net):
-                            value = self.var(("li", id(row), number), "pad", net)
+                            value = self.var(("li", row.line, number), "pad", net)
                             if value:
                                 options.append(value)
                 if not options:
@@ -318,7 +326,7 @@ class Router:
         for row in self.tracks:
             y = self.track_y[id(row)]
             for number, position in enumerate(self.grid):
-                node = ("li", id(row), number)
+                node = ("li", row.line, number)
                 for net in self.nets:
                     plain = self.var(node, "li", net)
                     self.shapes.append(rect("li1", position.x, y, t.LI_WIDTH, t.LI_WIDTH, net, plain, [node]))
@@ -340,7 +348,7 @@ class Router:
 
                     # join to the next position along the track
                     if number + 1 < len(self.grid):
-                        after = ("li", id(row), number + 1)
+                        after = ("li", row.line, number + 1)
                         other = self.grid[number + 1]
                         when = self.both(self.held[(node, net)], self.held[(after, net)])
                         self.shapes.append(Shape("li1", t.snap(position.x - half), t.snap(y - half),
@@ -363,9 +371,9 @@ class Router:
                     items.append((node, self.fixed_net[node], high, low))
             elif kind == "li":
                 y = self.track_y[id(row)]
-                items.append((("li", id(row), number), None, t.snap(y + t.LI_WIDTH / 2), t.snap(y - t.LI_WIDTH / 2)))
+                items.append((("li", row.line, number), None, t.snap(y + t.LI_WIDTH / 2), t.snap(y - t.LI_WIDTH / 2)))
             elif kind == "po":
-                node = ("popad", id(row), number)
+                node = ("popad", row.line, number)
                 if node in self.po_pads:
                     y = self.po_pads[node]
                     items.append((node, self.fixed_net[node], t.snap(y + t.LI_WIDTH / 2), t.snap(y - t.LI_WIDTH / 2)))
@@ -396,7 +404,7 @@ class Router:
             y = self.metal_y[id(row)]
             attached = row.attached
             for number, position in enumerate(self.grid):
-                node = ("m1", id(row), number)
+                node = ("m1", row.line, number)
                 for net in self.nets:
                     strap = self.var(node, "strap", net)
                     self.shapes.append(rect("met1", position.x, y, t.STRAP, t.STRAP, net, strap, [node]))
@@ -408,18 +416,18 @@ class Router:
                         if attached.kind in ("p", "n"):
                             self.link(node, ("strip", attached.kind, number), net, mcon)
                         else:
-                            below = ("li", id(attached), number)
+                            below = ("li", attached.line, number)
                             self.clauses.append([-mcon] + self.any_li(below, net))
                             self.link(node, below, net, mcon)
                     held = self.held[(node, net)]
                     if number + 1 < len(self.grid):
-                        after = ("m1", id(row), number + 1)
+                        after = ("m1", row.line, number + 1)
                         other = self.grid[number + 1]
                         self.shapes.append(Shape("met1", position.x, t.snap(y - half), other.x, t.snap(y + half), net,
                                                  self.both(held, self.held[(after, net)]), (node, after)))
                         self.link(node, after, net, None)
                     if previous is not None:
-                        upper = ("m1", id(previous[0]), number)
+                        upper = ("m1", previous[0].line, number)
                         self.shapes.append(Shape("met1", t.snap(position.x - half), y, t.snap(position.x + half),
                                                  previous[1], net, self.both(held, self.held[(upper, net)]),
                                                  (node, upper)))
@@ -432,11 +440,13 @@ class Router:
 
     def spacing(self):
         by_layer = defaultdict(list)
+        for index, shape in enumerate(self.shapes):
+            shape.index = index
         for shape in self.shapes:
             by_layer[shape.layer].append(shape)
         self.sorted = {}
         for layer, shapes in by_layer.items():
-            shapes.sort(key=lambda shape: shape.x0)
+            shapes.sort(key=lambda shape: (shape.x0, shape.index))
             self.sorted[layer] = (shapes, [shape.x0 for shape in shapes],
                                   max((shape.x1 - shape.x0 for shape in shapes), default=0.0))
         for layer in LAYERS:
@@ -471,7 +481,7 @@ class Router:
     def _pairs(self, shapes, layer, need, same=False):
         for a in shapes:
             for b in self.near(layer, a, need):
-                if id(b) <= id(a) or (a.when is None and b.when is None):
+                if b.index <= a.index or (a.when is None and b.when is None):
                     continue
                 if a.gap(b) >= need - 1e-9 or a.net == b.net and a.touches(b):
                     continue
@@ -480,7 +490,7 @@ class Router:
                         continue
                     if len(a.nodes) == 1 and len(b.nodes) == 1:
                         continue
-                clause = [-value for value in (a.when, b.when) if value is not None]
+                clause = sorted({-value for value in (a.when, b.when) if value is not None})
                 if a.net == b.net:
                     # one net: fine where a third shape of the net fills the gap between them
                     xs = sorted((a.x0, a.x1, b.x0, b.x1))[1:3]
@@ -510,8 +520,9 @@ class Router:
         return self.both(held, literal) if literal is not None else held
 
     def degrees(self):
-        """Every wire of a net links to two others of it, and every fixed node of a net with two or more
-        fixed nodes links to one, so that no piece of wire dangles."""
+        """Every wire of a net links to another of it, and so does every fixed node of a net with two or more
+        fixed nodes. A tidy search also asks two links of every wire but those at the edges, which settles
+        far sooner, though it misses a wiring that needs a stub to fill a notch."""
         counts = defaultdict(int)
         for node, net in self.fixed_net.items():
             counts[net] += 1
@@ -522,10 +533,14 @@ class Router:
                      if link_net == net]
             if any(value is None for value in links):
                 continue
-            links = sorted({value for value in links if value})
-            self.clauses.append([-held] + links)
-            for value in links:
-                self.clauses.append([-held] + [other for other in links if other != value])
+            links = [value for value in links if value]
+            distinct = sorted(set(links))
+            self.clauses.append([-held] + distinct)
+            if not self.tidy or node[2] in (0, len(self.grid) - 1) and net in self.edge_nets:
+                continue
+            for value in distinct:
+                if links.count(value) == 1:
+                    self.clauses.append([-held] + [other for other in distinct if other != value])
         for node, net in self.fixed_net.items():
             if counts[net] < 2:
                 continue
@@ -535,19 +550,50 @@ class Router:
                 continue
             self.clauses.append(sorted({value for value in links if value}))
 
-    def solve(self, limit=2000, budget=None):
-        self.spacing()
-        self.degrees()
-        solver = Solver(name="glucose4", bootstrap_with=self.clauses)
-        choices = list(self.forms)
-        solver.set_phases([-value for value in range(1, self.count + 1)])
-        if budget is not None:
-            encoding = CardEnc.atmost(choices, bound=budget, top_id=self.count, encoding=EncType.seqcounter)
-            for clause in encoding.clauses:
-                solver.add_clause(clause)
+    def reach_edges(self, nets):
+        """Each net holds a wire at the first and at the last position, so that it can leave the cell on
+        either side."""
+        self.edge_nets = set(nets)
+        for net in nets:
+            if net not in self.nets:
+                raise RouteError(f"unknown net {net} to take to the edges")
+            for number in (0, len(self.grid) - 1):
+                literals = [self.held[(node, net)] for (node, other), held in self.held.items()
+                            if other == net and node[2] == number]
+                self.clauses.append(literals)
+                for literal in literals:
+                    self.edge_wires.add(literal)
+
+    def solve(self, limit=2000, most=None, extra=(), conflicts=None):
+        """A wiring of every net, with at most the given number of entries; None if there is none."""
+        if self.solver is None:
+            self.spacing()
+            self.degrees()
+            self.solver = Solver(name="glucose4", bootstrap_with=self.clauses)
+            self.solver.set_phases([-value for value in range(1, self.count + 1)])
+            self.total = None
+        solver = self.solver
+        for clause in extra[self.added:]:
+            solver.add_clause(clause)
+        self.added = len(extra)
+        assumptions = []
+        if most is not None and most < len(self.forms):
+            # the counter goes in only when a bound is asked, because it slows the first search
+            if self.total is None:
+                self.total = ITotalizer(lits=sorted(self.forms), ubound=len(self.forms), top_id=self.count)
+                for clause in self.total.cnf.clauses:
+                    solver.add_clause(clause)
+            assumptions = [-self.total.rhs[most]]
         cuts = 0
         for _ in range(limit):
-            if not solver.solve():
+            if conflicts is None:
+                found = solver.solve(assumptions=assumptions)
+            else:
+                solver.conf_budget(conflicts)
+                found = solver.solve_limited(assumptions=assumptions)
+                if found is None:
+                    raise RouteError(f"no answer within {conflicts} conflicts")
+            if not found:
                 return None, cuts
             model = set(value for value in solver.get_model() if value > 0)
             chosen = {self.forms[value][0]: self.forms[value] for value in model if value in self.forms}
@@ -569,7 +615,7 @@ class Router:
 
             # components of the net as drawn
             seen, parts = set(), []
-            for start in nodes:
+            for start in sorted(nodes):
                 if start in seen:
                     continue
                 part, stack = {start}, [start]
@@ -589,7 +635,7 @@ class Router:
                 continue
             for part in parts:
                 exits = set()
-                for node in part:
+                for node in sorted(part):
                     for other, link_net, literal in self.links[node]:
                         if link_net != net or other in part:
                             continue
@@ -606,8 +652,8 @@ class Router:
                 if any(node in self.fixed_net for node in part):
                     clauses.append(sorted(exits))
                 else:
-                    own = [-value for value in model if value in self.forms and self.forms[value][0] in part
-                           and self.forms[value][2] == net]
+                    own = sorted(-value for value in model if value in self.forms and self.forms[value][0] in part
+                                 and self.forms[value][2] == net)
                     clauses.append(sorted(exits) + own)
         return clauses
 
@@ -617,34 +663,138 @@ class Router:
 # ----------------------------------------------------------------------------
 
 def render(stick, drawing, chosen, header):
+    """The placement with its wiring rows filled, every row of the grid aligned in columns."""
     lines = stick.path.read_text().splitlines()
-    rows = {row.line: row for row in stick.tracks + stick.metal}
+    wiring = {row.line: row for row in stick.tracks + stick.metal}
+    skip = 3 if len(lines) > 2 and lines[0].startswith("# ---") and lines[2].startswith("# ---") else 0
     grid = drawing.grid
+    rows = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split("#", 1)[0].split()
+        if not words or words[0] not in ("p", "n", "li", "po", "pl", "nl", "m1", "pw", "nw", "pt", "sp"):
+            continue
+        texts = words[1:]
+        if number in wiring:
+            row = wiring[number]
+            kind = "li" if row.kind == "li" else "m1"
+            texts = []
+            for index in range(len(row.tokens)):
+                parts = []
+                for place, position in enumerate(grid):
+                    if position.index != index:
+                        continue
+                    entry = chosen.get((kind, row.line, place))
+                    parts.append("." if entry is None else {"pad": "*", "mcon": "@"}.get(entry[1], "") + entry[2])
+                texts.append(parts[0] if len(parts) == 1 else "." if parts == [".", "."] else "|".join(parts))
+        rows[number] = (words[0], texts)
+    widths = [max(len(texts[index]) for _, texts in rows.values()) for index in range(len(grid_tokens(rows)))]
     out = list(header)
     for number, line in enumerate(lines, 1):
-        if number not in rows:
-            out.append(line)
+        if number <= skip:
             continue
-        row = rows[number]
-        kind = "li" if row.kind == "li" else "m1"
-        texts = []
-        for index, token in enumerate(row.tokens):
-            halves = [place for place, position in enumerate(grid) if position.index == index]
-            parts = []
-            for place in halves:
-                entry = chosen.get((kind, id(row), place))
-                if entry is None:
-                    parts.append(".")
-                    continue
-                _, form, net = entry
-                parts.append({"pad": "*", "mcon": "@"}.get(form, "") + net)
-            if len(parts) == 2:
-                texts.append("." if parts == [".", "."] else "|".join(parts))
-            else:
-                texts.append(parts[0])
-        widths = [max(len(text), len(token.text)) for text, token in zip(texts, row.tokens)]
-        out.append(f"{row.kind:<4} " + " ".join(f"{text:<{width}}" for text, width in zip(texts, widths)).rstrip())
+        if number in rows:
+            kind, texts = rows[number]
+            out.append(f"{kind:<4} " + " ".join(f"{text:<{width}}" for text, width in zip(texts, widths)).rstrip())
+        elif line.startswith("#") and line[1:].split() == [str(index) for index in range(len(widths))]:
+            out.append("#    " + " ".join(f"{index:<{width}}" for index, width in enumerate(widths)).rstrip())
+        else:
+            out.append(line)
     return "\n".join(out) + "\n"
+
+
+def grid_tokens(rows):
+    return next(iter(rows.values()))[1]
+
+
+def refusal(router, path, error):
+    """Clause against the wiring entries near those that the converter refused."""
+    routed = read(path, router.table["ports"])
+    rows = {row.line: (kind, row) for kind, rows in (("li", routed.tracks), ("m1", routed.metal)) for row in rows}
+    places = []
+    for line, column in [(error.line, error.column)] + [
+            (int(found[0]), int(found[1])) for found in __import__("re").findall(r"\(line (\d+), column (\d+)\)",
+                                                                              error.message)]:
+        if line not in rows:
+            continue
+        kind, row = rows[line]
+        index = next((number for number, token in enumerate(row.tokens) if token.column == column), None)
+        if index is not None:
+            places.append((kind, line, index))
+    if not places:
+        raise RouteError(f"the converter refused the placement itself: {error}")
+    order = {row.line: number for number, row in enumerate(routed.tracks + routed.metal)}
+    wiring = routed.tracks + routed.metal
+    originals = {row.line: original for row, original in zip(wiring, router.stick.tracks + router.stick.metal)}
+    clause = set()
+    for kind, line, index in places:
+        for row in wiring:
+            if abs(order[row.line] - order[line]) > 2:
+                continue
+            original = originals[row.line]
+            node_kind = "li" if row.kind == "li" else "m1"
+            for number, position in enumerate(router.grid):
+                if abs(position.index - index) > 2:
+                    continue
+                entry = router.chosen.get((node_kind, original.line, number))
+                if entry is not None:
+                    clause.add(-router.vars[entry])
+    if not clause:
+        raise RouteError(f"the converter refused an empty stretch of wiring: {error}")
+    return sorted(clause)
+
+
+def route(cell, placement, out, most=None, edges=(), rounds=200, tidy=True, limit=2000, shrink=40, shrink_limit=200,
+          shrink_conflicts=200000):
+    """Routes a placement into a stick the converter accepts, then asks for fewer entries while it can;
+    returns the router, or None if no routing exists."""
+    table = load_table(cell)
+    stick = read(placement, table["ports"])
+    router = Router(stick, table, tidy=tidy)
+    router.reach_edges(edges)
+    rule = "# " + "-" * 76
+    header = [rule, f"# {Path(out).name}: layout grid of {cell}, wired by tools/route.py", rule, "",
+              f"# Generated from {Path(placement).name} by tools/route.py, which filled its li and m1 rows;",
+              "# edit the placement and route it again rather than this file."]
+    extra, best, tries = [], None, 0
+    router.cut_count = 0
+    for _ in range(rounds):
+        # a shrinking step that does not settle in its own count of rounds ends the search
+        try:
+            if best is None:
+                chosen, cuts = router.solve(limit=limit, most=most, extra=extra)
+            else:
+                chosen, cuts = router.solve(limit=shrink_limit, most=most, extra=extra, conflicts=shrink_conflicts)
+        except RouteError:
+            if best is None:
+                raise
+            break
+        router.cut_count += cuts
+        if chosen is None:
+            break
+        text = render(stick, router.drawing, chosen, header)
+        Path(out).write_text(text)
+        router.chosen = chosen
+        try:
+            convert(out, table)
+        except StickError as error:
+            extra.append(refusal(router, out, error))
+            router.refused.append(str(error))
+            continue
+        best = (chosen, text)
+        tries += 1
+        if tries > shrink:
+            break
+        most = len(chosen) - 1
+    else:
+        if best is None:
+            raise RouteError(f"the converter still refused the wiring after {rounds} rounds")
+    if best is None:
+        for message in router.refused:
+            print(f"refused: {message}", file=sys.stderr)
+        return None
+    router.chosen, text = best
+    Path(out).write_text(text)
+    return router
 
 
 def main(argv):
@@ -652,30 +802,26 @@ def main(argv):
     parser.add_argument("cell")
     parser.add_argument("placement")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--budget", type=int, help="most wiring entries allowed")
+    parser.add_argument("--most", type=int, help="most wiring entries allowed")
+    parser.add_argument("--edges", default="", help="nets to take to both cell edges, comma separated")
+    parser.add_argument("--complete", action="store_true",
+                        help="allow stubs; slower, but finds every wiring the tidy search misses")
+    parser.add_argument("--rounds", type=int, default=2000, help="most rounds of connection cuts")
     args = parser.parse_args(argv)
 
     began = time.monotonic()
-    table = load_table(args.cell)
+    edges = [net for net in args.edges.split(",") if net]
     try:
-        stick = read(args.placement, table["ports"])
-        router = Router(stick, table)
-        chosen, cuts = router.solve(budget=args.budget)
+        router = route(args.cell, args.placement, args.out, args.most, edges, tidy=not args.complete,
+                       limit=args.rounds)
     except (StickError, RouteError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if chosen is None:
+    if router is None:
         print(f"{args.placement}: no routing exists in these rows", file=sys.stderr)
         return 2
-    header = [f"# Wiring rows written by tools/route.py from {args.placement}; do not edit them by hand"]
-    text = render(stick, router.drawing, chosen, header)
-    Path(args.out).write_text(text)
-    try:
-        convert(args.out, table)
-    except StickError as error:
-        print(f"error: the routed stick fails the converter: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.out}: {len(chosen)} entries, {cuts} connection cuts, {time.monotonic() - began:.1f} s")
+    print(f"{args.out}: {len(router.chosen)} entries, {router.cut_count} connection cuts, "
+          f"{len(router.refused)} wirings refused by the converter, {time.monotonic() - began:.1f} s")
     return 0
 
 

@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------------
+# test_route.py: wiring search of tools/route.py
+# ----------------------------------------------------------------------------
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "route"
+CELL  = "boxa_case_inv"
+
+sys.path.insert(0, str(ROOT / "tools"))
+
+import route  # noqa: E402
+from boxa.layout import convert, load_table  # noqa: E402
+from boxa.stick import read  # noqa: E402
+
+
+@pytest.fixture
+def work(tmp_path, monkeypatch):
+    table = tmp_path / "cells" / CELL / "cell.toml"
+    table.parent.mkdir(parents=True)
+    shutil.copy(ROOT / "tests" / "cases" / "stick" / "cell.toml", table)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def wiring(path):
+    """Entries of the li and m1 rows, row by row."""
+    stick = read(path, load_table(CELL)["ports"])
+    return [[token.text for token in row.tokens] for row in stick.tracks + stick.metal]
+
+
+def pieces(drawing, net):
+    """Connected li1, met1 and contact pieces of one net, joined through mcons and strips."""
+    from boxa.geometry import connected
+    items = [item for item in drawing.boxes if item.net == net and item.layer in ("li1", "met1", "mcon", "licon")]
+
+    def joined(a, b):
+        layers = {a.layer, b.layer}
+        if not drawing.touch(a, b):
+            return False
+        return len(layers) == 1 or layers in ({"li1", "mcon"}, {"met1", "mcon"}, {"li1", "licon"})
+    return len(set(connected(items, joined)))
+
+
+# ----------------------------------------------------------------------------
+# Routes and refusals
+# ----------------------------------------------------------------------------
+
+def test_two_fingers_are_routed(work, capsys):
+    out = work / "fingers.stick"
+    code = route.main([CELL, str(CASES / "fingers.place"), "--out", str(out)])
+    report = capsys.readouterr().out
+    assert code == 0
+    assert "wirings refused" in report
+    drawing = convert(out, load_table(CELL))
+
+    # Y joins its four contacts and A its two gates, each in one piece
+    assert pieces(drawing, "Y") == 1
+    assert pieces(drawing, "A") == 1
+
+    # Shrunk to the fewest entries: Y on one track and its two ends, one contact for both A gates
+    rows = wiring(out)
+    assert sum(text != "." for row in rows for text in row) == 10
+    assert sum(text.startswith("*") for row in rows for text in row) == 1
+
+
+def test_generated_stick_names_its_generator(work, capsys):
+    out = work / "fingers.stick"
+    assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(out)]) == 0
+    header = out.read_text().splitlines()[:6]
+    assert header[1] == "# fingers.stick: layout grid of boxa_case_inv, wired by tools/route.py"
+    assert any("Generated from fingers.place by tools/route.py" in line for line in header)
+
+
+def test_crossing_on_one_track_is_refused(work, capsys):
+    out = work / "one.stick"
+    code = route.main([CELL, str(CASES / "fingers_one_track.place"), "--out", str(out)])
+    assert code == 2
+    assert "no routing exists in these rows" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_given_entry_is_kept(work, capsys):
+    text = (CASES / "fingers.place").read_text().splitlines()
+    first = next(number for number, line in enumerate(text) if line.startswith("li"))
+    text[first] = "li   .    .    .    *A   ."
+    placement = work / "given.place"
+    placement.write_text("\n".join(text) + "\n")
+    out = work / "given.stick"
+    assert route.main([CELL, str(placement), "--out", str(out)]) == 0
+    assert wiring(out)[0][3] == "*A"
+
+
+def test_fewest_entries_bound_just_under_is_refused(work, capsys):
+    out = work / "bound.stick"
+    assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(out), "--most", "10"]) == 0
+    assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(work / "under.stick"), "--most", "9"]) == 2
+
+
+def test_edges_take_a_net_to_both_sides(work, capsys):
+    out = work / "edges.stick"
+    assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(out), "--edges", "A"]) == 0
+    rows = wiring(out)
+    assert any(row[0].lstrip("*@") == "A" for row in rows)
+    assert any(row[-1].lstrip("*@") == "A" for row in rows)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_placement_fails(work, capsys):
+    code = route.main([CELL, str(work / "none.place"), "--out", str(work / "none.stick")])
+    assert code == 1
+    assert "stick file not found" in capsys.readouterr().err
+
+
+def test_garbled_placement_fails_with_its_place(work, capsys):
+    text = (CASES / "fingers.place").read_text().replace("p    Y    A    VPWR", "p    Y    A    VPWR?")
+    placement = work / "garbled.place"
+    placement.write_text(text)
+    code = route.main([CELL, str(placement), "--out", str(work / "garbled.stick")])
+    assert code == 1
+    assert f"{placement}:7:16: bad net name 'VPWR?'" in capsys.readouterr().err
+
+
+def test_unknown_edge_net_fails(work, capsys):
+    code = route.main([CELL, str(CASES / "fingers.place"), "--out", str(work / "x.stick"), "--edges", "nokit"])
+    assert code == 1
+    assert "unknown net nokit" in capsys.readouterr().err
+
+
+def test_uncontacted_split_gate_fails(work, capsys):
+    text = (CASES / "fingers.place").read_text().replace("n    Y    A    VGND A    Y", "n    Y    Y    VGND A    Y")
+    placement = work / "split.place"
+    placement.write_text(text)
+    code = route.main([CELL, str(placement), "--out", str(work / "split.stick")])
+    assert code == 1
+    assert "has no place for a contact" in capsys.readouterr().err

@@ -12,17 +12,17 @@ The cells built so far are listed below with their kit counterpart and the locke
 |-------------|---------------------------|-------------|---------------|---------------|--------------------|
 | boxa_xnx2_1 | X = A ^ B, XN = !(A ^ B)  | 16          | 12            | 14            | xor2_1 + xnor2_1   |
 
-In boxa_xnx2_1 the XOR node `xr` is driven by two GDI cells, one with its gates on A and one on its inverse, so a pfet and an nfet pass every level and the node swings from rail to rail with no restorer. Both GDI sources are internal nodes from the B inverter and buffer (`bn`, `bb`), so each input pin drives gates only. An inverter makes `xnr` from `xr`, and two output inverters drive X and XN. The schematic study that chose this stage over a latch is `doc/gdi_stage.rst`. The 10-site aim is missed by two sites, which is listed in `signoff/pending` with its reason.
+In boxa_xnx2_1 the XOR node `xr` is driven by two GDI cells, one with its gates on A and one on its inverse, so a pfet and an nfet pass every level and the node swings from rail to rail with no restorer. Both GDI sources are internal nodes from the B inverter and buffer (`bn`, `bb`), so each input pin drives gates only. An inverter makes `xnr` from `xr`, and two output inverters drive X and XN. The schematic study that chose this stage over a latch is `doc/gdi_stage.rst`. The two GDI columns sit side by side with their gates crossed, A on one pfet and one nfet and `an` on the other two, so the source slots hold the same net in both rows. A is carried from one column's nfet to the other column's pfet by a Z-shaped poly jog through the `xr` slot, which is widened to 0.84 um for it, and `bb` takes a widened slot too. The hand-written placement is `cells/boxa_xnx2_1/boxa_xnx2_1.place`, and its li1 and met1 rows are filled by `tools/route.py`. The cell is 12 sites wide, which misses the 10-site aim by two sites. No wiring exists for the narrower placements in `cells/boxa_xnx2_1/narrower/` (`make route-study`), and both misses are listed in `signoff/pending` with their reasons.
 
-boxa_fa_1, the GDI full adder, has its circuit chosen and its schematic, cell table, CDL and bench decks committed, but it is not drawn yet. Its second stage makes the inverses of SUM and COUT from two GDI cells each, `sumn = CIN ? xr : xnr` with gates on CIN and its inverse and `coutn = xr ? cn : an` with gates on `xr` and `xnr`, on the XOR/XNOR stage of boxa_xnx2_1. It has 26 transistors, a GDI core of 14 and 12 that SKY130 adds, against the 24 of the GDI full adder paper (section III). Section 6 of the GDI stage study chose it at 15 conditions, and its section 6.5 gives what keeps it from being drawn so far: in the routings searched, `xr` could not cross the carry node, no routing was found with `bn` across the sum node, and the XOR stage as boxa_xnx2_1 draws it lets only `xr` and `bn` out, while every order of the three parts with 26 transistors needs one of these crossings. Until the cell is drawn, `make` builds only its CDL and decks, and its sign-off rows stay on the pending list.
+boxa_fa_1, the GDI full adder, has its circuit chosen and its schematic, cell table, CDL and bench decks committed, but it is not drawn yet. Its second stage makes the inverses of SUM and COUT from two GDI cells each, `sumn = CIN ? xr : xnr` with gates on CIN and its inverse and `coutn = xr ? cn : an` with gates on `xr` and `xnr`, on the XOR/XNOR stage of boxa_xnx2_1. It has 26 transistors, a GDI core of 14 and 12 that SKY130 adds, against the 24 of the GDI full adder paper (section III). Section 6 of the GDI stage study chose it at 15 conditions, and its section 6.5 gives why it was not drawn in the stick format as first written: every order of its three parts with 26 transistors needs a crossing that was not found. The format now has the kit's crossing constructs and a kept wiring search, on which the cell is to be drawn. Until then, `make` builds only its CDL and decks, and its sign-off rows stay on the pending list.
 
 ## 2. Tools
 
-Sign-off uses the `signoff` command of the machine, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The flow also calls Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys and Icarus Verilog from the machine image, and the kit in `$PDK_ROOT/sky130A`. Python is 3.11. Hdl21 and sky130-hdl21 are installed from PyPI into a venv of their own (`build/venv-hdl21`), because the project's own venv (`.venv`) does not need them.
+Sign-off uses the `signoff` command of the machine, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The flow also calls Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys and Icarus Verilog from the machine image, and the kit in `$PDK_ROOT/sky130A`. Python is 3.11, and the Makefile calls it as `python3.11` whatever `python3` is on the PATH. Hdl21 and sky130-hdl21 are installed from PyPI into a venv of their own (`build/venv-hdl21`), because the project's own venv (`.venv`) does not need them. The wiring search `tools/route.py` uses python-sat, pinned in the `route` extra of `pyproject.toml`, which `make` installs into `.venv`.
 
 ## 3. Commands
 
-The library is built and checked with the first two commands below. The other two remake the committed report and the figures of the stage study.
+The library is built and checked with the first two commands below. The others remake the committed report, the figures of the stage study and the routing results of the narrower boxa_xnx2_1 placements.
 
 | Command       | What it does                                                                                     |
 |---------------|--------------------------------------------------------------------------------------------------|
@@ -30,6 +30,7 @@ The library is built and checked with the first two commands below. The other tw
 | `make check`  | runs the unit tests, rebuilds every view from source into `build/` and runs `signoff run signoff/boxa.toml` whole; it fails when sign-off fails |
 | `make report` | runs the comparison bench of every cell with kit counterparts at tt and ss through `signoff sim` and writes `reports/kit_comparison.md` |
 | `make study`  | runs the stage study of `doc/gdi_stage.rst` on the candidate schematics and on the extracted cell and kit pair, and the full adder study on its candidate schematics, and prints their tables |
+| `make route-study` | runs `tools/route.py` on every placement in `cells/boxa_xnx2_1/narrower/` and prints, for each, exit 0 (routed) or 2 (no wiring exists) |
 
 ## 4. Views
 
@@ -37,6 +38,7 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 
 | View              | Source                   | Generator                                | Committed in |
 |-------------------|--------------------------|------------------------------------------|--------------|
+| Stick wiring rows | `CELL.place`             | `python tools/route.py CELL cells/CELL/CELL.place --out cells/CELL/CELL.stick` | yes (`CELL.stick`) |
 | GDS, Magic .mag   | `CELL.stick`             | `python -m boxa layout`, then Magic      | no           |
 | CDL               | `schematic.py`           | `python -m boxa.cdl` in `build/venv-hdl21` | `cdl/`     |
 | LEF               | GDS                      | `python -m boxa lef`                     | `lef/`       |
@@ -47,7 +49,7 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 
 Both decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
 
-The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format is described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`.
+The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is written by hand. A stick with one is written by the search, which takes about 7.5 minutes for boxa_xnx2_1, and says so in its header.
 
 ## 5. Flow Times
 

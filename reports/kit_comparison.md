@@ -80,7 +80,7 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 ## 2. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit a10cbf8 with uncommitted changes in the tree, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit 2af9e0e, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

@@ -743,8 +743,8 @@ out Magic reports the same gaps as li.3 and li.c2 (li1) or poly.2 (poly)
 
 The li and m1 rows of a cell can be filled by ``tools/route.py`` from a
 placement, which is a stick file whose device, ``sp`` and ``po`` rows are
-written by hand and whose ``li`` and ``m1`` rows hold ``.`` wherever the
-search may choose. Entries given in those rows are kept. The search needs
+its own and whose ``li`` and ``m1`` rows hold ``.`` wherever the search
+may choose. Entries given in those rows are kept. The search needs
 the ``route`` extra of pyproject.toml (python-sat, pinned), which ``make``
 installs.
 

@@ -14,6 +14,7 @@ import pytest
 
 from boxa import layout
 from boxa.__main__ import main
+from test_stick import rejects, work  # noqa: F401 (work is a fixture)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stick"
@@ -36,15 +37,6 @@ TAP_RULES = {"nwell.4", "LU.2", "LU.3"}
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-@pytest.fixture
-def work(tmp_path, monkeypatch):
-    table = tmp_path / "cells" / CELL / "cell.toml"
-    table.parent.mkdir(parents=True)
-    shutil.copy(CASES / "cell.toml", table)
-    monkeypatch.chdir(tmp_path)
-    return tmp_path
-
 
 def edited(work, name, *changes):
     """Copy of a case with entries replaced. A change is (row kind, which row of
@@ -77,14 +69,6 @@ def converts(work, stick, capsys):
     cells = library.top_level()
     assert [cell.name for cell in cells] == [CELL]
     return cells[0]
-
-
-def rejects(work, stick, capsys, line, column, message):
-    code, captured, out = run(work, stick, capsys)
-    assert code == 1
-    assert captured.err == f"error: {stick}:{line}:{column}: {message}\n"
-    assert not out.exists()
-    assert list(work.rglob("*.gds")) == []
 
 
 def drawn(stick):

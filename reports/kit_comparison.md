@@ -33,8 +33,8 @@ The worst delay of each cell over every arc of the bench is given below, with th
 
 | Corner | boxa_xnx2_1 (ps) | xor2_1 (ps) | xnor2_1 (ps) | Ratio |
 |--------|------------------|-------------|--------------|-------|
-| tt     | 341.0            | 163.4       | 144.6        | 2.09  |
-| ss     | 579.5            | 243.4       | 205.4        | 2.38  |
+| tt     | 321.1            | 163.4       | 144.6        | 1.96  |
+| ss     | 544.3            | 243.4       | 205.4        | 2.24  |
 
 ### 1.3 Energy
 
@@ -42,17 +42,17 @@ The energy per input edge is given below for boxa_xnx2_1 and for the counterpart
 
 | Corner | boxa_xnx2_1 (fJ) | From its inputs (fJ) | Kit cells (fJ) | From their inputs (fJ) | Ratio |
 |--------|------------------|----------------------|----------------|------------------------|-------|
-| tt     | 38.9             | 0.69                 | 31.1           | 1.04                   | 1.25  |
-| ss     | 31.3             | 0.61                 | 25.4           | 0.90                   | 1.23  |
+| tt     | 37.8             | 0.71                 | 31.1           | 1.04                   | 1.22  |
+| ss     | 30.3             | 0.62                 | 25.4           | 0.90                   | 1.19  |
 
 ### 1.4 Aims
 
-The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the delay, energy and width aims.
+The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the energy and width aims.
 
 | Aim    | Figure                                                | Bound      | Reached | Result |
 |--------|-------------------------------------------------------|------------|---------|--------|
-| delay  | worst delay over the slower counterpart's             | at most 2  | 2.09    | missed |
-| energy | energy per input edge over the counterparts' together | at most 1  | 1.25    | missed |
+| delay  | worst delay over the slower counterpart's             | at most 2  | 1.96    | met    |
+| energy | energy per input edge over the counterparts' together | at most 1  | 1.22    | missed |
 | width  | sites                                                 | at most 10 | 12      | missed |
 | bound  | sites over the counterparts' side by side             | at most 14 | 12      | met    |
 
@@ -71,16 +71,16 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 | Row                     | Corner | Result           | Figure (bound)                        |
 |-------------------------|--------|------------------|---------------------------------------|
-| `compare_delay_xnx2_1`  | tt     | missed (stretch) | 2.08674 (at most 2)                   |
-| `compare_energy_xnx2_1` | tt     | missed (stretch) | 1.25141 (at most 1)                   |
-| `compare_kit_xnx2_1`    | tt     | met              | 4.67079 % (at least -10, at most 10)  |
+| `compare_delay_xnx2_1`  | tt     | met (stretch)    | 1.9645 (at most 2)                    |
+| `compare_energy_xnx2_1` | tt     | missed (stretch) | 1.2152 (at most 1)                    |
+| `compare_kit_xnx2_1`    | tt     | met              | 4.67078 % (at least -10, at most 10)  |
 | `compare_kit_xnx2_1`    | ss     | missed           | -13.8418 % (at least -10, at most 10) |
 | `compare_switch_xnx2_1` | tt     | met              | 0 arcs (at most 0)                    |
 | `compare_switch_xnx2_1` | ss     | met              | 0 arcs (at most 0)                    |
 
 ## 2. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit 2af9e0e, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit 6a061ae, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

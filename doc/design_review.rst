@@ -317,7 +317,7 @@ below.
        cases in the same file. signoff's drc, lvs and abutment items on
        boxa_xnx2_1, whose crossed GDI pair is drawn with such a jog, in
        ``signoff run signoff/boxa.toml`` on a clean clone of commit
-       COMMIT.
+       0ade18d.
    * - 23
      - The slowest side state differs between rising and falling outputs
      - Sweeping one side state per arc leaves a table of the kit's fa_1

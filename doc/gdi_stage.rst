@@ -241,20 +241,28 @@ its worst arc ends on X.
 5. The Drawn Cell
 =================
 
-boxa_xnx2_1 has eight gate columns and three diffusion breaks in 12 sites.
-The 10-site aim is missed. A gate contact on a track collides with any
-other net's li1 in the slots on either side, and the p and n contacts of
-``xr`` must be joined across every track. The two GDI columns beside the
-``xr`` slot therefore take their contacts on break halves, at a cost of
-two breaks. The A, B and B buffer pfets are 0.80 um and the X pfet is
-0.65 um, which were chosen by trial runs of the extracted netlist with
-those devices widened. The trial decks are not kept; the figures below are
-those of the drawn cell.
+boxa_xnx2_1 has eight gate columns, one diffusion break and two slots
+widened to 0.84 um in 12 sites. The two GDI columns stand side by side
+with their gates crossed, A and ``an`` each on one pfet and one nfet, so
+the slots on either side of ``xr`` hold ``bn`` and ``bb`` in both rows
+and each is joined from row to row. A is carried from the left column's
+nfet to the right column's pfet by a Z jog through the ``xr`` slot, which
+takes the one more pitch that a fully crossed pair needs, and ``an`` is
+contacted on both columns. The ``bb`` slot is widened because at the
+0.48 um width-step pitch the pair's gate contacts leave no room for the
+li1 that joins its contacts. The placement is
+``cells/boxa_xnx2_1/boxa_xnx2_1.place`` and its li1 and met1 rows are
+filled by ``tools/route.py``. The 10-site aim is missed, and no wiring
+exists for the narrower placements of ``cells/boxa_xnx2_1/narrower/``
+(``make route-study``). The A, B and B buffer pfets are 0.80 um and the X
+pfet is 0.65 um, which were chosen for the first drawing of this stage by
+trial runs of its extracted netlist with those devices widened. The trial
+decks are not kept; the figures below are those of the redrawn cell.
 
 The table below gives the drawn cell and the kit pair, both as
 ``signoff extract`` writes them, over the same 15 conditions. It was made
 by ``python -m boxa.study --extracted --out build/study_extracted`` and
-the same with ``--table``, at commit 462b277 (``make study``).
+the same with ``--table``, at commit 0ade18d (``make study``).
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +285,9 @@ the same with ``--table``, at commit 462b277 (``make study``).
      - 16
      - 12
      - none
-     - 312 ps, 36.5 fJ
-     - 521 ps
-     - 650 ps at ss -40 C
+     - 322 ps, 37.7 fJ
+     - 544 ps
+     - 676 ps at ss -40 C
 
 .. list-table::
    :header-rows: 1
@@ -301,12 +309,13 @@ the same with ``--table``, at commit 462b277 (``make study``).
      - 0.000 V at tt -40 C
      - 0.028 / 0.029 nA
      - 0.639 nA at ff 100 C
-     - 0.80 ns at ss -40 C
+     - 0.83 ns at ss -40 C
 
-On the extracted netlists the cell is about 1.9 times as slow as the kit
+On the extracted netlists the cell is about 2.0 times as slow as the kit
 pair at tt and uses about 1.2 times its energy, where the schematics gave
 1.6 times the delay and the same energy, because its five internal nodes
-each carry 0.9 fF to 1.6 fF of wiring in the extracted netlist. The
+carry 9.26 fF of wiring between them in the extracted netlist, and the
+widened ``xr`` and ``bb`` slots add diffusion. The
 comparison at the sign-off corners is in ``reports/kit_comparison.md``.
 
 6. Full Adder Second Stage
@@ -443,8 +452,9 @@ The counts are given below.
 In ``fa_tg`` the nets of odd degree are VPWR or VGND, SUM, COUT and ``xr``
 in each row, so each row needs two strips and the cell one break. The
 count is a lower bound: it gives ``tg_single`` one break and 10 sites,
-where boxa_xnx2_1 was drawn with three breaks in 12 sites for the reason
-given in section 5.
+where boxa_xnx2_1 is drawn with one break and a jog in 12 sites for the
+reasons given in section 5 (it was first drawn with three breaks in 12
+sites).
 
 The tables of this section were made by
 ``python -m boxa.study --study fa --workers 3`` at commit ea872d9, 105

@@ -69,8 +69,8 @@ def variant(work, name, row, old, new):
     return path
 
 
-def run(work, stick, capsys):
-    out = work / "out" / f"{CELL}.gds"
+def run(work, stick, capsys, name=CELL):
+    out = work / "out" / f"{name}.gds"
     code = main(["layout", CELL, "--stick", str(stick), "--out", str(out)])
     captured = capsys.readouterr()
     return code, captured, out

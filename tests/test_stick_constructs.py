@@ -13,8 +13,7 @@ import gdstk
 import pytest
 
 from boxa import layout
-from boxa.__main__ import main
-from test_stick import rejects, work  # noqa: F401 (work is a fixture)
+from test_stick import rejects, run, work  # noqa: F401 (work is a fixture)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stick"
@@ -53,13 +52,6 @@ def edited(work, name, *changes):
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def run(work, stick, capsys, name=CELL):
-    out = work / "out" / f"{name}.gds"
-    code = main(["layout", CELL, "--stick", str(stick), "--out", str(out)])
-    captured = capsys.readouterr()
-    return code, captured, out
 
 
 def converts(work, stick, capsys):

@@ -49,19 +49,19 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 
 Both decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
 
-The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which takes about 7.5 minutes for boxa_xnx2_1, and says so in its header.
+The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which takes about 2 minutes for boxa_xnx2_1, and says so in its header.
 
 ## 5. Flow Times
 
-The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit cd08017, run with an empty HOME and held to two cores by `taskset -c 0,1` on an 8-core machine. The run ended with `SIGNOFF OPEN`, every failing item on the pending list, and 418 unit tests passed. The plan's budget is 60 minutes on 2 cores.
+The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit 0ade18d with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 508 unit tests passed. The plan's budget is 60 minutes on 2 cores.
 
 | Step                                   | Minutes |
 |----------------------------------------|---------|
 | Install (apt packages)                 | 0.1     |
-| venv (`.venv`, `build/venv-hdl21`)     | 1.1     |
-| Unit tests                             | 1.1     |
+| venv (`.venv`, `build/venv-hdl21`)     | 1.0     |
+| Unit tests                             | 1.2     |
 | Rebuild of every view                  | 0.1     |
-| signoff run, whole                     | 1.4     |
-| Total                                  | 3.8     |
+| signoff run, whole                     | 1.0     |
+| Total                                  | 3.4     |
 
-In that run the truth bench of boxa_xnx2_1 ran at eight conditions (tt and ss at -40 C, 25 C and 100 C, sf and fs at 25 C), each with 13 holds, and printed 0.019 s to 0.031 s of analysis per hold. boxa_fa_1's rows were read and failed for want of a layout, so its bench did not run. The comparison bench ran once at each of the four corners.
+In that run the truth bench of boxa_xnx2_1 ran at eight conditions (tt and ss at -40 C, 25 C and 100 C, sf and fs at 25 C), each with 13 holds, and printed 0.013 s to 0.022 s of analysis per hold. boxa_fa_1's rows were read and failed for want of a layout, so its bench did not run. The comparison bench ran once at each of the four corners. The wiring search is not part of CI; its own tests route and refuse small placements among the unit tests.

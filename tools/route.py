@@ -4,6 +4,7 @@
 
 import argparse
 import bisect
+import re
 import sys
 import time
 from collections import defaultdict
@@ -687,7 +688,8 @@ def render(stick, drawing, chosen, header):
                     parts.append("." if entry is None else {"pad": "*", "mcon": "@"}.get(entry[1], "") + entry[2])
                 texts.append(parts[0] if len(parts) == 1 else "." if parts == [".", "."] else "|".join(parts))
         rows[number] = (words[0], texts)
-    widths = [max(len(texts[index]) for _, texts in rows.values()) for index in range(len(grid_tokens(rows)))]
+    count = len(next(iter(rows.values()))[1])
+    widths = [max(len(texts[index]) for _, texts in rows.values()) for index in range(count)]
     out = list(header)
     for number, line in enumerate(lines, 1):
         if number <= skip:
@@ -702,18 +704,13 @@ def render(stick, drawing, chosen, header):
     return "\n".join(out) + "\n"
 
 
-def grid_tokens(rows):
-    return next(iter(rows.values()))[1]
-
-
 def refusal(router, path, error):
     """Clause against the wiring entries near those that the converter refused."""
     routed = read(path, router.table["ports"])
     rows = {row.line: (kind, row) for kind, rows in (("li", routed.tracks), ("m1", routed.metal)) for row in rows}
     places = []
-    for line, column in [(error.line, error.column)] + [
-            (int(found[0]), int(found[1])) for found in __import__("re").findall(r"\(line (\d+), column (\d+)\)",
-                                                                              error.message)]:
+    named = [(int(line), int(column)) for line, column in re.findall(r"\(line (\d+), column (\d+)\)", error.message)]
+    for line, column in [(error.line, error.column)] + named:
         if line not in rows:
             continue
         kind, row = rows[line]

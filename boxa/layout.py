@@ -130,6 +130,7 @@ class Drawing(PolyMixin, WiringMixin):
         self.pads = {}
         self.pad_y = {}
         self.reach = {}
+        self.entry_cache = {}
         self.layers = ([("p", stick.p)] + [(row.kind, row) for row in stick.stack] + [("n", stick.n)])
 
     def entries(self, row):

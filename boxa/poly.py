@@ -97,13 +97,13 @@ class PolyMixin:
 
         # vertical poly between po rows, where one net sits at one position in both
         for upper, lower in zip(drawn, drawn[1:]):
-            for number, (net, top, token) in upper.items():
+            for number, (net, _, top, token) in upper.items():
                 if number in lower and lower[number][0] == net:
                     bottom = lower[number][1]
                     x = self.grid[number].x
-                    self.add(Box("poly", snap(x - t.GATE_LENGTH / 2), bottom.y0, snap(x + t.GATE_LENGTH / 2), top.y1,
+                    self.add(Box("poly", snap(x - t.GATE_LENGTH / 2), bottom, snap(x + t.GATE_LENGTH / 2), top,
                                  net, token, "bar"))
-                    self.extend(number, net, bottom.y0, top.y1)
+                    self.extend(number, net, bottom, top)
 
     def runs_of(self, row_entries):
         """Maximal runs of neighbouring positions that hold one net."""
@@ -156,7 +156,7 @@ class PolyMixin:
             if number in heights:
                 low, high = min(low, snap(heights[number] - t.PAD[1] / 2)), max(high, snap(heights[number] + t.PAD[1] / 2))
             self.extend(number, net, low, high)
-            items[number] = (net, Box("poly", 0, low, 0, high), token)
+            items[number] = (net, low, high, token)
         return items
 
     def extend(self, number, net, low, high):

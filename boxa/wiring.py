@@ -89,7 +89,7 @@ class WiringMixin:
         return text.lstrip("*")
 
     def row_entries(self, layer):
-        cache = self.__dict__.setdefault("_entries", {})
+        cache = self.entry_cache
         kind, row = layer
         if kind in ("p", "n"):
             row = getattr(self.stick, kind)

@@ -115,7 +115,6 @@ class Router:
         self.conjunctions = {}
         self.held = {}
         self.solver = None
-        self.edge_wires = set()
         self.edge_nets = set()
         self.refused = []
         self.added = 0
@@ -486,11 +485,9 @@ class Router:
                     continue
                 if a.gap(b) >= need - 1e-9 or a.net == b.net and a.touches(b):
                     continue
-                if set(a.nodes) & set(b.nodes) and (a.net != b.net or a.when == b.when or True):
-                    if a.net != b.net:
-                        continue
-                    if len(a.nodes) == 1 and len(b.nodes) == 1:
-                        continue
+                # at one position another net is excluded anyway, and so is another form of the same net
+                if set(a.nodes) & set(b.nodes) and (a.net != b.net or len(a.nodes) == 1 and len(b.nodes) == 1):
+                    continue
                 clause = sorted({-value for value in (a.when, b.when) if value is not None})
                 if a.net == b.net:
                     # one net: fine where a third shape of the net fills the gap between them
@@ -562,8 +559,6 @@ class Router:
                 literals = [self.held[(node, net)] for (node, other), held in self.held.items()
                             if other == net and node[2] == number]
                 self.clauses.append(literals)
-                for literal in literals:
-                    self.edge_wires.add(literal)
 
     def solve(self, limit=2000, most=None, extra=(), conflicts=None):
         """A wiring of every net, with at most the given number of entries; None if there is none."""

@@ -49,7 +49,7 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 
 Both decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
 
-The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which takes about 2 minutes for boxa_xnx2_1, and says so in its header.
+The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header; for boxa_xnx2_1 it took 143 s on one core (`python tools/route.py boxa_xnx2_1 cells/boxa_xnx2_1/boxa_xnx2_1.place --out cells/boxa_xnx2_1/boxa_xnx2_1.stick` at 700fdb7) and wrote the committed stick again unchanged.
 
 ## 5. Flow Times
 

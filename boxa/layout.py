@@ -16,7 +16,7 @@ from boxa.poly import PolyMixin
 from boxa.stick import StickError, Token, read
 from boxa.template import (
     BREAK, Box, DIFF_END, DIFF_SIDE, EDGE_SLOT, GATE_LENGTH, GRID, HEIGHT, IMPLANT_ENCLOSE, LAYERS, LICON,
-    LI_END, LI_WIDTH, METAL_Y, NPC_BAND, NPC_ENCLOSE, NPC_WIDTH, N_BOTTOM, N_CONTACT_Y, N_WIDTH, PAD_TO_NDIFF, PAD_TO_PDIFF,
+    HOLE_AREA, LI_END, LI_WIDTH, METAL_Y, NPC_BAND, NPC_ENCLOSE, NPC_WIDTH, N_BOTTOM, N_CONTACT_Y, N_WIDTH, PAD_TO_NDIFF, PAD_TO_PDIFF,
     PITCH_GRID, PITCH_MIN, POLY_TO_DIFF, P_CONTACT_Y, P_TOP, P_WIDTH, SITE, SLOT_TO_GATE, SOURCE_DRAIN, SPACING, STEP_SLOT,
     SUPPLY_PORTS, box, snap,
 )
@@ -287,6 +287,7 @@ class Drawing(PolyMixin, WiringMixin):
                         raise self.error(where, f"{layer} of {b.net} is {gap:.3f} um from {layer} of "
                                                 f"{a.net}{detail}; {need} um is needed")
         self.check_notches()
+        self.check_holes()
         diffs = [item for item in self.boxes if item.layer == "diff"]
         for pad in (item for item in self.boxes if item.layer == "polycont"):
             for diff in diffs:
@@ -324,6 +325,31 @@ class Drawing(PolyMixin, WiringMixin):
                     width = min(x1 - x0, y1 - y0)
                     raise self.error(near[-1].token, f"{layer} of {net} leaves a gap of {width:.3f} um within "
                                                      f"itself; {need} um is needed")
+
+    def check_holes(self):
+        """A ring of one net's metal encloses a hole, which the kit's rules flag below a least area."""
+        for layer, least in HOLE_AREA.items():
+            nets = {}
+            for item in self.boxes:
+                if item.layer == layer and item.net is not None:
+                    nets.setdefault(item.net, []).append(item)
+            for net, items in nets.items():
+                shapes = gdstk.boolean([gdstk.rectangle((a.x0, a.y0), (a.x1, a.y1)) for a in items], [], "or")
+                x0 = min(a.x0 for a in items) - 0.01
+                y0 = min(a.y0 for a in items) - 0.01
+                x1 = max(a.x1 for a in items) + 0.01
+                y1 = max(a.y1 for a in items) + 0.01
+                for piece in gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), shapes, "not"):
+                    (a0, b0), (a1, b1) = piece.bounding_box()
+                    if a0 < x0 + 0.005 or b0 < y0 + 0.005 or a1 > x1 - 0.005 or b1 > y1 - 0.005:
+                        continue
+                    area = piece.area()
+                    if area >= least - 1e-9:
+                        continue
+                    near = [a for a in items if a.x0 <= a1 + 1e-6 and a0 <= a.x1 + 1e-6
+                            and a.y0 <= b1 + 1e-6 and b0 <= a.y1 + 1e-6 and a.token is not None]
+                    raise self.error(near[-1].token, f"{layer} of {net} encloses a hole of {area:.3f} um2; "
+                                                     f"{least} um2 is needed")
 
     def build(self):
         self.diffusion("p")

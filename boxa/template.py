@@ -48,6 +48,7 @@ IMPLANT_ENCLOSE = 0.125
 
 POLY_TO_DIFF = 0.075      # poly that is no gate, to any diffusion
 SPACING = {"li1": 0.17, "met1": 0.14, "poly": 0.21, "mcon": 0.19, "polycont": 0.17}
+HOLE_AREA = {"met1": 0.14}   # least area of a hole enclosed by met1, rule m1.7
 PAD_TO_NDIFF = 0.19
 PAD_TO_PDIFF = 0.235
 

@@ -675,6 +675,9 @@ Its messages are listed below.
      - Spacing between two nets
    * - ``LAYER of X leaves a gap of G um within itself; S um is needed``
      - A slit, notch or hole in the merged li1, met1 or poly of one net
+   * - ``met1 of X encloses a hole of A um2; 0.14 um2 is needed``
+     - A ring of one net's met1 around a hole smaller than the kit's least
+       hole area (rule m1.7)
    * - ``gate contact is G um from the p diffusion; 0.235 um is needed``,
        and 0.19 um for the n diffusion
      - Gate contact too close to a diffusion
@@ -737,6 +740,18 @@ out Magic reports the same gaps as li.3 and li.c2 (li1) or poly.2 (poly)
 - A ``po`` contact in a widened slot, joined by its bar to the gates
   beside it, stands off them above and below the bar (0.13 um in a
   0.68 um slot).
+
+A ring of one net's met1 that encloses a hole smaller than 0.14 um2 is
+refused too, because the kit's rule m1.7 bounds the area of a met1 hole.
+Three met1 rows over the tracks, full from column 1 to column 3 in the
+first and the last and broken between them in the second, enclose a hole
+0.585 um tall and 0.23 um narrower than the column pitch: 0.1404 um2 at
+a pitch of 0.47 um, accepted, and 0.1346 um2 at 0.46 um, refused. With
+the check left out the refused ring converts and the kit's KLayout deck
+(sky130A_mr.drc, back end) reports m1.7 on it and nothing of that rule on
+the accepted ring; Magic's deck as installed has no hole rule. The wiring
+search of section 6 first wired boxa_fa_1 with such rings, which
+signoff's drc reported as m1.7.
 
 6. Wiring Search
 ================

@@ -546,3 +546,53 @@ def test_refused_notch_is_a_drc_error(work, capsys, monkeypatch, name, changes, 
     code, captured, out = run(work, stick, capsys, name)
     assert code == 0, captured.err
     assert magic_rules(work, {name: out}) == {name: TAP_RULES | found}
+
+
+# ----------------------------------------------------------------------------
+# Holes within one net's met1
+# ----------------------------------------------------------------------------
+
+# A ring of met1 encloses a hole 0.585 um tall and the column pitch less
+# 0.23 um wide: 0.1404 um2 at a pitch of 0.47 um, 0.1346 um2 at 0.46 um
+@pytest.mark.parametrize("pitch, error", [
+    ("0.47", None),
+    ("0.46", "met1 of Y encloses a hole of 0.135 um2; 0.14 um2 is needed"),
+])
+def test_met1_hole_needs_least_area(work, capsys, pitch, error):
+    stick = edited(work, "construct_m1_ring", ("sp", 0, 2, pitch))
+    if error:
+        rejects(work, stick, capsys, 14, 21, error)
+    else:
+        converts(work, stick, capsys)
+
+
+# With the hole check left out the refused ring converts, and the kit's
+# KLayout rule deck reports its hole under m1.7, while the accepted ring has
+# none. Magic's deck as installed has no hole rule, so KLayout is run here
+KLAYOUT_DECK = Path("sky130A") / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+
+
+def klayout_rules(folder, gds, cell):
+    """Rule names of the kit's KLayout deck, back end only, that mark items in one layout."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on the PATH")
+    deck = Path(os.environ["PDK_ROOT"]) / KLAYOUT_DECK
+    report = folder / f"{gds.stem}.lyrdb"
+    done = subprocess.run(["klayout", "-b", "-rd", f"input={gds}", "-rd", f"top_cell={cell}", "-rd",
+                           f"report={report}", "-rd", "beol=1", "-r", str(deck)],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    text = report.read_text()
+    return set(re.findall(r"<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']+)'?</category>", text))
+
+
+def test_refused_hole_is_a_drc_error(work, capsys, monkeypatch):
+    monkeypatch.setattr(layout.Drawing, "check_holes", lambda self: None)
+    found = {}
+    for pitch in ("0.47", "0.46"):
+        stick = edited(work, "construct_m1_ring", ("sp", 0, 2, pitch))
+        code, captured, out = run(work, stick, capsys, f"ring_{pitch}")
+        assert code == 0, captured.err
+        found[pitch] = klayout_rules(work, out, CELL)
+    assert "m1.7" not in found["0.47"]
+    assert "m1.7" in found["0.46"]

@@ -2,6 +2,7 @@
 # test_route.py: wiring search of tools/route.py
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -142,3 +143,21 @@ def test_uncontacted_split_gate_fails(work, capsys):
     code = route.main([CELL, str(placement), "--out", str(work / "split.stick")])
     assert code == 1
     assert "has no place for a contact" in capsys.readouterr().err
+
+
+# With no shrinking the first wiring found is kept; shrinking never adds entries
+def test_shrink_zero_keeps_the_first_wiring(work, capsys):
+    first = work / "first.stick"
+    fewest = work / "fewest.stick"
+    assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(first), "--shrink", "0"]) == 0
+    assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(fewest)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    counts = [int(re.search(r": (\d+) entries", line).group(1)) for line in out]
+    assert len(counts) == 2 and counts[0] >= counts[1]
+    convert(first, load_table(CELL))
+
+
+def test_negative_shrink_fails(work, capsys):
+    code = route.main([CELL, str(CASES / "fingers.place"), "--out", str(work / "x.stick"), "--shrink", "-1"])
+    assert code == 1
+    assert "--shrink must be 0 or more" in capsys.readouterr().err

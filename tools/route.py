@@ -799,13 +799,18 @@ def main(argv):
     parser.add_argument("--complete", action="store_true",
                         help="allow stubs; slower, but finds every wiring the tidy search misses")
     parser.add_argument("--rounds", type=int, default=2000, help="most rounds of connection cuts")
+    parser.add_argument("--shrink", type=int, default=40,
+                        help="most wirings with fewer entries to look for after the first; 0 keeps the first")
     args = parser.parse_args(argv)
+    if args.shrink < 0:
+        print("error: --shrink must be 0 or more", file=sys.stderr)
+        return 1
 
     began = time.monotonic()
     edges = [net for net in args.edges.split(",") if net]
     try:
         router = route(args.cell, args.placement, args.out, args.most, edges, tidy=not args.complete,
-                       limit=args.rounds)
+                       limit=args.rounds, shrink=args.shrink)
     except (StickError, RouteError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -113,13 +113,14 @@ study-fa: venv
 	$(PY) -m boxa.study --study fa
 	$(PY) -m boxa.study --study fa --table
 
-# Narrower placements of boxa_xnx2_1, each routed or shown to have no wiring
-# (exit 2 of tools/route.py)
+# Narrower placements of each drawn cell, each routed or shown to have no
+# wiring (exit 2 of tools/route.py)
 .PHONY: route-study
 route-study: venv
 	@mkdir -p build/route
-	@for place in cells/boxa_xnx2_1/narrower/*.place; do \
-	  $(PY) tools/route.py boxa_xnx2_1 $$place --out build/route/$$(basename $$place .place).stick --complete --rounds 20000; \
+	@for place in cells/*/narrower/*.place; do \
+	  cell=$$(basename $$(dirname $$(dirname $$place))); \
+	  $(PY) tools/route.py $$cell $$place --out build/route/$$cell-$$(basename $$place .place).stick --complete --rounds 20000 --shrink 0; \
 	  echo "$$place: exit $$?"; \
 	done
 

@@ -13,11 +13,11 @@ from sky130_hdl21.primitives import NMOS_1p8V_STD, PMOS_1p8V_HIGH
 LENGTH = 0.15
 
 WIDTHS = {
-    "mp_an":  0.80,
+    "mp_an":  0.42,
     "mn_an":   0.42,
-    "mp_bn":  0.80,
+    "mp_bn":  0.42,
     "mn_bn":   0.42,
-    "mp_bb":  0.80,
+    "mp_bb":  0.42,
     "mn_bb":   0.42,
     "mp_cn":   0.42,
     "mn_cn":   0.42,

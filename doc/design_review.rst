@@ -51,9 +51,11 @@ design review, findings 1 to 10).
      - High
      - The build of each fault entry remakes only the patched cell's GDS
        and CDL (the architecture, section 8).
-     - Open, issue 9 (the fa_xnor_cut fault). The Makefile already has
-       ``make views CELL=NAME``, which remakes only that cell's GDS and
-       CDL.
+     - signoff's faults check with the fa_xnor_cut entry, whose build is
+       ``make views CELL=boxa_fa_1`` and remakes only that cell's GDS and
+       CDL; in the signoff run of commit 11e7da2 the fault was caught by
+       logic:boxa_fa_1. The other two entries come with boxa_mux2_1
+       (issue 17).
    * - 3
      - Stick format cannot express met1
      - The li1 band between the diffusion rows holds three tracks, gate
@@ -66,8 +68,8 @@ design review, findings 1 to 10).
        obstructions (the architecture, sections 3 and 4.1).
      - The met1 strap case in ``tests/test_stick.py``. signoff's drc, lvs
        and lef items on boxa_xnx2_1, whose layout uses met1 straps on all five met1 rows,
-       in the CI signoff run. The same items on boxa_fa_1 are open with
-       issue 9.
+       in the CI signoff run, and the same items on boxa_fa_1, whose
+       layout uses met1 on all five met1 rows.
    * - 4
      - LEF pin order differs from the schematic
      - A LEF written without VPB and VNB lists fewer pins than the
@@ -136,7 +138,11 @@ design review, findings 1 to 10).
      - Medium
      - The cut is placed on the load side of the restorer (the
        architecture, sections 2.2 and 8).
-     - Open, issue 9 (fa_xnor_cut).
+     - The fa_xnor_cut fault entry in ``signoff/boxa.toml``: the cut
+       takes the carry pair's gates off ``xnr``, on the load side of the
+       ``xnr`` inverter, which is this cell's restorer, and signoff's
+       faults check finds it caught by logic:boxa_fa_1 (signoff run of
+       commit 11e7da2).
    * - 10
      - Pending rows for later cells
      - Release 0.1 still lists boxa_cmp42_1 and the later cells, and no
@@ -189,7 +195,10 @@ of the plan as revised after it. They are listed below.
        and 7).
      - The truth bench's static_na and ``tests/test_measure.py``, which
        checks that an input held high adds its current and one held low
-       does not. Liberty leakage is open, issue 16.
+       does not. The rows static_tt_fa_1 and static_ss_fa_1 bind it on
+       boxa_fa_1, whose carry sources an and cn and sum sources xr and xnr
+       are all internal nodes (signoff run of commit 11e7da2). Liberty
+       leakage is open, issue 16.
    * - 13
      - One visit per input vector can hide a degraded level
      - The level a degraded node holds depends on the vector before it,
@@ -264,7 +273,8 @@ of the plan as revised after it. They are listed below.
      - Internal power is written from the supplies alone; input-pin charge
        goes into the comparison bench and the datasheet (the architecture,
        sections 2.1 and 5).
-     - The comparison bench reports the input-pin energy apart. The
+     - The comparison bench reports the input-pin energy apart, for
+       boxa_xnx2_1 and boxa_fa_1 (``reports/kit_comparison.md``). The
        characteriser is open, issue 16, with this rule in its pending row.
    * - 20
      - Static bounds read from the wrong kit states

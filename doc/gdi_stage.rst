@@ -462,7 +462,7 @@ runs on 3 workers of an 8-core machine in 748 s, and by
 ``python -m boxa.study --study fa --table`` at the same commit. The rows
 other than ``fa_tg_bn`` are the same as those of the first run, at commit
 8ffb620. ``make study`` runs both with one worker per core. The extracted
-part of this study follows when boxa_fa_1 is drawn.
+part of this study was not run for boxa_fa_1 (section 6.5).
 
 6.3 Results
 -----------
@@ -646,97 +646,89 @@ take ``fa_tg`` to 7.54 um, 17 sites, one site more than fa_1.
 6.5 Drawing
 -----------
 
-boxa_fa_1 is not drawn yet. Its schematic, cell table, CDL and bench
-decks are committed, and the layout stays open in ``signoff/pending``.
-What was found while trying to draw it is given here, because it limits
-the width more than the count of section 6.2.
+boxa_fa_1 is drawn in 22 sites, six more than the kit's fa_1 and nine more
+than the aim. The width is listed in ``signoff/pending``.
 
-Each of the three two-GDI nodes passes its two sources crosswise: the
-pfet of a GDI cell passes one source and its nfet the other, so across a
-node the two sources sit at opposite ends in the p row and in the n row.
-With a pfet and an nfet on one gate in every column, the rows then chain
-only where a column takes a split gate. An exhaustive search over the
-column orders of the 13 columns with one break found none with fewer
-than five split gates. A split gate needs its p contact on the top track
-and its n contact on the bottom track, so at the 0.42 um pitch neither
-neighbouring column can hold a contact; the slot pitch row of the stick
-format was added for this. Two contacts on neighbouring columns need
-0.48 um on adjacent tracks and 0.50 um on one track, as the stick format
-document gives them in its template table (section 4).
+**Placement.** The cell is placed in ``cells/boxa_fa_1/boxa_fa_1.place``:
+the SUM inverter, the ``xnr`` inverter and the sum pair, one diffusion
+break, then the CIN inverter, the carry pair, the A inverter, the B
+buffer, the ``xr`` pair, the B inverter and the COUT inverter. Each GDI
+pair stands as boxa_xnx2_1 draws its pair: the same nets in both rows and
+the gates crossed by a Z jog through the output slot, at 0.84 um. CIN
+jogs through ``sumn``, ``xr`` through ``coutn`` and ``an`` through
+``xr``; the other gate of each pair is contacted on both of its columns.
+With every pair drawn this way the two diffusion rows hold the same nets,
+so the nets of odd degree (VPWR, ``xr``, SUM and COUT) ask for one break
+only. The li1 and met1 rows are filled by ``tools/route.py`` with
+``--shrink 0``, which keeps the first wiring it finds; rerouting the
+placement gives the committed stick.
 
-Split gates also close the rows into rings. The B inverter and the B
-buffer, drawn as two split columns around one rail slot, end in the slots
-(``bb``, ``bn``) and (``bn``, ``bb``), which are the two ends of the
-``xr`` node, so the four columns chain with no break; the A and CIN
-inverters do the same for the ``coutn`` node. Two such rings and the
-``sumn`` node take 13 columns and two breaks, 16 sites with the widened
-slots that the split columns need. They cannot keep the 0.80 um pfets:
-a top-track gate contact must stay 0.235 um from the p diffusion, which
-only a 0.42 um pfet allows.
+**Slot widths.** A jog pair carries gate contacts on the top and bottom
+tracks of both its columns (the upper contacts hug the 0.42 um pfets at
+1.745 um, the lower one the nfet at 0.93 um). Two rules of the stick
+format then widen the slots beside it (the Boxa stick format, section 4):
 
-Every internal net (``an``, ``bn``, ``bb``, ``cn``, ``xr``, ``xnr``,
-``sumn`` and ``coutn``) has contacts in both diffusion rows. A join of the
-two rows takes all three li1 tracks at its slot, which keeps gate contacts
-out of both neighbouring columns, or a met1 strap through all five met1
-rows. Drawn as boxa_xnx2_1 is, with each two-GDI node between two breaks
-and its gate contacts on the break halves, the cell takes six breaks,
-9.10 um and 0.06 um for each width step, 20 sites, four more than fa_1.
+- a gate contact on the neighbouring column sits on another track or on
+  the same one, so the slot between them is at least 0.48 um;
+- where the source slot beside a pair joins its p and n contacts by li1,
+  the vertical li1 passes the pair's contact pads, which needs 0.84 um.
 
-The routing of such grids was searched with a constraint solver. Every
-li1 track entry, met1 entry, gate contact and mcon of a stick grid was a
-variable, the spacing rules were those of the converter's own checks
-(the pitches of the template table of the stick format document, section
-4), and each net had to join its diffusion contacts and gates. The
-search was a one-off script outside the repository, run on 2026-12-20
-with Yices 2.7.0 and Z3 4.13.3 against the converter and template of
-commit 3cada01. It is not kept, so its answers cannot be run again from
-the repository, and none of them gates anything. They are given below as
-it printed them, one region of the grid at a time, with the nets that
-leave a region fixed on a chosen track or row at the break that bounds
-it.
+The drawn cell has 0.84 um at four source slots (``cn`` and ``an`` of the
+carry pair, ``bb`` and ``bn`` of the ``xr`` pair) and 0.48 um at the
+four other slots between gate columns. Three narrower placements of the
+same order are kept in ``cells/boxa_fa_1/narrower`` and are run by ``make
+route-study``:
 
-- The two-ring order at 16 sites has no routing, with three slots
-  widened to 0.50 um or with five widened to 0.48 um.
-- The region of the SUM inverter, the ``xnr`` inverter, the ``sumn`` node
-  and the CIN inverter, between the cell edge and a break, routes with
-  ``cn`` on the top track and ``xr`` and ``xnr`` on two met1 rows at the
-  break.
-- The ``coutn`` node between two breaks, followed by the COUT inverter
-  and the B buffer, routes on its own for only two of the 13 choices
-  tried for ``xr`` and ``xnr`` at its left break, with ``cn`` on the top
-  track: ``xnr`` on the bottom track's met1 row and ``xr`` on the top
-  track's or the p-side met1 row. ``xr``, one of the node's two gates,
-  cannot then also leave on its right: with ``xr`` on the top track's
-  row, on none of the three li1 tracks and five met1 rows, and with
-  ``xr`` on the p-side row, on none of the five tried.
-- No routing was found with ``bn`` crossing the ``sumn`` node between two
-  breaks. Of 48 choices of track or row for ``xr``, ``bn`` and ``xnr`` at
-  its left break, 27 have no routing, 19 were left undecided after 200 s
-  and 2 were stopped before they ended. Of those 19, 16 were run again
-  for 1400 s to 2100 s: 15 have no routing and one stayed undecided; the
-  other 3 were not run again, and the XOR stage has no routing on its
-  side for two of them.
-  With the middle slots of the sum and carry nodes widened to 0.84 um,
-  two of four of those choices have no routing and two stayed undecided
-  after 600 s.
-- The whole 20-site order of the XOR stage, the ``xnr`` inverter, the
-  carry node, the CIN and COUT inverters, the sum node and the SUM
-  inverter, on ``fa_tg_bn`` and with the XOR stage fixed as boxa_xnx2_1
-  draws it, has no routing, also with one to four of its slots widened
-  to 0.50 um or 0.54 um.
-- In the XOR stage as boxa_xnx2_1 draws it, every met1 row at the half
-  beside the B buffer holds the ``bb`` strap and the three li1 tracks
-  hold ``bn``, the buffer's gate contact and ``xr``, so only ``xr`` and
-  ``bn`` leave it, on that side alone (read from its stick). ``an`` cannot
-  leave it, which is why ``fa_tg_bn`` was simulated (sections 6.1 and
-  6.3).
+.. list-table::
+   :header-rows: 1
 
-So with 26 transistors every order of the XOR stage and the two nodes
-asks for a crossing that was not found: ``xr`` across the carry node
-(XOR stage, carry node, sum node), ``bn`` across the sum node (XOR stage,
-sum node, carry node), or ``xnr`` and ``cn`` across the XOR stage as
-boxa_xnx2_1 draws it (either node on each side of it). Neither the
-16-site bound nor the 13-site aim is reached by any order tried. What is
-open is an XOR stage drawn to let more nets through, a denser
-arrangement than these, or a circuit that duplicates a signal on both
-sides of a node, at two more transistors for each signal.
+   * - Placement
+     - Slots outside the jogs
+     - Sites
+     - tools/route.py
+   * - ``order_17_sites.place``
+     - all 0.42 um
+     - 17
+     - exit 2, no wiring exists
+   * - ``order_18_sites.place``
+     - all 0.48 um
+     - 18
+     - exit 2, no wiring exists
+   * - ``order_bn_slot.place``
+     - as drawn, ``bn`` at 0.48 um
+     - 21
+     - ROUTE21
+
+At 0.42 um a contact on a column beside a jog pair is 0.20 um from the
+pair's pad in poly, under the 0.21 um that the rules ask, so no column
+next to a pair can be contacted; the converter refuses the pads and the
+search has nothing to place. The table's runs were made with
+``python tools/route.py boxa_fa_1 PLACEMENT --out STICK --complete
+--shrink 0`` at commit 11e7da2.
+
+**Lower bound.** Thirteen gate columns with one break need 0.52 um plus
+13 columns at 0.42 um plus the 0.52 um break, 6.50 um or 15 sites (the
+count of section 6.2), and the three jogs add 0.42 um each, 7.76 um or 17
+sites, before any slot beside a pair is widened. 13 sites hold 13 columns
+only with no break, which the nets of odd degree forbid. Only the drawn
+order and its variants above were routed with the converter's present
+rules; other orders, split gates in place of jogs, and 0.80 um pfets were
+not searched in the format of this drawing.
+
+**Sizes.** Every device of the drawn cell is 0.42 um wide, the stage
+``fa_tg`` of sections 6.1 to 6.4, and not ``fa_tg_wide``: a 0.80 um pfet
+keeps gate contacts off the top track (the contact must stay 0.235 um from
+the p diffusion), and the search was run with minimum devices only. The
+schematic of the cell table and ``schematic.py`` follow the drawing.
+
+**Sign-off.** In the signoff run of commit 11e7da2
+(``signoff run signoff/boxa.toml``) boxa_fa_1 passes drc, abutment, lvs,
+pex, lef, original and logic at tt, ss, sf and fs, and the rows truth,
+settle, skew, skew_settle, static_tt, static_ss and its sixteen swing
+rows, all on the extracted netlist. It fails area_fa_1 (33.6 um2 at the
+bounding box against 24.768 um2) and, like boxa_xnx2_1, the liberty and
+arcs items that wait for the characteriser (issue 16). Its latest settle is 1.79 ns at ss -40 C and its static current 0.055 nA at tt 25 C and 0.052 nA at ss 100 C; every stated node reaches 1.8 V at tt and 1.6 V at ss and stays under 0.3 uV when low. The planted fault fa_xnor_cut is caught by logic:boxa_fa_1.
+
+The extracted study of this section at 15 conditions, as section 5 gives
+it for boxa_xnx2_1, was not run for boxa_fa_1; the comparison with the
+kit's fa_1 at tt and ss is in ``reports/kit_comparison.md``.

@@ -4,7 +4,79 @@
 
 Each Boxa cell is simulated beside its kit counterparts in one ngspice deck, on the netlists that `signoff extract` writes for both. The Boxa cell has its own supply and input sources, and the counterparts share another set that carries the same waveforms. Every single-input edge is driven once in every side state, with a straight ramp of 53.1329 ps from 20% to 80% and 2.679 fF on every output, which is index 2 of the kit's tt delay tables. Delay is taken from 50% of the input to 50% of the output. The energy per input edge is the mean over those edges of the energy drawn from VPWR and from the input pins, so it counts the charge that a pass path takes from an input pin. An output that does not switch on an edge is counted as a failure and never as a delay.
 
-## 1. boxa_xnx2_1
+## 1. boxa_fa_1
+
+boxa_fa_1 is compared with sky130_fd_sc_hd__fa_1. Their pins are tied to the pins of boxa_fa_1 as below, and their supplies to the kit cells' own supply.
+
+| Kit cell              | Kit pin | boxa_fa_1 pin |
+|-----------------------|---------|---------------|
+| sky130_fd_sc_hd__fa_1 | A       | A             |
+| sky130_fd_sc_hd__fa_1 | B       | B             |
+| sky130_fd_sc_hd__fa_1 | CIN     | CIN           |
+| sky130_fd_sc_hd__fa_1 | COUT    | COUT          |
+| sky130_fd_sc_hd__fa_1 | SUM     | SUM           |
+
+### 1.1 Width
+
+The widths below are read from the committed LEF of boxa_fa_1 and from the kit's LEF, at 0.46 um a site.
+
+| Cell                  | Width (um) | Sites |
+|-----------------------|------------|-------|
+| boxa_fa_1             | 10.12      | 22    |
+| sky130_fd_sc_hd__fa_1 | 7.36       | 16    |
+
+### 1.2 Delay
+
+The worst delay of each cell over every arc of the bench is given below, with the ratio of boxa_fa_1's to the slower counterpart's.
+
+| Corner | boxa_fa_1 (ps) | fa_1 (ps) | Ratio |
+|--------|----------------|-----------|-------|
+| tt     | 709.3          | 590.2     | 1.20  |
+| ss     | 1296.8         | 1026.0    | 1.26  |
+
+### 1.3 Energy
+
+The energy per input edge is given below for boxa_fa_1 and for the counterparts together, each with the part drawn from its input pins.
+
+| Corner | boxa_fa_1 (fJ) | From its inputs (fJ) | Kit cells (fJ) | From their inputs (fJ) | Ratio |
+|--------|----------------|----------------------|----------------|------------------------|-------|
+| tt     | 44.7           | 0.82                 | 27.6           | 0.65                   | 1.62  |
+| ss     | 35.6           | 0.69                 | 22.0           | 0.54                   | 1.62  |
+
+### 1.4 Aims
+
+The aims at tt are set beside the figures reached below. boxa_fa_1 misses the delay, energy, width and bound aims.
+
+| Aim    | Figure                                                | Bound      | Reached | Result |
+|--------|-------------------------------------------------------|------------|---------|--------|
+| delay  | worst delay over the slower counterpart's             | at most 1  | 1.20    | missed |
+| energy | energy per input edge over the counterparts' together | at most 1  | 1.62    | missed |
+| width  | sites                                                 | at most 13 | 22      | missed |
+| bound  | sites over the counterparts' side by side             | at most 16 | 22      | missed |
+
+### 1.5 Bench Check
+
+The bench is checked by its own worst delay of fa_1 against the largest cell_rise or cell_fall of sky130_fd_sc_hd__fa_1 in the kit's Liberty at the bench's transition and load. The point lies on the tt grid and is interpolated on the ss grid.
+
+| Corner | Liberty                       | Bench (ps) | Liberty (ps) | Difference (%) |
+|--------|-------------------------------|------------|--------------|----------------|
+| tt     | sky130_fd_sc_hd__tt_025C_1v80 | 590.2      | 527.3        | +11.9          |
+| ss     | sky130_fd_sc_hd__ss_100C_1v60 | 1026.0     | 1116.0       | -8.1           |
+
+### 1.6 Sign-off Rows
+
+The rows of signoff/boxa.toml on this bench were judged by signoff as below, at the corners that each row names. A stretch row gates nothing.
+
+| Row                   | Corner | Result           | Figure (bound)                        |
+|-----------------------|--------|------------------|---------------------------------------|
+| `compare_delay_fa_1`  | tt     | missed (stretch) | 1.20176 (at most 1)                   |
+| `compare_energy_fa_1` | tt     | missed (stretch) | 1.61611 (at most 1)                   |
+| `compare_kit_fa_1`    | tt     | missed           | 11.9256 % (at least -10, at most 10)  |
+| `compare_kit_fa_1`    | ss     | met              | -8.06483 % (at least -10, at most 10) |
+| `compare_switch_fa_1` | tt     | met              | 0 arcs (at most 0)                    |
+| `compare_switch_fa_1` | ss     | met              | 0 arcs (at most 0)                    |
+
+## 2. boxa_xnx2_1
 
 boxa_xnx2_1 is compared with sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__xnor2_1. Their pins are tied to the pins of boxa_xnx2_1 as below, and their supplies to the kit cells' own supply.
 
@@ -17,7 +89,7 @@ boxa_xnx2_1 is compared with sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__xnor2_
 | sky130_fd_sc_hd__xnor2_1 | B       | B               |
 | sky130_fd_sc_hd__xnor2_1 | Y       | XN              |
 
-### 1.1 Width
+### 2.1 Width
 
 The widths below are read from the committed LEF of boxa_xnx2_1 and from the kit's LEF, at 0.46 um a site.
 
@@ -27,7 +99,7 @@ The widths below are read from the committed LEF of boxa_xnx2_1 and from the kit
 | sky130_fd_sc_hd__xor2_1  | 3.22       | 7     |
 | sky130_fd_sc_hd__xnor2_1 | 3.22       | 7     |
 
-### 1.2 Delay
+### 2.2 Delay
 
 The worst delay of each cell over every arc of the bench is given below, with the ratio of boxa_xnx2_1's to the slower counterpart's.
 
@@ -36,7 +108,7 @@ The worst delay of each cell over every arc of the bench is given below, with th
 | tt     | 321.1            | 163.4       | 144.6        | 1.96  |
 | ss     | 544.3            | 243.4       | 205.4        | 2.24  |
 
-### 1.3 Energy
+### 2.3 Energy
 
 The energy per input edge is given below for boxa_xnx2_1 and for the counterparts together, each with the part drawn from its input pins.
 
@@ -45,7 +117,7 @@ The energy per input edge is given below for boxa_xnx2_1 and for the counterpart
 | tt     | 37.8             | 0.71                 | 31.1           | 1.04                   | 1.22  |
 | ss     | 30.3             | 0.62                 | 25.4           | 0.90                   | 1.19  |
 
-### 1.4 Aims
+### 2.4 Aims
 
 The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the energy and width aims.
 
@@ -56,7 +128,7 @@ The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the 
 | width  | sites                                                 | at most 10 | 12      | missed |
 | bound  | sites over the counterparts' side by side             | at most 14 | 12      | met    |
 
-### 1.5 Bench Check
+### 2.5 Bench Check
 
 The bench is checked by its own worst delay of xor2_1 against the largest cell_rise or cell_fall of sky130_fd_sc_hd__xor2_1 in the kit's Liberty at the bench's transition and load. The point lies on the tt grid and is interpolated on the ss grid.
 
@@ -65,7 +137,7 @@ The bench is checked by its own worst delay of xor2_1 against the largest cell_r
 | tt     | sky130_fd_sc_hd__tt_025C_1v80 | 163.4      | 156.1        | +4.7           |
 | ss     | sky130_fd_sc_hd__ss_100C_1v60 | 243.4      | 282.6        | -13.8          |
 
-### 1.6 Sign-off Rows
+### 2.6 Sign-off Rows
 
 The rows of signoff/boxa.toml on this bench were judged by signoff as below, at the corners that each row names. A stretch row gates nothing.
 
@@ -78,11 +150,13 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 | `compare_switch_xnx2_1` | tt     | met              | 0 arcs (at most 0)                    |
 | `compare_switch_xnx2_1` | ss     | met              | 0 arcs (at most 0)                    |
 
-## 2. Run
+## 3. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit 6a061ae, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit 11e7da2 with uncommitted changes in the tree, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|
+| `signoff sim signoff/boxa.toml compare_fa_1 --corner tt`   |
+| `signoff sim signoff/boxa.toml compare_fa_1 --corner ss`   |
 | `signoff sim signoff/boxa.toml compare_xnx2_1 --corner tt` |
 | `signoff sim signoff/boxa.toml compare_xnx2_1 --corner ss` |

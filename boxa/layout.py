@@ -303,17 +303,21 @@ class Drawing(PolyMixin, WiringMixin):
                     raise self.error(item.token, f"poly of {item.net} is {item.gap(diff):.3f} um from the "
                                                  f"{diff.net} diffusion; {POLY_TO_DIFF} um is needed")
 
+    def merged(self, layer):
+        """(net, its boxes, their union) for every net drawn in one layer."""
+        nets = {}
+        for item in self.boxes:
+            if item.layer == layer and item.net is not None:
+                nets.setdefault(item.net, []).append(item)
+        return [(net, items, gdstk.boolean([gdstk.rectangle((a.x0, a.y0), (a.x1, a.y1)) for a in items], [], "or"))
+                for net, items in nets.items()]
+
     def check_notches(self):
         """Shapes of one net that merge into one piece can still leave a slit or a notch narrower than the
         spacing between them, which the kit's rules flag like any other gap."""
         for layer in ("li1", "met1", "poly"):
             need = SPACING[layer]
-            nets = {}
-            for item in self.boxes:
-                if item.layer == layer and item.net is not None:
-                    nets.setdefault(item.net, []).append(item)
-            for net, items in nets.items():
-                shapes = gdstk.boolean([gdstk.rectangle((a.x0, a.y0), (a.x1, a.y1)) for a in items], [], "or")
+            for net, items, shapes in self.merged(layer):
                 grown = gdstk.offset(shapes, need / 2 - 0.001, join="miter", tolerance=2, precision=1e-4)
                 closed = gdstk.offset(grown, 0.001 - need / 2, join="miter", tolerance=2, precision=1e-4)
                 for gap in gdstk.boolean(closed, shapes, "not"):
@@ -329,12 +333,7 @@ class Drawing(PolyMixin, WiringMixin):
     def check_holes(self):
         """A ring of one net's metal encloses a hole, which the kit's rules flag below a least area."""
         for layer, least in HOLE_AREA.items():
-            nets = {}
-            for item in self.boxes:
-                if item.layer == layer and item.net is not None:
-                    nets.setdefault(item.net, []).append(item)
-            for net, items in nets.items():
-                shapes = gdstk.boolean([gdstk.rectangle((a.x0, a.y0), (a.x1, a.y1)) for a in items], [], "or")
+            for net, items, shapes in self.merged(layer):
                 x0 = min(a.x0 for a in items) - 0.01
                 y0 = min(a.y0 for a in items) - 0.01
                 x1 = max(a.x1 for a in items) + 0.01

@@ -345,7 +345,8 @@ below.
      - None; the rule stands, and the cell is listed while it is redrawn
        (the architecture, section 11).
      - The locked area rows in every signoff run and ``signoff/pending``,
-       which CI prints.
+       which CI prints. boxa_fa_1 is drawn in 22 sites and its area_fa_1
+       row stands in ``signoff/pending`` (signoff run of commit 11e7da2).
    * - 25
      - The ss static bound is far above the counterpart's own leakage
      - The kit's fa_1 schematic draws 16 pA at ss against 7.42 nA in the
@@ -364,4 +365,8 @@ below.
        pyproject.toml, its tests in ``tests/test_route.py`` (one grid it
        must route, one it must refuse), and the wiring of
        ``cells/boxa_xnx2_1/boxa_xnx2_1.stick``, which it writes from
-       ``boxa_xnx2_1.place``.
+       ``boxa_xnx2_1.place``. The stick of boxa_fa_1 is written the same
+       way from ``boxa_fa_1.place`` (``--shrink 0``), and section 6.5 of
+       the GDI stage study cites only the placements kept in
+       ``cells/boxa_fa_1`` and ``make route-study``, no longer the one-off
+       search.

@@ -255,9 +255,10 @@ li1 that joins its contacts. The placement is
 filled by ``tools/route.py``. The 10-site aim is missed, and no wiring
 exists for the narrower placements of ``cells/boxa_xnx2_1/narrower/``
 (``make route-study``). The A, B and B buffer pfets are 0.80 um and the X
-pfet is 0.65 um, which were chosen for the first drawing of this stage by
-trial runs of its extracted netlist with those devices widened. The trial
-decks are not kept; the figures below are those of the redrawn cell.
+pfet is 0.65 um. No kept study chose those widths: the runs that chose
+them for the first drawing of this stage are not in the repository, so
+they are not cited as a result here, and the figures below are those of
+the redrawn cell.
 
 The table below gives the drawn cell and the kit pair, both as
 ``signoff extract`` writes them, over the same 15 conditions. It was made

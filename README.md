@@ -54,15 +54,15 @@ The Liberty is functional for now: it holds pins, functions and area, and no tim
 
 ## 5. Flow Times
 
-The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit 0ade18d with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 508 unit tests passed. The plan's budget is 60 minutes on 2 cores.
+The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit a5d9e1a with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 513 unit tests passed. The plan's budget is 60 minutes on 2 cores.
 
 | Step                                   | Minutes |
 |----------------------------------------|---------|
 | Install (apt packages)                 | 0.1     |
-| venv (`.venv`, `build/venv-hdl21`)     | 1.0     |
-| Unit tests                             | 1.2     |
+| venv (`.venv`, `build/venv-hdl21`)     | 1.1     |
+| Unit tests                             | 1.5     |
 | Rebuild of every view                  | 0.1     |
-| signoff run, whole                     | 1.0     |
-| Total                                  | 3.4     |
+| signoff run, whole                     | 4.4     |
+| Total                                  | 7.1     |
 
-In that run the truth bench of boxa_xnx2_1 ran at eight conditions (tt and ss at -40 C, 25 C and 100 C, sf and fs at 25 C), each with 13 holds, and printed 0.013 s to 0.022 s of analysis per hold. boxa_fa_1's rows were read and failed for want of a layout, so its bench did not run. The comparison bench ran once at each of the four corners. The wiring search is not part of CI; its own tests route and refuse small placements among the unit tests.
+In that run the truth benches ran at eight conditions each (tt and ss at -40 C, 25 C and 100 C, sf and fs at 25 C): boxa_xnx2_1's with 13 holds and 0.016 s to 0.021 s of analysis per hold, boxa_fa_1's with 57 holds and 0.029 s to 0.037 s per hold, as their post steps printed. The comparison bench of each cell ran once at each of the four corners, and the fa_xnor_cut fault was planted, rebuilt with `make views CELL=boxa_fa_1` and caught by logic:boxa_fa_1 in 19 s. The wiring search is not part of CI; its own tests route and refuse small placements among the unit tests.

@@ -731,5 +731,13 @@ bounding box against 24.768 um2) and, like boxa_xnx2_1, the liberty and
 arcs items that wait for the characteriser (issue 16). Its latest settle is 1.79 ns at ss -40 C and its static current 0.055 nA at tt 25 C and 0.052 nA at ss 100 C; every stated node reaches 1.8 V at tt and 1.6 V at ss and stays under 0.3 uV when low. The planted fault fa_xnor_cut is caught by logic:boxa_fa_1.
 
 The extracted study of this section at 15 conditions, as section 5 gives
-it for boxa_xnx2_1, was not run for boxa_fa_1; the comparison with the
-kit's fa_1 at tt and ss is in ``reports/kit_comparison.md``.
+it for boxa_xnx2_1, was not run for boxa_fa_1. The comparison with the
+kit's fa_1 on both extracted netlists is in ``reports/kit_comparison.md``
+(``make report`` at commit 11e7da2): at tt the worst delay over every
+single-input edge is 709 ps against 590 ps, 1.20 times fa_1's, and the
+energy per input edge 44.7 fJ against 27.6 fJ, 1.62 times; at ss 1297 ps
+against 1026 ps and 35.6 fJ against 22.0 fJ. On the schematics the same
+stage was 10% faster than fa_1 at tt 25 C and took 18% more energy
+(section 6.3); the drawn cell carries 17.4 fF of extracted wiring on its
+internal nodes (signoff's wiring figure for boxa_fa_1 in the run of
+11e7da2), and both aims stay in ``signoff/pending``.

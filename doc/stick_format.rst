@@ -765,7 +765,7 @@ installs.
 
 ::
 
-    python tools/route.py CELL PLACEMENT --out STICK [--edges NET,...]
+    python tools/route.py CELL PLACEMENT --out STICK [--edges NET,...] [--shrink N]
 
 It draws every choice of net and form (li1, gate contact, met1, mcon) at
 every position with the converter's template values, refuses each pair
@@ -778,8 +778,13 @@ that the converter still refuses (a notch that the pairwise table cannot
 see) is cut off in the same way. The search then asks for fewer entries,
 one less each time, until it finds none within its count of rounds, and
 the stick with the fewest entries is written with a header that names the
-search. ``--edges`` takes the named nets to the first and last position
-of the grid.
+search. ``--shrink N`` bounds how many wirings with fewer entries are
+looked for after the first (40 by default); ``--shrink 0`` keeps the first
+wiring that the converter accepts, which boxa_fa_1's stick is: a search
+for fewer entries on the same placement ran 12 minutes without finding a
+smaller wiring and was stopped. A grid that the converter refuses for a met1 hole
+(section 5.2) is cut off like one refused for a notch. ``--edges`` takes
+the named nets to the first and last position of the grid.
 
 By default every wire must join two others of its net, which settles far
 sooner but can miss a wiring that needs a stub to fill a notch.

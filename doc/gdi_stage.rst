@@ -698,14 +698,15 @@ route-study``:
    * - ``order_bn_slot.place``
      - as drawn, ``bn`` at 0.48 um
      - 21
-     - ROUTE21
+     - undecided: no answer within 2000 rounds of connection cuts (exit 1)
 
 At 0.42 um a contact on a column beside a jog pair is 0.20 um from the
 pair's pad in poly, under the 0.21 um that the rules ask, so no column
 next to a pair can be contacted; the converter refuses the pads and the
 search has nothing to place. The table's runs were made with
 ``python tools/route.py boxa_fa_1 PLACEMENT --out STICK --complete
---shrink 0`` at commit 11e7da2.
+--shrink 0`` at commit 11e7da2, with the default 2000 rounds; ``make
+route-study`` allows 20000, and was not run for this table.
 
 **Lower bound.** Thirteen gate columns with one break need 0.52 um plus
 13 columns at 0.42 um plus the 0.52 um break, 6.50 um or 15 sites (the

@@ -53,7 +53,7 @@ design review, findings 1 to 10).
        and CDL (the architecture, section 8).
      - signoff's faults check with the fa_xnor_cut entry, whose build is
        ``make views CELL=boxa_fa_1`` and remakes only that cell's GDS and
-       CDL; in the signoff run of commit 11e7da2 the fault was caught by
+       CDL; in the signoff run of commit 21c058d the fault was caught by
        logic:boxa_fa_1. The other two entries come with boxa_mux2_1
        (issue 17).
    * - 3
@@ -142,7 +142,7 @@ design review, findings 1 to 10).
        takes the carry pair's gates off ``xnr``, on the load side of the
        ``xnr`` inverter, which is this cell's restorer, and signoff's
        faults check finds it caught by logic:boxa_fa_1 (signoff run of
-       commit 11e7da2).
+       commit 21c058d).
    * - 10
      - Pending rows for later cells
      - Release 0.1 still lists boxa_cmp42_1 and the later cells, and no
@@ -197,7 +197,7 @@ of the plan as revised after it. They are listed below.
        checks that an input held high adds its current and one held low
        does not. The rows static_tt_fa_1 and static_ss_fa_1 bind it on
        boxa_fa_1, whose carry sources an and cn and sum sources xr and xnr
-       are all internal nodes (signoff run of commit 11e7da2). Liberty
+       are all internal nodes (signoff run of commit 21c058d). Liberty
        leakage is open, issue 16.
    * - 13
      - One visit per input vector can hide a degraded level
@@ -345,8 +345,8 @@ below.
      - None; the rule stands, and the cell is listed while it is redrawn
        (the architecture, section 11).
      - The locked area rows in every signoff run and ``signoff/pending``,
-       which CI prints. boxa_fa_1 is drawn in 22 sites and its area_fa_1
-       row stands in ``signoff/pending`` (signoff run of commit 11e7da2).
+       which CI prints. boxa_fa_1 is drawn in 21 sites and its area_fa_1
+       row stands in ``signoff/pending`` (signoff run of commit 21c058d).
    * - 25
      - The ss static bound is far above the counterpart's own leakage
      - The kit's fa_1 schematic draws 16 pA at ss against 7.42 nA in the

@@ -647,7 +647,7 @@ take ``fa_tg`` to 7.54 um, 17 sites, one site more than fa_1.
 6.5 Drawing
 -----------
 
-boxa_fa_1 is drawn in 22 sites, six more than the kit's fa_1 and nine more
+boxa_fa_1 is drawn in 21 sites, five more than the kit's fa_1 and eight more
 than the aim. The width is listed in ``signoff/pending``.
 
 **Placement.** The cell is placed in ``cells/boxa_fa_1/boxa_fa_1.place``:
@@ -675,8 +675,9 @@ format then widen the slots beside it (the Boxa stick format, section 4):
   the vertical li1 passes the pair's contact pads, which needs 0.84 um.
 
 The drawn cell has 0.84 um at four source slots (``cn`` and ``an`` of the
-carry pair, ``bb`` and ``bn`` of the ``xr`` pair) and 0.48 um at the
-four other slots between gate columns. Three narrower placements of the
+carry pair, ``bb`` and ``bn`` of the ``xr`` pair) and 0.48 um at three of
+the four other slots between gate columns; the VPWR slot between the A
+inverter and the B buffer stays at 0.42 um. Two narrower placements of the
 same order are kept in ``cells/boxa_fa_1/narrower`` and are run by ``make
 route-study``:
 
@@ -695,15 +696,13 @@ route-study``:
      - all 0.48 um
      - 18
      - exit 2, no wiring exists
-   * - ``order_bn_slot.place``
-     - as drawn, ``bn`` at 0.48 um
-     - 21
-     - undecided: no answer within 2000 rounds of connection cuts (exit 1)
 
-At 0.42 um a contact on a column beside a jog pair is 0.20 um from the
-pair's pad in poly, under the 0.21 um that the rules ask, so no column
-next to a pair can be contacted; the converter refuses the pads and the
-search has nothing to place. The table's runs were made with
+Under 0.48 um a gate contact on the column beside a jog pair, on the
+middle track, comes closer than 0.21 um in poly to the pair's pads on the
+top and bottom tracks (0.20 um at a pitch of 0.47 um, as the converter's
+spacing check gave it during the search), and a contact in the slot
+beyond asks the next column to carry the same net or that slot to be
+widened as well. The table's runs were made with
 ``python tools/route.py boxa_fa_1 PLACEMENT --out STICK --complete
 --shrink 0`` at commit 11e7da2, with the default 2000 rounds; ``make
 route-study`` allows 20000, and was not run for this table.
@@ -723,22 +722,26 @@ keeps gate contacts off the top track (the contact must stay 0.235 um from
 the p diffusion), and the search was run with minimum devices only. The
 schematic of the cell table and ``schematic.py`` follow the drawing.
 
-**Sign-off.** In the signoff run of commit 11e7da2
+**Sign-off.** In the signoff run of commit 21c058d
 (``signoff run signoff/boxa.toml``) boxa_fa_1 passes drc, abutment, lvs,
 pex, lef, original and logic at tt, ss, sf and fs, and the rows truth,
 settle, skew, skew_settle, static_tt, static_ss and its sixteen swing
-rows, all on the extracted netlist. It fails area_fa_1 (33.6 um2 at the
+rows, all on the extracted netlist. It fails area_fa_1 (32.1 um2 at the
 bounding box against 24.768 um2) and, like boxa_xnx2_1, the liberty and
-arcs items that wait for the characteriser (issue 16). Its latest settle is 1.79 ns at ss -40 C and its static current 0.055 nA at tt 25 C and 0.052 nA at ss 100 C; every stated node reaches 1.8 V at tt and 1.6 V at ss and stays under 0.3 uV when low. The planted fault fa_xnor_cut is caught by logic:boxa_fa_1.
+arcs items that wait for the characteriser (issue 16). Its latest settle
+is 1.93 ns at ss -40 C and its static current 0.055 nA at tt 25 C and
+0.052 nA at ss 100 C; every stated node reaches 1.8 V at tt and 1.6 V at
+ss and stays under 0.3 uV when low. The planted fault fa_xnor_cut is
+caught by logic:boxa_fa_1.
 
 The extracted study of this section at 15 conditions, as section 5 gives
 it for boxa_xnx2_1, was not run for boxa_fa_1. The comparison with the
 kit's fa_1 on both extracted netlists is in ``reports/kit_comparison.md``
-(``make report`` at commit 11e7da2): at tt the worst delay over every
-single-input edge is 709 ps against 590 ps, 1.20 times fa_1's, and the
-energy per input edge 44.7 fJ against 27.6 fJ, 1.62 times; at ss 1297 ps
-against 1026 ps and 35.6 fJ against 22.0 fJ. On the schematics the same
+(``make report`` at commit 21c058d): at tt the worst delay over every
+single-input edge is 720 ps against 590 ps, 1.22 times fa_1's, and the
+energy per input edge 45.5 fJ against 27.6 fJ, 1.64 times; at ss 1377 ps
+against 1026 ps and 36.2 fJ against 22.0 fJ. On the schematics the same
 stage was 10% faster than fa_1 at tt 25 C and took 18% more energy
-(section 6.3); the drawn cell carries 17.4 fF of extracted wiring on its
+(section 6.3); the drawn cell carries 17.7 fF of extracted wiring on its
 internal nodes (signoff's wiring figure for boxa_fa_1 in the run of
-11e7da2), and both aims stay in ``signoff/pending``.
+21c058d), and both aims stay in ``signoff/pending``.

@@ -780,9 +780,9 @@ one less each time, until it finds none within its count of rounds, and
 the stick with the fewest entries is written with a header that names the
 search. ``--shrink N`` bounds how many wirings with fewer entries are
 looked for after the first (40 by default); ``--shrink 0`` keeps the first
-wiring that the converter accepts, which boxa_fa_1's stick is: a search
-for fewer entries on the same placement ran 12 minutes without finding a
-smaller wiring and was stopped. A grid that the converter refuses for a met1 hole
+wiring that the converter accepts, which boxa_fa_1's stick is: on a
+22-site placement of the same order, a search for fewer entries ran 12
+minutes without finding a smaller wiring and was stopped. A grid that the converter refuses for a met1 hole
 (section 5.2) is cut off like one refused for a notch. ``--edges`` takes
 the named nets to the first and last position of the grid.
 

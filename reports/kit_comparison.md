@@ -22,7 +22,7 @@ The widths below are read from the committed LEF of boxa_fa_1 and from the kit's
 
 | Cell                  | Width (um) | Sites |
 |-----------------------|------------|-------|
-| boxa_fa_1             | 10.12      | 22    |
+| boxa_fa_1             | 9.66       | 21    |
 | sky130_fd_sc_hd__fa_1 | 7.36       | 16    |
 
 ### 1.2 Delay
@@ -31,8 +31,8 @@ The worst delay of each cell over every arc of the bench is given below, with th
 
 | Corner | boxa_fa_1 (ps) | fa_1 (ps) | Ratio |
 |--------|----------------|-----------|-------|
-| tt     | 709.3          | 590.2     | 1.20  |
-| ss     | 1296.8         | 1026.0    | 1.26  |
+| tt     | 720.4          | 590.2     | 1.22  |
+| ss     | 1376.9         | 1026.0    | 1.34  |
 
 ### 1.3 Energy
 
@@ -40,8 +40,8 @@ The energy per input edge is given below for boxa_fa_1 and for the counterparts 
 
 | Corner | boxa_fa_1 (fJ) | From its inputs (fJ) | Kit cells (fJ) | From their inputs (fJ) | Ratio |
 |--------|----------------|----------------------|----------------|------------------------|-------|
-| tt     | 44.7           | 0.82                 | 27.6           | 0.65                   | 1.62  |
-| ss     | 35.6           | 0.69                 | 22.0           | 0.54                   | 1.62  |
+| tt     | 45.5           | 0.62                 | 27.6           | 0.65                   | 1.64  |
+| ss     | 36.2           | 0.53                 | 22.0           | 0.54                   | 1.64  |
 
 ### 1.4 Aims
 
@@ -49,10 +49,10 @@ The aims at tt are set beside the figures reached below. boxa_fa_1 misses the de
 
 | Aim    | Figure                                                | Bound      | Reached | Result |
 |--------|-------------------------------------------------------|------------|---------|--------|
-| delay  | worst delay over the slower counterpart's             | at most 1  | 1.20    | missed |
-| energy | energy per input edge over the counterparts' together | at most 1  | 1.62    | missed |
-| width  | sites                                                 | at most 13 | 22      | missed |
-| bound  | sites over the counterparts' side by side             | at most 16 | 22      | missed |
+| delay  | worst delay over the slower counterpart's             | at most 1  | 1.22    | missed |
+| energy | energy per input edge over the counterparts' together | at most 1  | 1.64    | missed |
+| width  | sites                                                 | at most 13 | 21      | missed |
+| bound  | sites over the counterparts' side by side             | at most 16 | 21      | missed |
 
 ### 1.5 Bench Check
 
@@ -69,10 +69,10 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 | Row                   | Corner | Result           | Figure (bound)                        |
 |-----------------------|--------|------------------|---------------------------------------|
-| `compare_delay_fa_1`  | tt     | missed (stretch) | 1.20176 (at most 1)                   |
-| `compare_energy_fa_1` | tt     | missed (stretch) | 1.61611 (at most 1)                   |
-| `compare_kit_fa_1`    | tt     | missed           | 11.9256 % (at least -10, at most 10)  |
-| `compare_kit_fa_1`    | ss     | met              | -8.06483 % (at least -10, at most 10) |
+| `compare_delay_fa_1`  | tt     | missed (stretch) | 1.22057 (at most 1)                   |
+| `compare_energy_fa_1` | tt     | missed (stretch) | 1.64407 (at most 1)                   |
+| `compare_kit_fa_1`    | tt     | missed           | 11.9241 % (at least -10, at most 10)  |
+| `compare_kit_fa_1`    | ss     | met              | -8.06498 % (at least -10, at most 10) |
 | `compare_switch_fa_1` | tt     | met              | 0 arcs (at most 0)                    |
 | `compare_switch_fa_1` | ss     | met              | 0 arcs (at most 0)                    |
 
@@ -152,7 +152,7 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 ## 3. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit 11e7da2 with uncommitted changes in the tree, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit 21c058d with uncommitted changes in the tree, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

@@ -312,6 +312,17 @@ class Drawing(PolyMixin, WiringMixin):
         return [(net, items, gdstk.boolean([gdstk.rectangle((a.x0, a.y0), (a.x1, a.y1)) for a in items], [], "or"))
                 for net, items in nets.items()]
 
+    def error_near(self, items, area, message):
+        """Error at the entry of a shape that touches the area, else at any entry of the net, else at the
+        cell line; shapes the template draws carry no entry."""
+        x0, y0, x1, y1 = area
+        near = [a for a in items if a.x0 <= x1 + 1e-6 and x0 <= a.x1 + 1e-6
+                and a.y0 <= y1 + 1e-6 and y0 <= a.y1 + 1e-6 and a.token is not None]
+        tokens = [a.token for a in near or items if a.token is not None]
+        if tokens:
+            return self.error(tokens[-1], message)
+        return StickError(self.stick.path, self.stick.cell_line, 1, message)
+
     def check_notches(self):
         """Shapes of one net that merge into one piece can still leave a slit or a notch narrower than the
         spacing between them, which the kit's rules flag like any other gap."""
@@ -324,11 +335,9 @@ class Drawing(PolyMixin, WiringMixin):
                     if gap.area() < 1e-5:
                         continue
                     (x0, y0), (x1, y1) = gap.bounding_box()
-                    near = [a for a in items if a.x0 <= x1 + 1e-6 and x0 <= a.x1 + 1e-6
-                            and a.y0 <= y1 + 1e-6 and y0 <= a.y1 + 1e-6 and a.token is not None]
                     width = min(x1 - x0, y1 - y0)
-                    raise self.error(near[-1].token, f"{layer} of {net} leaves a gap of {width:.3f} um within "
-                                                     f"itself; {need} um is needed")
+                    raise self.error_near(items, (x0, y0, x1, y1), f"{layer} of {net} leaves a gap of "
+                                                                    f"{width:.3f} um within itself; {need} um is needed")
 
     def check_holes(self):
         """A ring of one net's metal encloses a hole, which the kit's rules flag below a least area."""
@@ -345,10 +354,8 @@ class Drawing(PolyMixin, WiringMixin):
                     area = piece.area()
                     if area >= least - 1e-9:
                         continue
-                    near = [a for a in items if a.x0 <= a1 + 1e-6 and a0 <= a.x1 + 1e-6
-                            and a.y0 <= b1 + 1e-6 and b0 <= a.y1 + 1e-6 and a.token is not None]
-                    raise self.error(near[-1].token, f"{layer} of {net} encloses a hole of {area:.3f} um2; "
-                                                     f"{least} um2 is needed")
+                    raise self.error_near(items, (a0, b0, a1, b1), f"{layer} of {net} encloses a hole of "
+                                                                    f"{area:.3f} um2; {least} um2 is needed")
 
     def build(self):
         self.diffusion("p")

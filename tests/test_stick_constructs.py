@@ -596,3 +596,16 @@ def test_refused_hole_is_a_drc_error(work, capsys, monkeypatch):
         found[pitch] = klayout_rules(work, out, CELL)
     assert "m1.7" not in found["0.47"]
     assert "m1.7" in found["0.46"]
+
+
+# A refusal lands on an entry beside the fault, else on any entry of the net,
+# else on the cell line when only the template drew the net
+def test_refusal_without_an_entry_names_the_cell_line():
+    from types import SimpleNamespace
+    from boxa.stick import StickError
+    fake = SimpleNamespace(stick=SimpleNamespace(path="x.stick", cell_line=3),
+                           error=lambda token, message: StickError("x.stick", token.line, token.column, message))
+    far = SimpleNamespace(x0=5.0, y0=0.0, x1=6.0, y1=1.0, token=SimpleNamespace(line=9, column=4))
+    bare = SimpleNamespace(x0=0.0, y0=0.0, x1=1.0, y1=1.0, token=None)
+    assert str(layout.Drawing.error_near(fake, [bare], (0.2, 0.2, 0.4, 0.4), "m")) == "x.stick:3:1: m"
+    assert str(layout.Drawing.error_near(fake, [bare, far], (0.2, 0.2, 0.4, 0.4), "m")) == "x.stick:9:4: m"

@@ -20,13 +20,13 @@ VIEWS   := lef cdl verilog
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv views commit-views test rebuild signoff check clean report study
+.PHONY: all venv views characterise commit-views test rebuild signoff check clean report study
 
 # ----------------------------------------------------------------------------
 # Environments
 # ----------------------------------------------------------------------------
 
-all: views commit-views
+all: views characterise commit-views
 
 venv: $(VENV)/.done $(HDL21)/.done
 
@@ -45,12 +45,11 @@ $(HDL21)/.done:
 # Views
 # ----------------------------------------------------------------------------
 
-# Every view of every drawn cell and the Liberty of each corner; with CELL=NAME
-# only that cell's GDS and CDL, which is what a planted fault needs rebuilt. A
-# cell table without a stick is not drawn yet, so only its CDL is built.
+# Layout, LEF and CDL of every drawn cell; with CELL=NAME only that cell's GDS
+# and CDL, which is what a planted fault needs rebuilt. A cell table without a
+# stick is not drawn yet, so only its CDL is built.
 ifeq ($(CELL),)
 views: venv $(addprefix view-,$(DRAWN)) $(addprefix cdl-,$(UNDRAWN))
-	$(PY) -m boxa liberty --out build/lib $(DRAWN)
 else
 views: venv layout-$(CELL)
 endif
@@ -65,7 +64,13 @@ view-%: layout-%
 	mkdir -p build/mag
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) boxa/gds2mag.tcl > build/mag/$*.log 2>&1
 	$(PY) -m boxa lef $*
-	$(PY) -m boxa verilog $*
+
+# Liberty at tt and ss from the extracted netlists, then Verilog with the tt delays
+characterise: venv
+	signoff extract signoff/boxa.toml $(DRAWN)
+	$(PY) -m boxa characterise $(DRAWN)
+	$(PY) -m boxa liberty --out build/lib $(DRAWN)
+	for cell in $(DRAWN); do $(PY) -m boxa verilog $$cell || exit 1; done
 
 # Bench decks, written from each cell table: a truth bench for every cell
 # and a comparison bench for every cell with kit counterparts
@@ -132,15 +137,17 @@ test: venv
 	$(PY) -m pytest -q
 
 rebuild: venv
-	rm -rf build/gds build/mag build/lef build/cdl build/verilog build/lib
+	rm -rf build/gds build/mag build/lef build/cdl build/verilog build/lib build/extracted build/char
 	$(MAKE) views
 
 signoff:
 	signoff run signoff/boxa.toml
 
-# Each step prints its minutes for the flow table of the README
+# Each step prints its minutes for the flow table of the README. The tests
+# come after the build, because the second simulations read the extracted
+# netlists and the built Liberty
 check:
-	@for step in venv test rebuild signoff; do \
+	@for step in venv rebuild characterise test signoff; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  awk -v step=$$step -v s=$$(( $$(date +%s) - begin )) 'BEGIN { printf "== %s: %.1f minutes\n", step, s / 60 }'; \

@@ -12,6 +12,7 @@ COMMANDS = {
     "verilog": "boxa.verilog",
     "truth":   "boxa.truth",
     "compare": "boxa.compare",
+    "characterise": "boxa.characterise",
 }
 
 

@@ -30,6 +30,9 @@ POWER       = {"VPWR", "VPB"}
 LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 REPORTED = ("tt", "ss")
 
+# Liberty points of the report: the bench's own, and index 4 of the kit fa_1's tt grid
+LIBERTY_POINTS = ((stimulus.INDEX2_TRANSITION_PS, stimulus.INDEX2_LOAD_FF), (282.3108, 23.05614))
+
 # Aims, as ratios of the Boxa figure to the kit's
 AIMS = ("delay_ratio", "energy_ratio", "sites")
 
@@ -384,6 +387,7 @@ class Entry:
     widths:  dict
     runs:    dict
     specs:   dict
+    liberty: tuple = ()
 
     @property
     def figures(self):
@@ -523,7 +527,22 @@ def section(number, entry):
                      if f"{first}_liberty_pct" in entry.figures[corner] else "none"))
     lines += markdown_table(("Corner", "Liberty", "Bench (ps)", "Liberty (ps)", "Difference (%)"), rows) + [""]
 
-    lines += [f"### {number}.6 Sign-off Rows", "",
+    if not entry.liberty:
+        raise CompareError(f"{table.name}: no Liberty delays to report")
+    lines += [f"### {number}.6 Liberty", "",
+              f"The largest cell_rise or cell_fall over every arc of each cell is read from the Liberty files "
+              f"below, interpolated at the transitions and loads given. The Boxa tables are {table.name}'s "
+              "own, from the characteriser; the ratio is over the slower counterpart.", ""]
+    header = ("Corner", "Transition (ps)", "Load (fF)", f"{table.name} (ps)", "Its arc",
+              *[f"{short} (ps)" for short in shorts], "Ratio")
+    rows = []
+    for corner, transition_ps, load_ff, own, kits in entry.liberty:
+        slowest = max(delay.seconds for delay in kits)
+        rows.append((corner, f"{transition_ps:g}", f"{load_ff:.4g}", f"{own.seconds * 1e12:.1f}", own.arc,
+                     *[f"{delay.seconds * 1e12:.1f}" for delay in kits], f"{own.seconds / slowest:.2f}"))
+    lines += markdown_table(header, rows) + [""]
+
+    lines += [f"### {number}.7 Sign-off Rows", "",
               f"The rows of {CONFIG} on this bench were judged by signoff as below, at the corners that "
               "each row names. A stretch row gates nothing.", ""]
     rows = [(f"`{name}`", corner, verdict, text) for name, corner, verdict, text in entry.rows]
@@ -561,13 +580,28 @@ def render(entries, commit, dirty):
     return "\n".join(lines) + "\n"
 
 
+def liberty_delays(table, bench, own_liberty, kit_liberty):
+    """(corner, transition ps, load fF, own worst Delay, the counterparts' worst Delays) at each point."""
+    rows = []
+    for corner in REPORTED:
+        for transition_ps, load_ff in LIBERTY_POINTS:
+            point = (transition_ps * 1e-12, load_ff * 1e-15)
+            own = kit.worst_delay(own_liberty(corner), table.name, *point)
+            kits = tuple(kit.worst_delay(kit_liberty(corner), instance.cell, *point)
+                         for instance in bench.counterparts)
+            rows.append((corner, transition_ps, load_ff, own, kits))
+    return tuple(rows)
+
+
 def entry(table, netlist, kit_lef, own_lef, run):
     bench = layout(table, kit_port_lists(table, netlist))
     widths = {table.name: kit.sites(kit.lef_width(own_lef, table.name))}
     for instance in bench.counterparts:
         widths[instance.cell] = kit.sites(kit.lef_width(kit_lef, instance.cell))
     runs = {corner: run(bench.name, corner) for corner in REPORTED}
-    return Entry(table, bench, widths, runs, spec_rows(CONFIG))
+    delays = liberty_delays(table, bench, lambda corner: Path("lib", f"boxa__{LIBERTY[corner]}.lib"),
+                            lambda corner: kit.kit_liberty(LIBERTY[corner]))
+    return Entry(table, bench, widths, runs, spec_rows(CONFIG), delays)
 
 
 def compared_cells():

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# liberty.py: functional Liberty writer for the tt and ss corners
+# liberty.py: Liberty writer for the tt and ss corners
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
+import math
 import sys
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
@@ -28,6 +30,11 @@ CORNERS = (
     Corner("tt_025C_1v80", "tt", 1.80, 25.0),
     Corner("ss_100C_1v60", "ss", 1.60, 100.0),
 )
+
+DELAY_TEMPLATE = "boxa_delay_7x7"
+POWER_TEMPLATE = "boxa_power_7x7"
+TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+          ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition"))
 
 PG_PINS = {
     "VPWR": [("pg_type", "primary_power"), ("related_bias_pin", "VPB")],
@@ -59,8 +66,62 @@ def lef_area(path, cell):
 # Library text
 # ----------------------------------------------------------------------------
 
-def cell_group(table, area):
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{where}: {value!r} is not a finite number")
+    return f"{value:.10f}"
+
+
+def numbers(values, where):
+    return ", ".join(number(value, where) for value in values)
+
+
+def table_lines(kind, template, transitions, loads, rows, where, indent):
+    pad = " " * indent
+    if len(rows) != len(transitions) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"{where}: {kind} is not {len(transitions)} by {len(loads)}")
+    lines = [f'{pad}{kind} ("{template}") {{',
+             f'{pad}    index_1 ("{numbers(transitions, where)}");',
+             f'{pad}    index_2 ("{numbers(loads, where)}");']
+    body = [f'{pad}        "{numbers(row, where)}"' for row in rows]
+    lines.append(f"{pad}    values ( \\")
+    lines += [line + (", \\" if index < len(body) - 1 else ");") for index, line in enumerate(body)]
+    return lines + [f"{pad}}}"]
+
+
+def arc_lines(arc, result, where):
+    transitions = result["transitions"]
+    loads = result["loads"][arc["output"]]
+    values = arc["values"]
+    lines = ["            timing () {",
+             f'                related_pin : "{arc["pin"]}";',
+             f'                timing_sense : "{arc["sense"]}";',
+             '                timing_type : "combinational";',
+             f'                when : "{arc["when"]}";']
+    for kind, edge, figure in TABLES:
+        lines += table_lines(kind, DELAY_TEMPLATE, transitions, loads, values[edge][figure],
+                             f"{where} {arc['pin']} to {arc['output']}", 16)
+    lines += ["            }",
+              "            internal_power () {",
+              f'                related_pin : "{arc["pin"]}";',
+              f'                when : "{arc["when"]}";']
+    for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        lines += table_lines(kind, POWER_TEMPLATE, transitions, loads, values[edge]["energy"],
+                             f"{where} {arc['pin']} to {arc['output']}", 16)
+    return lines + ["            }"]
+
+
+def cell_group(table, area, result):
+    where = f"{table.name} at {result['corner']}"
+    leakage = result["leakage"]
     lines = [f'    cell ("{table.name}") {{', f"        area : {area};"]
+    for state in leakage:
+        lines += ["        leakage_power () {",
+                  f'            value : {number(state["power"], where)};',
+                  f'            when : "{state["when"]}";',
+                  "        }"]
+    mean = sum(state["power"] for state in leakage) / len(leakage)
+    lines.append(f"        cell_leakage_power : {number(mean, where)};")
     for pin in table.supplies:
         lines.append(f'        pg_pin ("{pin.name}") {{')
         for key, value in PG_PINS[pin.name]:
@@ -69,11 +130,32 @@ def cell_group(table, area):
     for pin in table.signals:
         lines += [f'        pin ("{pin.name}") {{',
                   f'            direction : "{pin.direction}";']
+        if pin.direction == "input":
+            capacitance = result["capacitance"].get(pin.name)
+            if capacitance is None:
+                raise LibertyError(f"{where}: no capacitance for pin {pin.name}")
+            mean = (capacitance["rise"] + capacitance["fall"]) / 2
+            lines += [f"            capacitance : {number(mean, where)};",
+                      f"            rise_capacitance : {number(capacitance['rise'], where)};",
+                      f"            fall_capacitance : {number(capacitance['fall'], where)};",
+                      f"            max_transition : {number(result['max_transition'], where)};"]
         if pin.function is not None:
             lines.append(f'            function : "{render(pin.tree)}";')
         lines += ['            related_power_pin : "VPWR";',
-                  '            related_ground_pin : "VGND";',
-                  "        }"]
+                  '            related_ground_pin : "VGND";']
+        if pin.direction == "output":
+            limit = result["max_capacitance"].get(pin.name)
+            if limit is None:
+                raise LibertyError(f"{where}: no max_capacitance for pin {pin.name}")
+            lines += [f"            max_capacitance : {number(limit, where)};",
+                      f"            max_transition : {number(result['max_transition'], where)};",
+                      '            power_down_function : "(!VPWR + VGND)";']
+            arcs = [arc for arc in result["arcs"].values() if arc["output"] == pin.name]
+            if not arcs:
+                raise LibertyError(f"{where}: no timing arcs for pin {pin.name}")
+            for arc in arcs:
+                lines += arc_lines(arc, result, where)
+        lines.append("        }")
     lines.append("    }")
     return lines
 
@@ -86,9 +168,14 @@ def library(corner, cells):
         "/* ----------------------------------------------------------------------------",
         f" * {name}.lib: Boxa cells at {corner.process}, {voltage} V, "
         f"{corner.temperature:g} C",
-        " * Generated by boxa.liberty from the cell tables (cells/CELL/cell.toml) and",
-        " * the LEF sizes. It holds pins, functions and areas only, and no timing yet:",
-        " * delay, capacitance, power and leakage are left out until they are measured.",
+        " * Generated by boxa.liberty from the cell tables, the LEF sizes and the",
+        " * tables of boxa.characterise, which runs ngspice on the netlists that",
+        " * signoff extract writes. Each entry of an arc is its slowest swept side",
+        " * state. Pin capacitance is the mean over side states of the charge over",
+        " * the swing. max_capacitance is the load at which the output transition",
+        " * reaches max_transition. Leakage is the power from VPWR, VPB and every",
+        " * input held high. Internal power is the energy from VPWR and VPB less",
+        " * leakage and, on a rising output, less the load's CV2.",
         " * ------------------------------------------------------------------------- */",
         f'library ("{name}") {{',
         '    technology ("cmos");',
@@ -101,6 +188,15 @@ def library(corner, cells):
         '    leakage_power_unit : "1nW";',
         '    pulling_resistance_unit : "1kohm";',
         '    capacitive_load_unit (1.0, "pf");',
+        "",
+        "    /* Limits */",
+        "    default_max_transition : 1.5;",
+        "    default_fanout_load : 1.0;",
+        "    default_input_pin_cap : 0.0;",
+        "    default_output_pin_cap : 0.0;",
+        "    default_inout_pin_cap : 0.0;",
+        "    default_cell_leakage_power : 0.0;",
+        "    default_leakage_power_density : 0.0;",
         "",
         "    /* Thresholds */",
         "    input_threshold_pct_rise : 50.0;",
@@ -130,9 +226,19 @@ def library(corner, cells):
         '    voltage_map ("VGND", 0.0);',
         f'    voltage_map ("VPB", {voltage});',
         '    voltage_map ("VNB", 0.0);',
+        "",
+        "    /* Templates */",
+        f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        "    }",
+        f'    power_lut_template ("{POWER_TEMPLATE}") {{',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        "    }",
     ]
-    for table, area in cells:
-        lines += [""] + cell_group(table, area)
+    for table, area, result in cells:
+        lines += [""] + cell_group(table, area, result)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -140,6 +246,26 @@ def library(corner, cells):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+
+def characterisation(folder, cell, corner):
+    path = Path(folder, cell, f"{corner.process}.json")
+    if not path.is_file():
+        raise LibertyError(f"{path}: no tables for {cell} at {corner.process}; "
+                           f"run python -m boxa characterise {cell}")
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path}: not JSON ({error})") from None
+    for key in ("cell", "corner", "transitions", "loads", "max_capacitance", "max_transition",
+                "capacitance", "leakage", "arcs"):
+        if key not in result:
+            raise LibertyError(f"{path}: no {key}")
+    if result["cell"] != cell or result["corner"] != corner.process:
+        raise LibertyError(f"{path}: holds {result['cell']} at {result['corner']}, not {cell} at {corner.process}")
+    if not math.isclose(result.get("vdd", 0), corner.voltage):
+        raise LibertyError(f"{path}: supply {result.get('vdd')} V, not {corner.voltage} V")
+    return result
+
 
 def collect(cells_folder, lef_folder, names=()):
     """Cell tables with their LEF area: the named cells, or every table in the folder."""
@@ -161,10 +287,11 @@ def collect(cells_folder, lef_folder, names=()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m boxa liberty",
-                                     description="Write functional Liberty for every cell.")
+                                     description="Write Liberty for every cell from its tables.")
     parser.add_argument("--cells", type=Path, default=Path("cells"), help="cell folders")
     parser.add_argument("--lef", type=Path, default=Path("build", "lef"), help="LEF folder")
     parser.add_argument("--out", type=Path, default=Path("build", "lib"), help="Liberty folder")
+    parser.add_argument("--char", type=Path, default=Path("build", "char"), help="characterisation folder")
     parser.add_argument("names", nargs="*", metavar="CELL", help="cells to list (default: every cell table)")
     args = parser.parse_args(argv)
 
@@ -174,9 +301,18 @@ def main(argv=None):
         print(f"boxa liberty: {error}", file=sys.stderr)
         return 1
 
+    texts = {}
+    try:
+        for corner in CORNERS:
+            entries = [(table, area, characterisation(args.char, table.name, corner)) for table, area in cells]
+            texts[corner] = library(corner, entries)
+    except LibertyError as error:
+        print(f"boxa liberty: {error}", file=sys.stderr)
+        return 1
+
     args.out.mkdir(parents=True, exist_ok=True)
-    for corner in CORNERS:
+    for corner, text in texts.items():
         path = args.out / f"boxa__{corner.name}.lib"
-        path.write_text(library(corner, cells))
+        path.write_text(text)
         print(f"boxa liberty: wrote {path}")
     return 0

@@ -338,13 +338,24 @@ def test_sim_output_missing_corner_fails():
         compare.sim_output(SIM, 0, "compare_case_2", "ss")
 
 
-def entry(tt, ss):
+def liberty_rows(xor_ps=150.0, xnor_ps=120.0):
+    delay = kit.Delay
+    rows = []
+    for corner in compare.REPORTED:
+        for transition_ps, load_ff in compare.LIBERTY_POINTS:
+            rows.append((corner, transition_ps, load_ff, delay(300e-12, "A to X cell_rise positive_unate", {}),
+                         (delay(xor_ps * 1e-12, "A to X cell_fall", {}), delay(xnor_ps * 1e-12, "B to Y", {}))))
+    return tuple(rows)
+
+
+def entry(tt, ss, liberty=None):
     layout = bench()
     runs = {"tt": compare.Run(tt, (("compare_delay_case_2", "missed", "4.6 (at most 2)"),)),
             "ss": compare.Run(ss, (("compare_delay_case_2", "missed", "3.4 (at most 2)"),))}
     specs = {"compare_delay_case_2": (["tt"], True)}
     widths = {"boxa_case_2": 13, "case__xor2_1": 7, "case__xnor2_1": 7}
-    return compare.Entry(layout.table, layout, widths, runs, specs)
+    return compare.Entry(layout.table, layout, widths, runs, specs,
+                         liberty_rows() if liberty is None else liberty)
 
 
 FIGURES = {"boxa_worst_ps": 751.1, "boxa_failed": 0, "boxa_energy_fj": 80.7, "boxa_input_fj": 0.23,
@@ -364,6 +375,44 @@ def test_report_writes_misses_plainly():
     assert "at commit abc1234, which ran" in text
     assert "missed (stretch)" in text
     assert "| ss     | missed (stretch)" not in text
+
+
+@pytest.mark.parametrize("xor, xnor", [(150.0, 120.0), (120.0, 150.0)])
+def test_report_liberty_ratio_is_over_the_slower_counterpart(xor, xnor):
+    text = compare.render([entry(FIGURES, FIGURES, liberty_rows(xor, xnor))], "abc1234", False)
+    found = re.findall(r"^\| (tt|ss) +\| [\d.]+ +\| [\d.]+ +\| 300\.0 .*\| (\d+\.\d) +\| (\d+\.\d) +\| (\S+) +\|$",
+                       text, re.M)
+    assert len(found) == 4
+    for _, first, second, ratio in found:
+        assert (float(first), float(second)) == (xor, xnor)
+        assert ratio == "2.00"
+
+
+def test_report_without_liberty_delays_fails():
+    with pytest.raises(compare.CompareError, match="no Liberty delays"):
+        compare.render([entry(FIGURES, FIGURES, ())], "abc1234", False)
+
+
+def test_liberty_delays_read_both_libraries(tmp_path):
+    layout = bench()
+    own = tmp_path / "own.lib"
+    own.write_text(LIBERTY.read_text().replace('cell ("case__first")', 'cell ("boxa_case_2")'))
+    kits = tmp_path / "kit.lib"
+    text = LIBERTY.read_text()
+    kits.write_text(text.replace('cell ("case__first")', 'cell ("case__xor2_1")'))
+    calls = []
+
+    def own_path(corner):
+        calls.append(("own", corner))
+        return own
+
+    def kit_path(corner):
+        calls.append(("kit", corner))
+        return kits
+
+    with pytest.raises(kit.KitError, match="no cell case__xnor2_1"):
+        compare.liberty_delays(layout.table, layout, own_path, kit_path)
+    assert calls[:2] == [("own", "tt"), ("kit", "tt")]
 
 
 def test_report_names_uncommitted_changes():

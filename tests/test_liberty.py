@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_liberty.py: functional Liberty writer tests
+# test_liberty.py: Liberty writer tests
 # ----------------------------------------------------------------------------
 
 import itertools
+import json
+import math
 import re
 import shutil
 import subprocess
@@ -11,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+import char_tables
 from boxa import liberty
 from boxa.cell import evaluate, load
 
@@ -92,13 +95,6 @@ def walk(group):
             yield from walk(statement)
 
 
-def forbidden(name):
-    if name == "leakage_power_unit":
-        return False
-    return (name == "timing" or "capacitance" in name or "internal_power" in name
-            or "leakage" in name)
-
-
 # ----------------------------------------------------------------------------
 # Fixtures
 # ----------------------------------------------------------------------------
@@ -119,7 +115,10 @@ def tree(tmp_path, with_lef=True):
     (lef / "boxa_xnx2_1.lef").write_text(lef_text("boxa_xnx2_1", 6.44))
     if with_lef:
         (lef / "boxa_case_1.lef").write_text(lef_text("boxa_case_1", 2.76))
-    return ["--cells", str(cells), "--lef", str(lef), "--out", str(tmp_path / "lib")]
+    for path in (CASE, ROOT / "cells" / "boxa_xnx2_1" / "cell.toml"):
+        char_tables.write(tmp_path / "char", load(path))
+    return ["--cells", str(cells), "--lef", str(lef), "--out", str(tmp_path / "lib"),
+            "--char", str(tmp_path / "char")]
 
 
 @pytest.fixture
@@ -155,7 +154,7 @@ def test_header_names_generator(built):
     for file in FILES:
         header = (built / file).read_text().split("*/")[0]
         assert "boxa.liberty" in header
-        assert "no timing" in header
+        assert "boxa.characterise" in header
 
 
 def test_units_and_thresholds(built):
@@ -224,17 +223,95 @@ def test_pins_and_supplies(built):
                 assert not children(group, "attribute", "function")
 
 
-def test_no_timing_capacitance_power_or_leakage(built):
-    for file in FILES:
-        names = {statement[1] for statement in walk(read_library(built / file))}
-        assert not [name for name in names if forbidden(name)], file
+def values(group):
+    return [float(item) for row in children(group, "complex", "values")[0][2] for item in row.split(",")]
 
 
-def test_forbidden_names_are_caught():
-    assert forbidden("timing") and forbidden("capacitance") and forbidden("rise_capacitance")
-    assert forbidden("internal_power") and forbidden("leakage_power")
-    assert forbidden("cell_leakage_power") and forbidden("default_input_pin_capacitance")
-    assert not forbidden("leakage_power_unit") and not forbidden("capacitive_load_unit")
+def flat(rows):
+    return [value for row in rows for value in row]
+
+
+def test_arcs_carry_their_tables(built):
+    table = load(CASE)
+    for file, (_, _, _) in CORNER.items():
+        expected = char_tables.result(table, file.split("__")[1][:2])
+        cell = cell_group(read_library(built / file), "boxa_case_1")
+        pins = {group[2][0]: group for group in children(cell, "group", "pin")}
+        for arc in expected["arcs"].values():
+            timings = [group for group in children(pins[arc["output"]], "group", "timing")
+                       if attribute(group, "related_pin") == arc["pin"]
+                       and attribute(group, "timing_sense") == arc["sense"]]
+            assert len(timings) == 1
+            assert attribute(timings[0], "when") == arc["when"]
+            for kind, edge, figure in liberty.TABLES:
+                found = values(children(timings[0], "group", kind)[0])
+                assert found == pytest.approx(flat(arc["values"][edge][figure]))
+            powers = [group for group in children(pins[arc["output"]], "group", "internal_power")
+                      if attribute(group, "related_pin") == arc["pin"] and attribute(group, "when") == arc["when"]]
+            assert len(powers) == 1
+            assert values(children(powers[0], "group", "rise_power")[0]) == pytest.approx(flat(arc["values"]["rise"]["energy"]))
+            assert values(children(powers[0], "group", "fall_power")[0]) == pytest.approx(flat(arc["values"]["fall"]["energy"]))
+
+
+def test_capacitance_and_leakage(built):
+    table = load(CASE)
+    expected = char_tables.result(table, "tt")
+    cell = cell_group(read_library(built / FILES[0]), "boxa_case_1")
+    leakage = children(cell, "group", "leakage_power")
+    assert [attribute(group, "when") for group in leakage] == [state["when"] for state in expected["leakage"]]
+    mean = sum(state["power"] for state in expected["leakage"]) / len(expected["leakage"])
+    assert float(attribute(cell, "cell_leakage_power")) == pytest.approx(mean)
+    pins = {group[2][0]: group for group in children(cell, "group", "pin")}
+    assert float(attribute(pins["A"], "rise_capacitance")) == pytest.approx(0.002)
+    assert float(attribute(pins["A"], "fall_capacitance")) == pytest.approx(0.0021)
+    assert float(attribute(pins["A"], "capacitance")) == pytest.approx(0.00205)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, "0.1", None])
+def test_writer_refuses_a_value_that_is_not_a_finite_number(tmp_path, capsys, bad):
+    arguments = tree(tmp_path)
+    path = tmp_path / "char" / "boxa_case_1" / "tt.json"
+    result = json.loads(path.read_text())
+    first = next(iter(result["arcs"].values()))
+    first["values"]["fall"]["delay"][3][4] = bad
+    path.write_text(json.dumps(result))
+    assert liberty.main(arguments) != 0
+    assert "not a finite number" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_missing_tables_fail(tmp_path, capsys):
+    arguments = tree(tmp_path)
+    (tmp_path / "char" / "boxa_case_1" / "ss.json").unlink()
+    assert liberty.main(arguments) != 0
+    assert "ss.json" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_garbled_tables_fail(tmp_path, capsys):
+    arguments = tree(tmp_path)
+    path = tmp_path / "char" / "boxa_case_1" / "tt.json"
+    path.write_text(path.read_text()[:-40])
+    assert liberty.main(arguments) != 0
+    assert "not JSON" in capsys.readouterr().err
+
+
+def test_tables_of_another_corner_fail(tmp_path, capsys):
+    arguments = tree(tmp_path)
+    folder = tmp_path / "char" / "boxa_case_1"
+    (folder / "tt.json").write_text((folder / "ss.json").read_text())
+    assert liberty.main(arguments) != 0
+    assert "not boxa_case_1 at tt" in capsys.readouterr().err
+
+
+def test_a_table_of_the_wrong_size_fails(tmp_path, capsys):
+    arguments = tree(tmp_path)
+    path = tmp_path / "char" / "boxa_case_1" / "tt.json"
+    result = json.loads(path.read_text())
+    next(iter(result["arcs"].values()))["values"]["rise"]["transition"].pop()
+    path.write_text(json.dumps(result))
+    assert liberty.main(arguments) != 0
+    assert "is not 7 by 7" in capsys.readouterr().err
 
 
 def test_command_line_dispatch(tmp_path):

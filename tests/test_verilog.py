@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_verilog.py: functional Verilog model tests
+# test_verilog.py: Verilog model tests
 # ----------------------------------------------------------------------------
 
 import re
@@ -10,7 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from boxa import verilog
+import char_tables
+import test_liberty
+from boxa import characterise, verilog
 from boxa.cell import evaluate, load
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -18,7 +20,7 @@ TABLES = {
     "boxa_xnx2_1": ROOT / "cells" / "boxa_xnx2_1" / "cell.toml",
     "boxa_case_1": ROOT / "tests" / "cases" / "boxa_case_1" / "cell.toml",
 }
-MODES  = {"supplies": ["-DUSE_POWER_PINS"], "plain": []}
+MODES  = {"supplies": ["-DUSE_POWER_PINS"], "plain": [], "delays": ["-gspecify"]}
 LEVELS = {"power": "1'b1", "ground": "1'b0"}
 
 
@@ -29,9 +31,18 @@ def tool(name):
     return path
 
 
+def tt_liberty(tmp_path):
+    """A tt Liberty of boxa_case_1 and boxa_xnx2_1 from made-up tables."""
+    path = tmp_path / "lib" / test_liberty.FILES[0]
+    if not path.is_file():
+        assert test_liberty.liberty.main(test_liberty.tree(tmp_path)) == 0
+    return path
+
+
 def write_model(tmp_path, cell):
     out = tmp_path / f"{cell}.v"
-    assert verilog.main([cell, "--table", str(TABLES[cell]), "--out", str(out)]) == 0
+    assert verilog.main([cell, "--table", str(TABLES[cell]), "--out", str(out),
+                         "--liberty", str(tt_liberty(tmp_path))]) == 0
     return out
 
 
@@ -95,10 +106,57 @@ def test_inversion_written_as_tilde(tmp_path):
     assert "!" not in text
 
 
+def test_specify_paths_take_index_2_of_each_arc(tmp_path):
+    table = load(TABLES["boxa_xnx2_1"])
+    text = write_model(tmp_path, "boxa_xnx2_1").read_text()
+    made_up = char_tables.result(table, "tt")
+    arcs = list(made_up["arcs"].values())
+    assert text.count("specify") == 4
+    for number, arc in enumerate(characterise.arcs(table)):
+        rise = arcs[number]["values"]["rise"]["delay"][2][2]
+        fall = arcs[number]["values"]["fall"]["delay"][2][2]
+        assert rise != fall
+        polarity = "+=>" if arc.sense == "positive_unate" else "-=>"
+        for state in arc.states:
+            condition = characterise.when([state], invert="~")
+            line = f"if ({condition}) ({arc.pin} {polarity} {arc.output}) = ({rise:.3f}, {fall:.3f});"
+            assert text.count(line) == 2, line
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    out = tmp_path / "boxa_xnx2_1.v"
+    code = verilog.main(["boxa_xnx2_1", "--table", str(TABLES["boxa_xnx2_1"]), "--out", str(out),
+                         "--liberty", str(tmp_path / "none.lib")])
+    assert code != 0
+    assert "none.lib" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_liberty_without_the_cell_fails(tmp_path, capsys):
+    out = tmp_path / "boxa_other_1.v"
+    table = tmp_path / "other.toml"
+    table.write_text(TABLES["boxa_xnx2_1"].read_text().replace('"boxa_xnx2_1"', '"boxa_other_1"'))
+    code = verilog.main(["boxa_other_1", "--table", str(table), "--out", str(out),
+                         "--liberty", str(tt_liberty(tmp_path))])
+    assert code != 0
+    assert "no cell boxa_other_1" in capsys.readouterr().err
+
+
+def test_timing_without_when_fails(tmp_path, capsys):
+    path = tt_liberty(tmp_path)
+    path.write_text(path.read_text().replace('when : "!B";', "", 1))
+    out = tmp_path / "boxa_xnx2_1.v"
+    code = verilog.main(["boxa_xnx2_1", "--table", str(TABLES["boxa_xnx2_1"]), "--out", str(out),
+                         "--liberty", str(path)])
+    assert code != 0
+    assert "no when" in capsys.readouterr().err
+
+
 def test_bad_cell_table_fails(tmp_path, capsys):
     table = ROOT / "tests" / "cases" / "tables" / "unknown_function_pin.toml"
     out = tmp_path / "boxa_bad_1.v"
-    assert verilog.main(["boxa_bad_1", "--table", str(table), "--out", str(out)]) != 0
+    assert verilog.main(["boxa_bad_1", "--table", str(table), "--out", str(out),
+                         "--liberty", str(tt_liberty(tmp_path))]) != 0
     assert str(table) in capsys.readouterr().err
     assert not out.exists()
 
@@ -106,7 +164,8 @@ def test_bad_cell_table_fails(tmp_path, capsys):
 def test_command_line_dispatch(tmp_path):
     out = tmp_path / "boxa_case_1.v"
     result = subprocess.run([sys.executable, "-m", "boxa", "verilog", "boxa_case_1",
-                             "--table", str(TABLES["boxa_case_1"]), "--out", str(out)],
+                             "--table", str(TABLES["boxa_case_1"]), "--out", str(out),
+                             "--liberty", str(tt_liberty(tmp_path))],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert out.is_file()

@@ -41,7 +41,13 @@ design review, findings 1 to 10).
        are probed at two grid points and only the slowest is swept. The
        work is budgeted by count, and drive-1 cells drop to a 5 x 5 grid
        if release 0.3 does not fit (the architecture, section 5).
-     - Open, issue 16 (characteriser).
+     - ``boxa/characterise.py`` runs one ngspice session per cell and
+       corner through a pipe, changing loads and ramps with ``alter``,
+       with both input edges in one transient. It prints its transient
+       count and seconds per transient on every run, and the README's flow
+       table gives them for the 2-core CI run of commit 070372c with the
+       projection for release 0.3. ``tests/test_characterise.py`` picks the
+       slowest probed state with unequal delays given in both orders.
    * - 2
      - Planted faults never reach what signoff reads
      - The fault patches edit the stick and the schematic, but with no
@@ -198,7 +204,10 @@ of the plan as revised after it. They are listed below.
        does not. The rows static_tt_fa_1 and static_ss_fa_1 bind it on
        boxa_fa_1, whose carry sources an and cn and sum sources xr and xnr
        are all internal nodes (signoff run of commit 21c058d). Liberty
-       leakage is open, issue 16.
+       leakage counts the power from VPWR, from VPB and from every input
+       held high in each input state, and signoff's arcs check found it
+       within its bound for every state of both cells in the CI run of
+       commit 070372c.
    * - 13
      - One visit per input vector can hide a degraded level
      - The level a degraded node holds depends on the vector before it,
@@ -218,8 +227,8 @@ of the plan as revised after it. They are listed below.
        the input pins (the architecture, sections 5 and 7).
      - The comparison bench, its tests and ``reports/kit_comparison.md``,
        and ``tests/test_energy_sim.py``, which holds the energy measure on a
-       kit inverter driving 100 fF to half of C V^2. Liberty energy is open,
-       issue 16, and is written from the supplies alone (finding 19).
+       kit inverter driving 100 fF to half of C V^2. Liberty energy is
+       written from the supplies alone (finding 19).
    * - 15
      - The restorer fights the pass path
      - The first boxa_xnx2_1 failed to switch at tt -40 C, ss -40 C and
@@ -275,7 +284,11 @@ of the plan as revised after it. They are listed below.
        sections 2.1 and 5).
      - The comparison bench reports the input-pin energy apart, for
        boxa_xnx2_1 and boxa_fa_1 (``reports/kit_comparison.md``). The
-       characteriser is open, issue 16, with this rule in its pending row.
+       characteriser writes internal power from VPWR and VPB less leakage
+       and, on a rising output, less the load's C V^2; a case in
+       ``tests/test_characterise.py`` checks that sum by hand, and
+       signoff's arcs energy items passed for every output of both cells
+       at tt and ss in the CI run of commit 070372c.
    * - 20
      - Static bounds read from the wrong kit states
      - Four ss bounds came from states that are not the worst, or were
@@ -336,7 +349,13 @@ below.
      - The slowest state is chosen per output edge and per probe point,
        and every state slowest anywhere is swept (the architecture,
        section 5).
-     - Open, issue 16 (characteriser).
+     - ``tests/test_characterise.py``: rise and fall maxima in different
+       states, in both orders, sweep both, and maxima at different probe
+       points sweep both; each table entry takes the slowest swept state
+       for each edge. signoff's arcs check, which compares each table with
+       the slowest state that its ``when`` allows, passed every delay and
+       slew item of both cells at tt and ss in the CI run of commit
+       070372c.
    * - 24
      - A missed area bound holds back every release
      - A 26-transistor cell at the density of the kit's fah_1 takes 22

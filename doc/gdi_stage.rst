@@ -727,8 +727,9 @@ schematic of the cell table and ``schematic.py`` follow the drawing.
 pex, lef, original and logic at tt, ss, sf and fs, and the rows truth,
 settle, skew, skew_settle, static_tt, static_ss and its sixteen swing
 rows, all on the extracted netlist. It fails area_fa_1 (32.1 um2 at the
-bounding box against 24.768 um2) and, like boxa_xnx2_1, the liberty and
-arcs items that wait for the characteriser (issue 16). Its latest settle
+bounding box against 24.768 um2). The liberty and arcs items of both
+cells waited then for the characteriser, and they pass in the CI run of
+commit 070372c, which added it. Its latest settle
 is 1.93 ns at ss -40 C and its static current 0.055 nA at tt 25 C and
 0.052 nA at ss 100 C; every stated node reaches 1.8 V at tt and 1.6 V at
 ss and stays under 0.3 uV when low. The planted fault fa_xnor_cut is

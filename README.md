@@ -27,8 +27,8 @@ The library is built and checked with the first two commands below. The others r
 
 | Command       | What it does                                                                                     |
 |---------------|--------------------------------------------------------------------------------------------------|
-| `make`        | installs `.venv` and `build/venv-hdl21`, builds every view and bench deck of every cell and refreshes the committed LEF, CDL, Verilog, Liberty and decks |
-| `make check`  | runs the unit tests, rebuilds every view from source into `build/` and runs `signoff run signoff/boxa.toml` whole; it fails when sign-off fails |
+| `make`        | installs `.venv` and `build/venv-hdl21`, builds every view and bench deck of every cell, characterises the drawn cells and refreshes the committed LEF, CDL, Verilog, Liberty and decks |
+| `make check`  | rebuilds every view from source into `build/`, characterises, runs the unit tests and runs `signoff run signoff/boxa.toml` whole; it fails when sign-off fails |
 | `make report` | runs the comparison bench of every cell with kit counterparts at tt and ss through `signoff sim` and writes `reports/kit_comparison.md` |
 | `make study`  | runs the stage study of `doc/gdi_stage.rst` on the candidate schematics and on the extracted cell and kit pair, and the full adder study on its candidate schematics, and prints their tables |
 | `make route-study` | runs `tools/route.py` on every placement in `cells/*/narrower/` and prints, for each, exit 0 (routed) or 2 (no wiring exists) |
@@ -43,26 +43,66 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 | GDS, Magic .mag   | `CELL.stick`             | `python -m boxa layout`, then Magic      | no           |
 | CDL               | `schematic.py`           | `python -m boxa.cdl` in `build/venv-hdl21` | `cdl/`     |
 | LEF               | GDS                      | `python -m boxa lef`                     | `lef/`       |
-| Verilog           | `cell.toml`              | `python -m boxa verilog`                 | `verilog/`   |
-| Liberty tt and ss | `cell.toml`, LEF         | `python -m boxa liberty`                 | `lib/`       |
+| Extracted netlist | GDS                      | `signoff extract signoff/boxa.toml CELL` | no           |
+| Tables tt and ss  | extracted netlist        | `python -m boxa characterise`            | no           |
+| Liberty tt and ss | `cell.toml`, LEF, tables | `python -m boxa liberty`                 | `lib/`       |
+| Verilog           | `cell.toml`, tt Liberty  | `python -m boxa verilog`                 | `verilog/`   |
 | Truth bench deck  | `cell.toml`              | `python -m boxa truth`                   | `benches/`   |
 | Comparison deck   | `cell.toml`              | `python -m boxa compare`                 | `benches/`   |
 
 Both decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
 
-The Liberty is functional for now: it holds pins, functions and area, and no timing, capacitance, power or leakage until the characteriser measures them. The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header; for boxa_xnx2_1 it took 143 s on one core (`python tools/route.py boxa_xnx2_1 cells/boxa_xnx2_1/boxa_xnx2_1.place --out cells/boxa_xnx2_1/boxa_xnx2_1.stick` at 700fdb7) and wrote the committed stick again unchanged.
+The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header; for boxa_xnx2_1 it took 143 s on one core (`python tools/route.py boxa_xnx2_1 cells/boxa_xnx2_1/boxa_xnx2_1.place --out cells/boxa_xnx2_1/boxa_xnx2_1.stick` at 700fdb7) and wrote the committed stick again unchanged.
 
-## 5. Flow Times
+## 5. Characterisation
 
-The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit a5d9e1a with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 513 unit tests passed. The plan's budget is 60 minutes on 2 cores.
+The Liberty of each drawn cell is measured by `python -m boxa characterise` on the netlist that `signoff extract` writes, with the kit's combined models, so the tables describe the same netlist that signoff's arcs check simulates again. Each cell and corner runs in one ngspice session fed through a pipe, in its own folder under `build/char/`. Loads and input ramps change with `alter`, and one transient carries the input's rise and then its fall. The settings follow the kit's Liberty, as listed below.
+
+| Setting           | Value                                                                 |
+|-------------------|-----------------------------------------------------------------------|
+| Corners           | tt (1.80 V, 25 C) and ss (1.60 V, 100 C)                              |
+| Delay             | 50% of the supply on input and output, straight input ramp            |
+| Transition        | 20% to 80%                                                            |
+| Grid              | 7 transitions from 0.01 ns to 1.5 ns by 7 loads from 0.5 fF to max_capacitance |
+| max_capacitance   | the load at which the output transition reaches 1.5 ns at a 1.5 ns input, fitted through 10 fF and 50 fF |
+| Pin capacitance   | charge over the swing at a 53 ps ramp, mean over the side states      |
+| Leakage           | power from VPWR, VPB and every input held high, in each input state and as the mean |
+| Internal power    | energy from VPWR and VPB, less leakage and, on a rising output, less the load's C V^2 |
+
+An XOR-type arc is written once for each timing sense, with a `when` that lists the side states it covers. Where an arc covers more than one state, each state is probed at the smallest and at the largest transition and load, every state that is slowest for either output edge at either point is swept over the grid, and each entry takes the slowest swept state. A run that exits non-zero, prints no value, gives one that is not a finite number or leaves an output unsettled stops the step, and no Liberty is written. The Verilog models carry a specify path for each side state of each arc, with the rise and fall delays at index 2 of both axes of the tt tables.
+
+Two separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit 070372c).
+
+| Cell        | Corner | Worst delay in Liberty (ps) | Worst delay in the bench (ps) |
+|-------------|--------|-----------------------------|-------------------------------|
+| boxa_fa_1   | tt     | 720.7                       | 720.4                         |
+| boxa_fa_1   | ss     | 1371.6                      | 1376.9                        |
+| boxa_xnx2_1 | tt     | 324.6                       | 321.1                         |
+| boxa_xnx2_1 | ss     | 550.3                       | 544.3                         |
+
+## 6. Flow Times
+
+The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit 070372c with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 573 unit tests passed. The plan's budget is 60 minutes on 2 cores.
 
 | Step                                   | Minutes |
 |----------------------------------------|---------|
 | Install (apt packages)                 | 0.1     |
-| venv (`.venv`, `build/venv-hdl21`)     | 1.1     |
-| Unit tests                             | 1.5     |
-| Rebuild of every view                  | 0.1     |
-| signoff run, whole                     | 4.4     |
-| Total                                  | 7.1     |
+| venv (`.venv`, `build/venv-hdl21`)     | 1.3     |
+| Rebuild of layout, LEF and CDL         | 0.1     |
+| Extraction and characterisation        | 7.8     |
+| Unit tests                             | 2.1     |
+| signoff run, whole                     | 4.8     |
+| Total                                  | 16.1    |
 
-In that run the truth benches ran at eight conditions each (tt and ss at -40 C, 25 C and 100 C, sf and fs at 25 C): boxa_xnx2_1's with 13 holds and 0.016 s to 0.021 s of analysis per hold, boxa_fa_1's with 57 holds and 0.029 s to 0.037 s per hold, as their post steps printed. The comparison bench of each cell ran once at each of the four corners, and the fa_xnor_cut fault was planted, rebuilt with `make views CELL=boxa_fa_1` and caught by logic:boxa_fa_1 in 19 s. The wiring search is not part of CI; its own tests route and refuse small placements among the unit tests.
+The characteriser ran 2,570 transients at 0.319 s each on two workers, as it printed, in 7.7 minutes. They are counted per corner below against the plan's budget for release 0.1, which holds four cells.
+
+| Cell        | Sweeps | Probe runs | Limit and pin runs | Transients |
+|-------------|--------|------------|--------------------|------------|
+| boxa_xnx2_1 | 8      | 0          | 8                  | 400        |
+| boxa_fa_1   | 17     | 36         | 16                 | 885        |
+| Together    | 25     | 36         | 24                 | 1,285      |
+| Budget, release 0.1 | 38 | 44      |                    | 1,906      |
+
+At the measured 0.319 s a transient, release 0.3's 6,950 transients a corner at 7 x 7 (the architecture, section 5) would take 37.0 minutes on 2 cores for tt and ss, and its 3,780 at 5 x 5 would take 20.1 minutes. Both are over the 17 minutes of the plan's budget, which assumed 0.15 s a transient, and the projection is listed in `signoff/pending`.
+
+In that run the truth benches ran at eight conditions each (tt and ss at -40 C, 25 C and 100 C, sf and fs at 25 C), the comparison bench of each cell ran once at each of the four corners, and the fa_xnor_cut fault was planted, rebuilt with `make views CELL=boxa_fa_1` and caught by logic:boxa_fa_1 in 20 s. The wiring search is not part of CI; its own tests route and refuse small placements among the unit tests.

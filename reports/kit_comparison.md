@@ -63,7 +63,18 @@ The bench is checked by its own worst delay of fa_1 against the largest cell_ris
 | tt     | sky130_fd_sc_hd__tt_025C_1v80 | 590.2      | 527.3        | +11.9          |
 | ss     | sky130_fd_sc_hd__ss_100C_1v60 | 1026.0     | 1116.0       | -8.1           |
 
-### 1.6 Sign-off Rows
+### 1.6 Liberty
+
+The largest cell_rise or cell_fall over every arc of each cell is read from the Liberty files below, interpolated at the transitions and loads given. The Boxa tables are boxa_fa_1's own, from the characteriser; the ratio is over the slower counterpart.
+
+| Corner | Transition (ps) | Load (fF) | boxa_fa_1 (ps) | Its arc                            | fa_1 (ps) | Ratio |
+|--------|-----------------|-----------|----------------|------------------------------------|-----------|-------|
+| tt     | 53.1329         | 2.679     | 720.7          | B to COUT cell_fall positive_unate | 527.3     | 1.37  |
+| tt     | 282.311         | 23.06     | 1136.3         | B to COUT cell_rise positive_unate | 750.1     | 1.51  |
+| ss     | 53.1329         | 2.679     | 1371.6         | B to SUM cell_fall negative_unate  | 1116.0    | 1.23  |
+| ss     | 282.311         | 23.06     | 1969.7         | B to COUT cell_rise positive_unate | 1433.9    | 1.37  |
+
+### 1.7 Sign-off Rows
 
 The rows of signoff/boxa.toml on this bench were judged by signoff as below, at the corners that each row names. A stretch row gates nothing.
 
@@ -137,7 +148,18 @@ The bench is checked by its own worst delay of xor2_1 against the largest cell_r
 | tt     | sky130_fd_sc_hd__tt_025C_1v80 | 163.4      | 156.1        | +4.7           |
 | ss     | sky130_fd_sc_hd__ss_100C_1v60 | 243.4      | 282.6        | -13.8          |
 
-### 2.6 Sign-off Rows
+### 2.6 Liberty
+
+The largest cell_rise or cell_fall over every arc of each cell is read from the Liberty files below, interpolated at the transitions and loads given. The Boxa tables are boxa_xnx2_1's own, from the characteriser; the ratio is over the slower counterpart.
+
+| Corner | Transition (ps) | Load (fF) | boxa_xnx2_1 (ps) | Its arc                          | xor2_1 (ps) | xnor2_1 (ps) | Ratio |
+|--------|-----------------|-----------|------------------|----------------------------------|-------------|--------------|-------|
+| tt     | 53.1329         | 2.679     | 324.6            | B to X cell_rise positive_unate  | 156.1       | 145.6        | 2.08  |
+| tt     | 282.311         | 23.06     | 747.0            | B to XN cell_rise negative_unate | 510.3       | 542.2        | 1.38  |
+| ss     | 53.1329         | 2.679     | 550.3            | B to X cell_rise positive_unate  | 282.6       | 228.5        | 1.95  |
+| ss     | 282.311         | 23.06     | 1164.6           | B to XN cell_rise negative_unate | 783.4       | 836.4        | 1.39  |
+
+### 2.7 Sign-off Rows
 
 The rows of signoff/boxa.toml on this bench were judged by signoff as below, at the corners that each row names. A stretch row gates nothing.
 
@@ -152,7 +174,7 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 ## 3. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit 21c058d with uncommitted changes in the tree, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit 070372c, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

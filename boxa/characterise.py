@@ -364,7 +364,7 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        self.command([], check=False)
+        self.command([])
 
     def command(self, lines, check=True):
         """Send lines, read until the marker, and return what ngspice printed."""

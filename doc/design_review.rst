@@ -286,7 +286,8 @@ of the plan as revised after it. They are listed below.
        boxa_xnx2_1 and boxa_fa_1 (``reports/kit_comparison.md``). The
        characteriser writes internal power from VPWR and VPB less leakage
        and, on a rising output, less the load's C V^2; a case in
-       ``tests/test_characterise.py`` checks that sum by hand, and
+       ``tests/test_characterise.py`` holds that sum to the energy worked
+       out from a made-up waveform's currents, and
        signoff's arcs energy items passed for every output of both cells
        at tt and ss in the CI run of commit 070372c.
    * - 20

@@ -192,6 +192,13 @@ def max_load(first, second):
     return math.floor(value * 10 ** digits) / 10 ** digits
 
 
+def output_limit(points):
+    """The smaller of the rising and falling edges' max_load; points maps an edge to its two fit points."""
+    if set(points) != {"rise", "fall"}:
+        raise CharacteriseError(f"limit runs gave edges {', '.join(sorted(points))}, not rise and fall")
+    return min(max_load(*points[edge]) for edge in ("rise", "fall"))
+
+
 # ----------------------------------------------------------------------------
 # One transient
 # ----------------------------------------------------------------------------
@@ -493,7 +500,7 @@ def characterise(table, netlist, models, corner, folder):
             figures = run("limit", arc, arc.states[0], TRANSITIONS_NS[-1], load_pf)
             for edge in points:
                 points[edge].append((load_pf, figures[edge]["transition"]))
-        limits[output] = min(max_load(*points[edge]) for edge in points)
+        limits[output] = output_limit(points)
     grids = {output: load_grid(limits[output]) for output in outputs}
 
     # Side states probed at two grid points, the slowest swept over the grid

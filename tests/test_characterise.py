@@ -154,6 +154,19 @@ def test_max_load_below_the_least_load_fails():
         characterise.max_load((0.01, 1.6), (0.05, 2.0))
 
 
+@pytest.mark.parametrize("rise, fall, limit", [
+    (((0.01, 0.1), (0.05, 0.5)), ((0.01, 0.1), (0.05, 0.7)), 0.1033),
+    (((0.01, 0.1), (0.05, 0.7)), ((0.01, 0.1), (0.05, 0.5)), 0.1033),
+])
+def test_output_limit_is_the_slower_edge(rise, fall, limit):
+    assert characterise.output_limit({"rise": rise, "fall": fall}) == limit
+
+
+def test_output_limit_without_an_edge_fails():
+    with pytest.raises(CharacteriseError):
+        characterise.output_limit({"rise": ((0.01, 0.1), (0.05, 0.5))})
+
+
 # ----------------------------------------------------------------------------
 # Crossings and edge figures
 # ----------------------------------------------------------------------------

@@ -18,6 +18,7 @@ from pathlib import Path
 
 from boxa import waveform
 from boxa.cell import CellTableError, evaluate, load, table_path
+from boxa.liberty import CORNERS as LIBRARIES
 
 # Grid and thresholds of the kit's Liberty
 TRANSITIONS_NS    = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
@@ -46,10 +47,7 @@ SETTLED_SHARE = 0.02
 # Sources that deliver power besides the inputs held high
 POWER = ("VPWR", "VPB")
 
-CORNERS = {
-    "tt": {"liberty": "tt_025C_1v80", "vdd": 1.80, "temp": 25.0},
-    "ss": {"liberty": "ss_100C_1v60", "vdd": 1.60, "temp": 100.0},
-}
+CORNERS = {corner.process: corner for corner in LIBRARIES}
 
 SPICEINIT = ("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
              "set wr_singlescale\nset wr_vecnames\n")
@@ -330,14 +328,13 @@ def pin_figures(wave, stimulus, vdd):
 # ----------------------------------------------------------------------------
 
 def deck(table, netlist, models, corner):
-    settings = CORNERS[corner]
-    vdd = settings["vdd"]
+    vdd = CORNERS[corner].voltage
     inputs = [pin.name for pin in table.inputs]
     lines = [
         f"characterisation of {table.name} at {corner}",
         f".lib {models} {corner}",
         f".include {netlist}",
-        f".temp {settings['temp']:g}",
+        f".temp {CORNERS[corner].temperature:g}",
         ".option method=gear",
         "",
         f"x1 {' '.join(table.ports)} {table.name}",
@@ -373,7 +370,7 @@ class Session:
                                         stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
         self.command([])
 
-    def command(self, lines, check=True):
+    def command(self, lines):
         """Send lines, read until the marker, and return what ngspice printed."""
         self.count += 1
         marker = f"{MARKER} {self.count}"
@@ -391,10 +388,9 @@ class Session:
             printed.append(line)
         text = "".join(printed)
         self.log.write(text)
-        if check:
-            for line in printed:
-                if FAILURE.search(line):
-                    raise CharacteriseError(f"{self.folder}: ngspice: {line.strip()}")
+        for line in printed:
+            if FAILURE.search(line):
+                raise CharacteriseError(f"{self.folder}: ngspice: {line.strip()}")
         return text
 
     def transient(self, stimulus, inputs, vdd, columns):
@@ -420,6 +416,12 @@ class Session:
         text = self.command(lines + ["op", "print " + " ".join(currents)])
         values = parse_printed(text, currents, self.folder)
         return values
+
+    def abort(self):
+        """Stop ngspice after a failure, so no process outlives its run."""
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
 
     def close(self):
         self.process.stdin.write("quit\n")
@@ -459,96 +461,98 @@ def parse_printed(text, names, source="ngspice"):
 # ----------------------------------------------------------------------------
 
 def characterise(table, netlist, models, corner, folder):
-    settings = CORNERS[corner]
-    vdd = settings["vdd"]
+    vdd = CORNERS[corner].voltage
     inputs = [pin.name for pin in table.inputs]
     outputs = [pin.name for pin in table.outputs]
     all_arcs = arcs(table)
     session = Session(folder, deck(table, netlist, models, corner))
-    counts = {"limit": 0, "probe": 0, "sweep": 0, "pin": 0}
+    try:
+        counts = {"limit": 0, "probe": 0, "sweep": 0, "pin": 0}
 
-    supplies = [f"i({source(name)})" for name in POWER]
+        supplies = [f"i({source(name)})" for name in POWER]
 
-    def columns(pin, output):
-        return [f"v({pin.lower()})", f"v({output.lower()})", *supplies, f"i({source(pin)})"]
+        def columns(pin, output):
+            return [f"v({pin.lower()})", f"v({output.lower()})", *supplies, f"i({source(pin)})"]
 
-    def loads(output, load):
-        return tuple((name, load if name == output else MIN_LOAD_PF) for name in outputs)
+        def loads(output, load):
+            return tuple((name, load if name == output else MIN_LOAD_PF) for name in outputs)
 
-    def run(kind, arc, state, transition_ns, load_pf):
-        stimulus = Stimulus(arc.pin, state, transition_ns, loads(arc.output, load_pf))
-        wave = session.transient(stimulus, inputs, vdd, columns(arc.pin, arc.output))
-        counts[kind] += 1
-        return transient_figures(wave, stimulus, arc.output, arc.sense, vdd)
+        def run(kind, arc, state, transition_ns, load_pf):
+            stimulus = Stimulus(arc.pin, state, transition_ns, loads(arc.output, load_pf))
+            wave = session.transient(stimulus, inputs, vdd, columns(arc.pin, arc.output))
+            counts[kind] += 1
+            return transient_figures(wave, stimulus, arc.output, arc.sense, vdd)
 
-    # Leakage in every input state, from VPWR, VPB and every input held high
-    leakage = []
-    for levels in itertools.product((0, 1), repeat=len(inputs)):
-        state = tuple(zip(inputs, levels))
-        names = supplies + [f"i({source(pin)})" for pin in inputs]
-        values = session.operating_point(state, inputs, vdd, names)
-        current = -sum(values[name] for name in supplies)
-        current -= sum(values[f"i({source(pin)})"] for pin, level in state if level)
-        leakage.append({"when": when([state]), "power": current * vdd * 1e9})
+        # Leakage in every input state, from VPWR, VPB and every input held high
+        leakage = []
+        for levels in itertools.product((0, 1), repeat=len(inputs)):
+            state = tuple(zip(inputs, levels))
+            names = supplies + [f"i({source(pin)})" for pin in inputs]
+            values = session.operating_point(state, inputs, vdd, names)
+            current = -sum(values[name] for name in supplies)
+            current -= sum(values[f"i({source(pin)})"] for pin, level in state if level)
+            leakage.append({"when": when([state]), "power": current * vdd * 1e9})
 
-    # max_capacitance of each output from two loads at the slowest input transition
-    limits = {}
-    for output in outputs:
-        arc = next(arc for arc in all_arcs if arc.output == output)
-        points = {edge: [] for edge in ("rise", "fall")}
-        for load_pf in LIMIT_LOADS_PF:
-            figures = run("limit", arc, arc.states[0], TRANSITIONS_NS[-1], load_pf)
-            for edge in points:
-                points[edge].append((load_pf, figures[edge]["transition"]))
-        limits[output] = output_limit(points)
-    grids = {output: load_grid(limits[output]) for output in outputs}
+        # max_capacitance of each output from two loads at the slowest input transition
+        limits = {}
+        for output in outputs:
+            arc = next(arc for arc in all_arcs if arc.output == output)
+            points = {edge: [] for edge in ("rise", "fall")}
+            for load_pf in LIMIT_LOADS_PF:
+                figures = run("limit", arc, arc.states[0], TRANSITIONS_NS[-1], load_pf)
+                for edge in points:
+                    points[edge].append((load_pf, figures[edge]["transition"]))
+            limits[output] = output_limit(points)
+        grids = {output: load_grid(limits[output]) for output in outputs}
 
-    # Side states probed at two grid points, the slowest swept over the grid
-    tables = {}
-    for arc in all_arcs:
-        grid = grids[arc.output]
-        if len(arc.states) > 1:
-            probes = {}
-            for state in arc.states:
-                probes[state] = {}
-                for point in PROBE_POINTS:
-                    figures = run("probe", arc, state, TRANSITIONS_NS[point[0]], grid[point[1]])
-                    probes[state][point] = {edge: figures[edge]["delay"] for edge in figures}
-            swept = slowest_states(probes)
-        else:
-            swept = list(arc.states)
-        sweeps = {}
-        for state in swept:
-            sweeps[state] = {}
-            for row, transition_ns in enumerate(TRANSITIONS_NS):
-                for column, load_pf in enumerate(grid):
-                    sweeps[state][(row, column)] = run("sweep", arc, state, transition_ns, load_pf)
-        merged = merge(sweeps)
-        tables[arc.name] = {
-            "pin": arc.pin, "output": arc.output, "sense": arc.sense, "when": when(arc.states),
-            "states": [when([state]) for state in arc.states], "swept": [when([state]) for state in swept],
-            "values": {edge: {figure: [[merged[(row, column)][edge][figure] for column in range(LOAD_POINTS)]
-                                       for row in range(len(TRANSITIONS_NS))]
-                              for figure in ("delay", "transition", "energy")}
-                       for edge in ("rise", "fall")},
-        }
+        # Side states probed at two grid points, the slowest swept over the grid
+        tables = {}
+        for arc in all_arcs:
+            grid = grids[arc.output]
+            if len(arc.states) > 1:
+                probes = {}
+                for state in arc.states:
+                    probes[state] = {}
+                    for point in PROBE_POINTS:
+                        figures = run("probe", arc, state, TRANSITIONS_NS[point[0]], grid[point[1]])
+                        probes[state][point] = {edge: figures[edge]["delay"] for edge in figures}
+                swept = slowest_states(probes)
+            else:
+                swept = list(arc.states)
+            sweeps = {}
+            for state in swept:
+                sweeps[state] = {}
+                for row, transition_ns in enumerate(TRANSITIONS_NS):
+                    for column, load_pf in enumerate(grid):
+                        sweeps[state][(row, column)] = run("sweep", arc, state, transition_ns, load_pf)
+            merged = merge(sweeps)
+            tables[arc.name] = {
+                "pin": arc.pin, "output": arc.output, "sense": arc.sense, "when": when(arc.states),
+                "states": [when([state]) for state in arc.states], "swept": [when([state]) for state in swept],
+                "values": {edge: {figure: [[merged[(row, column)][edge][figure] for column in range(LOAD_POINTS)]
+                                           for row in range(len(TRANSITIONS_NS))]
+                                  for figure in ("delay", "transition", "energy")}
+                           for edge in ("rise", "fall")},
+            }
 
-    # Pin capacitance: charge over swing, the mean over every side state
-    capacitance = {}
-    for pin in inputs:
-        rises, falls = [], []
-        for state in side_states(inputs, pin):
-            stimulus = Stimulus(pin, state, PIN_TRANSITION_NS, loads(None, MIN_LOAD_PF))
-            wave = session.transient(stimulus, inputs, vdd, [f"v({pin.lower()})", f"i({source(pin)})"])
-            counts["pin"] += 1
-            figures = pin_figures(wave, stimulus, vdd)
-            rises.append(figures["rise"])
-            falls.append(figures["fall"])
-        capacitance[pin] = {"rise": sum(rises) / len(rises), "fall": sum(falls) / len(falls)}
-
+        # Pin capacitance: charge over swing, the mean over every side state
+        capacitance = {}
+        for pin in inputs:
+            rises, falls = [], []
+            for state in side_states(inputs, pin):
+                stimulus = Stimulus(pin, state, PIN_TRANSITION_NS, loads(None, MIN_LOAD_PF))
+                wave = session.transient(stimulus, inputs, vdd, [f"v({pin.lower()})", f"i({source(pin)})"])
+                counts["pin"] += 1
+                figures = pin_figures(wave, stimulus, vdd)
+                rises.append(figures["rise"])
+                falls.append(figures["fall"])
+            capacitance[pin] = {"rise": sum(rises) / len(rises), "fall": sum(falls) / len(falls)}
+    except BaseException:
+        session.abort()
+        raise
     session.close()
     result = {
-        "cell": table.name, "corner": corner, "vdd": vdd, "temperature": settings["temp"],
+        "cell": table.name, "corner": corner, "vdd": vdd, "temperature": CORNERS[corner].temperature,
         "transitions": list(TRANSITIONS_NS), "loads": grids, "max_capacitance": limits,
         "max_transition": MAX_TRANSITION_NS, "capacitance": capacitance, "leakage": leakage,
         "arcs": tables, "counts": counts, "transients": session.transients,

@@ -387,7 +387,7 @@ class Entry:
     widths:  dict
     runs:    dict
     specs:   dict
-    liberty: tuple = ()
+    liberty: tuple
 
     @property
     def figures(self):

@@ -305,7 +305,11 @@ def main(argv=None):
     try:
         for corner in CORNERS:
             entries = [(table, area, characterisation(args.char, table.name, corner)) for table, area in cells]
-            texts[corner] = library(corner, entries)
+            try:
+                texts[corner] = library(corner, entries)
+            except (KeyError, TypeError, AttributeError) as error:
+                raise LibertyError(f"{args.char}: the tables at {corner.process} are malformed "
+                                   f"({type(error).__name__}: {error})") from None
     except LibertyError as error:
         print(f"boxa liberty: {error}", file=sys.stderr)
         return 1

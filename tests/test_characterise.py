@@ -293,9 +293,9 @@ def fake_session(tmp_path, reply, wave_text=None):
     if wave_text is not None:
         original = session.command
 
-        def command(lines, check=True):
+        def command(lines):
             (tmp_path / characterise.WAVE).write_text(wave_text)
-            return original(lines, check)
+            return original(lines)
         session.command = command
     return session
 
@@ -332,3 +332,31 @@ def test_result_with_infinity_fails():
     with pytest.raises(CharacteriseError):
         characterise.check_finite({"arcs": {"a": [[0.1, math.inf]]}}, "made-up")
     characterise.check_finite({"arcs": {"a": [[0.1, 0.2]]}}, "made-up")
+
+
+class FailingSession:
+    """Stands in for ngspice: the first operating point fails."""
+    made = []
+
+    def __init__(self, folder, text):
+        self.aborted = False
+        self.closed = False
+        FailingSession.made.append(self)
+
+    def operating_point(self, *arguments):
+        raise CharacteriseError("made-up failure")
+
+    def abort(self):
+        self.aborted = True
+
+    def close(self):
+        self.closed = True
+
+
+def test_a_failed_run_stops_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "Session", FailingSession)
+    with pytest.raises(CharacteriseError, match="made-up failure"):
+        characterise.characterise(table("boxa_xnx2_1"), tmp_path / "cell.spice", tmp_path / "models", "tt",
+                                  tmp_path / "run")
+    assert [session.aborted for session in FailingSession.made] == [True]
+    assert not FailingSession.made[0].closed

@@ -440,7 +440,7 @@ def test_report_without_aims_fails(tmp_path):
     cut = tmp_path / "cell.toml"
     cut.write_text(text[:text.index("[aim]")])
     layout = entry(FIGURES, FIGURES)
-    layout = compare.Entry(load(cut), layout.bench, layout.widths, layout.runs, layout.specs)
+    layout = compare.Entry(load(cut), layout.bench, layout.widths, layout.runs, layout.specs, layout.liberty)
     with pytest.raises(compare.CompareError, match="no \\[aim\\] table"):
         compare.aims(layout)
 

@@ -296,6 +296,17 @@ def test_garbled_tables_fail(tmp_path, capsys):
     assert "not JSON" in capsys.readouterr().err
 
 
+def test_an_arc_without_values_fails(tmp_path, capsys):
+    arguments = tree(tmp_path)
+    path = tmp_path / "char" / "boxa_case_1" / "ss.json"
+    result = json.loads(path.read_text())
+    del next(iter(result["arcs"].values()))["values"]
+    path.write_text(json.dumps(result))
+    assert liberty.main(arguments) != 0
+    assert "tables at ss are malformed (KeyError: 'values')" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
 def test_tables_of_another_corner_fail(tmp_path, capsys):
     arguments = tree(tmp_path)
     folder = tmp_path / "char" / "boxa_case_1"

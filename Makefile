@@ -140,6 +140,11 @@ rebuild: venv
 	rm -rf build/gds build/mag build/lef build/cdl build/verilog build/lib build/extracted build/char
 	$(MAKE) views
 
+# OpenROAD's pin access on every drawn cell's LEF in build/lef, placed in R0 and MX
+.PHONY: pin-access
+pin-access: venv
+	$(PY) -m boxa.pin_access $(DRAWN)
+
 signoff:
 	signoff run signoff/boxa.toml
 

@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from boxa import kit, measure, stimulus, waveform
+from boxa import kit, measure, metal_use, stimulus, waveform
 from boxa.cell import CellTableError, load, table_path
 
 HOLD_NS     = 5.0
@@ -388,6 +388,7 @@ class Entry:
     runs:    dict
     specs:   dict
     liberty: tuple
+    metal:   tuple      # metal_use.MetalUse of the Boxa cell, then of each counterpart
 
     @property
     def figures(self):
@@ -467,6 +468,27 @@ def aims(entry):
     return rows
 
 
+def metal_section(number, entry):
+    table = entry.table
+    cells = [table.name] + [instance.cell for instance in entry.bench.counterparts]
+    if [use.cell for use in entry.metal] != cells:
+        named = ", ".join(use.cell for use in entry.metal) or "no cell"
+        raise CompareError(f"{table.name}: met1 figures are for {named}, not {', '.join(cells)}")
+    heights = entry.metal[0].heights
+    if any(use.heights != heights for use in entry.metal):
+        raise CompareError(f"{table.name}: the cells have different met1 tracks between their rails")
+
+    lines = [f"### {number} Metal 1", "",
+             f"The met1 of {table.name} is read from its GDS in build/gds, and that of the kit cells from the "
+             "kit's own GDS. The share is the part of the area between the rails that met1 covers. Each track "
+             "column gives the part of the cell's width, in percent, over which a router wire of the least "
+             "met1 width centred on that track would come closer than the met1 spacing to the cell's met1.", ""]
+    header = ("Cell", "met1 share (%)", *[f"Track {height:.2f} um (%)" for height in heights])
+    rows = [(use.cell, f"{100 * use.share:.1f}", *[f"{use.percent(height):.1f}" for height in heights])
+            for use in entry.metal]
+    return lines + markdown_table(header, rows) + [""]
+
+
 def section(number, entry):
     table, bench = entry.table, entry.bench
     counterparts = [instance.cell for instance in bench.counterparts]
@@ -484,7 +506,9 @@ def section(number, entry):
     rows = [(cell, f"{kit.SITE_UM * width:.2f}", width) for cell, width in entry.widths.items()]
     lines += markdown_table(("Cell", "Width (um)", "Sites"), rows) + [""]
 
-    lines += [f"### {number}.2 Delay", "",
+    lines += metal_section(f"{number}.2", entry)
+
+    lines += [f"### {number}.3 Delay", "",
               "The worst delay of each cell over every arc of the bench is given below, with the ratio of "
               f"{table.name}'s to the slower counterpart's.", ""]
     header = ("Corner", f"{table.name} (ps)", *[f"{short} (ps)" for short in shorts], "Ratio")
@@ -492,7 +516,7 @@ def section(number, entry):
              entry.ratio(corner, "delay_ratio")) for corner in REPORTED]
     lines += markdown_table(header, rows) + [""]
 
-    lines += [f"### {number}.3 Energy", "",
+    lines += [f"### {number}.4 Energy", "",
               f"The energy per input edge is given below for {table.name} and for the counterparts "
               "together, each with the part drawn from its input pins.", ""]
     header = ("Corner", f"{table.name} (fJ)", "From its inputs (fJ)", "Kit cells (fJ)", "From their inputs (fJ)",
@@ -510,12 +534,12 @@ def section(number, entry):
         verdict = f"{table.name} misses the {missed[0]} aim."
     else:
         verdict = f"{table.name} misses the {', '.join(missed[:-1])} and {missed[-1]} aims."
-    lines += [f"### {number}.4 Aims", "",
+    lines += [f"### {number}.5 Aims", "",
               f"The aims at tt are set beside the figures reached below. {verdict}", ""]
     lines += markdown_table(("Aim", "Figure", "Bound", "Reached", "Result"), rows) + [""]
 
     first = shorts[0]
-    lines += [f"### {number}.5 Bench Check", "",
+    lines += [f"### {number}.6 Bench Check", "",
               f"The bench is checked by its own worst delay of {first} against the largest cell_rise or "
               f"cell_fall of {counterparts[0]} in the kit's Liberty at the bench's transition and load. "
               "The point lies on the tt grid and is interpolated on the ss grid.", ""]
@@ -529,7 +553,7 @@ def section(number, entry):
 
     if not entry.liberty:
         raise CompareError(f"{table.name}: no Liberty delays to report")
-    lines += [f"### {number}.6 Liberty", "",
+    lines += [f"### {number}.7 Liberty", "",
               f"The largest cell_rise or cell_fall over every arc of each cell is read from the Liberty files "
               f"below, interpolated at the transitions and loads given. The Boxa tables are {table.name}'s "
               "own, from the characteriser; the ratio is over the slower counterpart.", ""]
@@ -542,7 +566,7 @@ def section(number, entry):
                      *[f"{delay.seconds * 1e12:.1f}" for delay in kits], f"{own.seconds / slowest:.2f}"))
     lines += markdown_table(header, rows) + [""]
 
-    lines += [f"### {number}.7 Sign-off Rows", "",
+    lines += [f"### {number}.8 Sign-off Rows", "",
               f"The rows of {CONFIG} on this bench were judged by signoff as below, at the corners that "
               "each row names. A stretch row gates nothing.", ""]
     rows = [(f"`{name}`", corner, verdict, text) for name, corner, verdict, text in entry.rows]
@@ -593,15 +617,18 @@ def liberty_delays(table, bench, own_liberty, kit_liberty):
     return tuple(rows)
 
 
-def entry(table, netlist, kit_lef, own_lef, run):
+def entry(table, netlist, kit_lef, own_lef, own_gds, run):
     bench = layout(table, kit_port_lists(table, netlist))
     widths = {table.name: kit.sites(kit.lef_width(own_lef, table.name))}
     for instance in bench.counterparts:
         widths[instance.cell] = kit.sites(kit.lef_width(kit_lef, instance.cell))
+    rules = metal_use.platform_rules()
+    metal = (metal_use.measure(own_gds, table.name, rules=rules),
+             *(metal_use.measure_kit(instance.cell, rules) for instance in bench.counterparts))
     runs = {corner: run(bench.name, corner) for corner in REPORTED}
     delays = liberty_delays(table, bench, lambda corner: Path("lib", f"boxa__{LIBERTY[corner]}.lib"),
                             lambda corner: kit.kit_liberty(LIBERTY[corner]))
-    return Entry(table, bench, widths, runs, spec_rows(CONFIG), delays)
+    return Entry(table, bench, widths, runs, spec_rows(CONFIG), delays, metal)
 
 
 def compared_cells():
@@ -638,7 +665,8 @@ def main(argv=None):
             if not tables:
                 raise CompareError("no cell has [[counterpart]] entries")
             commit, dirty = revision()
-            entries = [entry(table, netlist, kit.kit_lef(), Path("lef", f"{table.name}.lef"), run_signoff)
+            entries = [entry(table, netlist, kit.kit_lef(), Path("lef", f"{table.name}.lef"),
+                             Path("build", "gds", f"{table.name}.gds"), run_signoff)
                        for table in tables]
             out = args.out or REPORT
             out.parent.mkdir(parents=True, exist_ok=True)
@@ -672,8 +700,8 @@ def main(argv=None):
         out.write_text(deck(bench))
         print(f"boxa compare: wrote {out}")
         return 0
-    except (CompareError, CellTableError, kit.KitError, measure.MeasureError, waveform.WaveformError,
-            stimulus.StimulusError) as error:
+    except (CompareError, CellTableError, kit.KitError, measure.MeasureError, metal_use.MetalUseError,
+            waveform.WaveformError, stimulus.StimulusError) as error:
         print(f"boxa compare: {error}", file=sys.stderr)
         return 1
 

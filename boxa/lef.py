@@ -13,6 +13,7 @@ from boxa.geometry import connected
 
 OUTLINE    = (235, 4)
 LI1        = (67, 20)
+MCON       = (67, 44)
 MET1       = (68, 20)
 NWELL      = (64, 20)
 NSDM       = (93, 44)
@@ -100,10 +101,26 @@ def bounds(rectangles):
             max(rectangle[3] for rectangle in rectangles))
 
 
+def overlaps(rectangles, cut):
+    return any(min(right, cut[2]) > max(left, cut[0]) and min(top, cut[3]) > max(bottom, cut[1])
+               for left, bottom, right, top in rectangles)
+
+
 def holds(rectangles, point):
     x, y = point
     return any(left <= x <= right and bottom <= y <= top
                for left, bottom, right, top in rectangles)
+
+
+def net(seeds, links):
+    reached = set(seeds)
+    waiting = list(seeds)
+    while waiting:
+        for region in links.get(waiting.pop(), ()):
+            if region not in reached:
+                reached.add(region)
+                waiting.append(region)
+    return reached
 
 
 # ----------------------------------------------------------------------------
@@ -141,6 +158,7 @@ class Layout:
             "met1":  components(merge(self.shapes(MET1))),
             "nwell": components(merge(self.shapes(NWELL))),
         }
+        self.cuts = sorted(set(self.shapes(MCON)), key=lambda cut: (-cut[3], cut[0], cut[1]))
         self.nsdm = self.shapes(NSDM)
         self.labels = []
         for (layer, texttype), kind in LABELS.items():
@@ -161,6 +179,19 @@ class Layout:
             except ValueError as error:
                 self.fail(f"shape on {layer[0]}/{layer[1]}: {error}")
         return rectangles
+
+    def links(self):
+        joined = {}
+        for cut in self.cuts:
+            below = [("li1", index) for index, shape in enumerate(self.regions["li1"])
+                     if overlaps(shape, cut)]
+            above = [("met1", index) for index, shape in enumerate(self.regions["met1"])
+                     if overlaps(shape, cut)]
+            for first in below:
+                for second in above:
+                    joined.setdefault(first, set()).add(second)
+                    joined.setdefault(second, set()).add(first)
+        return joined
 
     def pwell(self):
         if not self.nsdm:
@@ -190,26 +221,39 @@ def rectangle_lines(rectangles, indent):
 def abstract(table, layout):
     name = table.name
 
-    # Labels to ports
-    ports = {port: {} for port in table.ports}
+    # Labels to the regions under them
+    seeds = {port: set() for port in table.ports}
+    wells = {port: {} for port in table.ports}
     for text, kind, point in layout.labels:
-        if text not in ports:
+        if text not in seeds:
             layout.fail(f"label {text} on {kind} at ({um(point[0])}, {um(point[1])}) "
                         f"names no port of {table.path}")
         if kind == "pwell":
-            ports[text].setdefault(kind, [layout.pwell()])
+            wells[text]["pwell"] = [layout.pwell()]
             continue
-        held = [shape for shape in layout.regions[kind] if holds(shape, point)]
+        held = [index for index, shape in enumerate(layout.regions[kind]) if holds(shape, point)]
         if not held:
             layout.fail(f"label {text} at ({um(point[0])}, {um(point[1])}) "
                         f"has no {kind} under it")
-        claimed = ports[text].setdefault(kind, [])
-        for shape in held:
-            if shape not in claimed:
-                claimed.append(shape)
-    unlabelled = [port for port, layers in ports.items() if not layers]
+        seeds[text].update((kind, index) for index in held)
+    unlabelled = [port for port in table.ports if not seeds[port] and not wells[port]]
     if unlabelled:
         layout.fail(f"port {', '.join(unlabelled)} of {table.path} has no label")
+
+    # Signal pins take their whole net, rails and wells only the labelled shapes
+    links = layout.links()
+    owners = {}
+    ports = {port: {} for port in table.ports}
+    for port in table.ports:
+        regions = seeds[port] if table.pins[port].supply else net(seeds[port], links)
+        for kind, index in sorted(regions):
+            if owners.get((kind, index), port) != port:
+                left, bottom, right, top = bounds(layout.regions[kind][index])
+                layout.fail(f"ports {owners[kind, index]} and {port} share the {kind} shape "
+                            f"({um(left)}, {um(bottom)}) to ({um(right)}, {um(top)})")
+            owners[kind, index] = port
+            ports[port].setdefault(kind, []).append(layout.regions[kind][index])
+        ports[port].update(wells[port])
 
     # Header
     lines = [
@@ -228,7 +272,6 @@ def abstract(table, layout):
     ]
 
     # Pins in port order
-    used = []
     for port in table.ports:
         pin = table.pins[port]
         layers = ports[port]
@@ -244,16 +287,18 @@ def abstract(table, layout):
             lines.append(f"      LAYER {kind} ;")
             for shape in layers[kind]:
                 lines += rectangle_lines(shape, "        ")
-                used.append(shape)
         lines += ["    END", f"  END {port}"]
 
-    # Everything else on li1 and met1
+    # Everything else on li1 and met1, and every cut
+    rest = {kind: [shape for index, shape in enumerate(layout.regions[kind])
+                   if (kind, index) not in owners]
+            for kind in ("li1", "met1")}
+    rest["mcon"] = [[cut] for cut in layout.cuts]
     obstruction = []
-    for kind in ("li1", "met1"):
-        rest = [shape for shape in layout.regions[kind] if shape not in used]
-        if rest:
+    for kind in ("li1", "mcon", "met1"):
+        if rest[kind]:
             obstruction.append(f"      LAYER {kind} ;")
-            for shape in rest:
+            for shape in rest[kind]:
                 obstruction += rectangle_lines(shape, "        ")
     if obstruction:
         lines += ["  OBS", *obstruction, "  END"]

@@ -7,7 +7,7 @@
 Boxa Design Review
 ==================
 
-The tables below track the 26 findings of the design review of the Boxa
+The tables below track the 31 findings of the design review of the Boxa
 plan, with the numbers they carry there. Each entry gives the failing
 case, the fix made and the test or run that covers it as the project now
 stands. Where nothing covers an entry yet, it is marked open and the issue
@@ -390,3 +390,81 @@ below.
        the GDI stage study cites only the placements kept in
        ``cells/boxa_fa_1`` and ``make route-study``, no longer the one-off
        search.
+
+4. Pin Access Findings
+======================
+
+The cells as first drawn passed every check of their own, but 8 of their
+9 signal pins had no access point in OpenROAD's pin access, so a block of
+them stopped in the router. The findings of the review of the plan's pin
+access rule are listed below (the design review, findings 27 to 31).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 27 8 24 24
+
+   * - No.
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - No pin on the template's li1 tracks meets an on-track rule
+     - The li1 tracks at 0.93, 1.34 and 1.745 um miss the met1 tracks by
+       0.08 um or more, so an on-track count finds no access point on any
+       Boxa pin.
+     - High
+     - OpenROAD's own pin access is the rule, run on every drawn cell in
+       R0 and MX (the architecture, section 3).
+     - ``python -m boxa.pin_access`` (``make pin-access``), which places
+       each drawn cell in R0 and MX in a one-row design from the platform's
+       technology LEF, make_tracks.tcl and the cell's LEF, and
+       ``tests/test_pin_access.py`` (the kit's ha_1 passes, a copy of it
+       with another net's met1 over pin A fails naming A, a missing or
+       garbled platform file fails). ``make check`` runs it on both drawn
+       cells after the rebuild.
+   * - 28
+     - An on-track count is not the router's rule in either direction
+     - The kit's inv_1 has no on-track point yet routes, and a pad 0.155 um
+       from other nets' met1 on both sides passes the count though no
+       0.42 um stub can leave it.
+     - High
+     - The wiring search keeps, on every pin's li1, a landing for the
+       router's via (mcon and met1 pad read from the technology LEF) with
+       no other net's met1 within 0.14 um and room for a stub of three
+       least widths.
+     - ``tools/route.py`` with its landing tests in ``tests/test_route.py``
+       (a pad 0.14 um from another net's met1 is taken, one at 0.13 um is
+       refused, a pin with no landing fails, a missing technology LEF and a
+       garbled tracks file fail). boxa_xnx2_1 is wired again under it and
+       passes pin access in R0 and MX.
+   * - 29
+     - Straps centred on li1 tracks close two router tracks each
+     - The first boxa_fa_1 closed all six met1 tracks between the rails
+       over 91% to 98% of its width.
+     - Medium
+     - Straps centred on met1 tracks, two tracks free across each cell, and
+       the blocked length of each track reported beside the kit's.
+     - Open. The blocked length of each track is reported
+       (``boxa/metal_use.py``, ``reports/kit_comparison.md``), but the
+       converter does not yet draw straps on the met1 tracks, and no wiring
+       of either cell was found under that rule (``signoff/pending``).
+   * - 30
+     - A port with li1 and met1 lets the router drop a via beside the
+       cell's own mcon
+     - With no mcon in the LEF, the router can place its via 0.13 um from
+       a strap's cut.
+     - Medium
+     - Every mcon cut is an obstruction on the mcon layer, and a signal
+       pin's port holds every li1 and met1 shape of its net.
+     - ``boxa/lef.py`` and ``tests/test_lef.py`` (a pin takes its net's
+       met1 and it leaves OBS, another net's met1 stays in OBS, every cut
+       is in OBS on mcon). This change alone gave CIN and COUT of
+       boxa_fa_1 and X and XN of boxa_xnx2_1 their access points.
+   * - 31
+     - The evidence counted ten Boxa signal pins where there are nine
+     - boxa_fa_1 has five signal pins and boxa_xnx2_1 four.
+     - Low
+     - The count is 8 of 9.
+     - The pin access run, which names every pin of both cells.

@@ -797,3 +797,14 @@ wiring that the converter would accept. A placement that the search
 cannot route is therefore one that has no wiring within these limits. The exit
 status is 0 for a routed stick, 2 when no wiring exists in the given rows
 and 1 for an error in the placement.
+
+Every signal pin keeps a free landing for the router's li1-to-met1 via.
+The search reads the via (an mcon under a met1 pad) and the met1 rules from
+the platform's technology LEF, and the met1 tracks from its
+``make_tracks.tcl`` (``--tlef`` and ``--tracks`` name other files), and
+fails with the file's name when one is missing or garbled. A landing is a
+place on the pin's li1 (a track entry, a gate contact pad or a diffusion
+contact strip) where no met1 of another net comes within the met1 spacing
+of the pad, no mcon of another net within the mcon spacing of the cut, and
+a met1 stub of three least widths can leave the via in one of the four
+directions with the same clearance.

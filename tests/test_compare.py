@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 import wrdata
-from boxa import compare, kit, stimulus
+from boxa import compare, kit, metal_use, stimulus
 from boxa.cell import load
 
 CASES   = Path(__file__).resolve().parent / "cases" / "compare"
@@ -348,14 +348,26 @@ def liberty_rows(xor_ps=150.0, xnor_ps=120.0):
     return tuple(rows)
 
 
-def entry(tt, ss, liberty=None):
+TRACKS = (0.51, 0.85, 1.19, 1.53, 1.87, 2.21)
+
+
+def metal(cell, width, share, blocked):
+    return metal_use.MetalUse(cell, width, share, tuple(zip(TRACKS, blocked)))
+
+
+METAL = (metal("boxa_case_2", 5.98, 0.456, (5.46, 5.83, 5.85, 5.86, 5.84, 5.54)),
+         metal("case__xor2_1", 3.22, 0.132, (0.0, 1.61, 2.415, 0.966, 0.0, 0.0)),
+         metal("case__xnor2_1", 3.22, 0.0, (0.0, 0.0, 0.0, 0.0, 0.0, 3.22)))
+
+
+def entry(tt, ss, liberty=None, metal_uses=METAL):
     layout = bench()
     runs = {"tt": compare.Run(tt, (("compare_delay_case_2", "missed", "4.6 (at most 2)"),)),
             "ss": compare.Run(ss, (("compare_delay_case_2", "missed", "3.4 (at most 2)"),))}
     specs = {"compare_delay_case_2": (["tt"], True)}
     widths = {"boxa_case_2": 13, "case__xor2_1": 7, "case__xnor2_1": 7}
     return compare.Entry(layout.table, layout, widths, runs, specs,
-                         liberty_rows() if liberty is None else liberty)
+                         liberty_rows() if liberty is None else liberty, metal_uses)
 
 
 FIGURES = {"boxa_worst_ps": 751.1, "boxa_failed": 0, "boxa_energy_fj": 80.7, "boxa_input_fj": 0.23,
@@ -440,9 +452,58 @@ def test_report_without_aims_fails(tmp_path):
     cut = tmp_path / "cell.toml"
     cut.write_text(text[:text.index("[aim]")])
     layout = entry(FIGURES, FIGURES)
-    layout = compare.Entry(load(cut), layout.bench, layout.widths, layout.runs, layout.specs, layout.liberty)
+    layout = compare.Entry(load(cut), layout.bench, layout.widths, layout.runs, layout.specs, layout.liberty,
+                           layout.metal)
     with pytest.raises(compare.CompareError, match="no \\[aim\\] table"):
         compare.aims(layout)
+
+
+def metal_rows(text):
+    found = re.findall(r"^\| (\S+) +\| ([\d.]+) +((?:\| [\d.]+ +){6})\|$", text, re.M)
+    return {cell: (share, tuple(re.findall(r"[\d.]+", tracks))) for cell, share, tracks in found}
+
+
+def test_report_metal_subsection_follows_width():
+    text = compare.render([entry(FIGURES, FIGURES)], "abc1234", False)
+    titles = re.findall(r"^### (\S+) (.*)$", text, re.M)
+    assert titles[:3] == [("1.1", "Width"), ("1.2", "Metal 1"), ("1.3", "Delay")]
+    assert [number for number, _ in titles] == [f"1.{index}" for index in range(1, 9)]
+    header = next(line for line in text.splitlines() if line.startswith("| Cell ") and "share" in line)
+    assert [cell.strip() for cell in header.strip("|").split("|")] == [
+        "Cell", "met1 share (%)", *[f"Track {height:.2f} um (%)" for height in TRACKS]]
+
+
+KIT_METAL = {"some": (0.132, (0.0, 1.61, 2.415, 0.966, 0.0, 0.0)), "none": (0.0, (0.0,) * 5 + (3.22,))}
+KIT_ROWS  = {"some": ("13.2", ("0.0", "50.0", "75.0", "30.0", "0.0", "0.0")),
+             "none": ("0.0", ("0.0", "0.0", "0.0", "0.0", "0.0", "100.0"))}
+
+
+@pytest.mark.parametrize("xor, xnor", [("some", "none"), ("none", "some")])
+def test_report_metal_rows_keep_their_own_figures(xor, xnor):
+    uses = (METAL[0], metal("case__xor2_1", 3.22, *KIT_METAL[xor]), metal("case__xnor2_1", 3.22, *KIT_METAL[xnor]))
+    rows = metal_rows(compare.render([entry(FIGURES, FIGURES, metal_uses=uses)], "abc1234", False))
+    assert list(rows) == ["boxa_case_2", "case__xor2_1", "case__xnor2_1"]
+    assert rows["boxa_case_2"] == ("45.6", ("91.3", "97.5", "97.8", "98.0", "97.7", "92.6"))
+    assert rows["case__xor2_1"] == KIT_ROWS[xor]
+    assert rows["case__xnor2_1"] == KIT_ROWS[xnor]
+
+
+def test_report_metal_figures_of_other_cells_fail():
+    swapped = (METAL[0], METAL[2], METAL[1])
+    named = "met1 figures are for boxa_case_2, case__xnor2_1, case__xor2_1, not"
+    with pytest.raises(compare.CompareError, match=named):
+        compare.render([entry(FIGURES, FIGURES, metal_uses=swapped)], "abc1234", False)
+
+
+def test_report_without_metal_figures_fails():
+    with pytest.raises(compare.CompareError, match="met1 figures are for no cell"):
+        compare.render([entry(FIGURES, FIGURES, metal_uses=())], "abc1234", False)
+
+
+def test_report_metal_with_other_tracks_fails():
+    other = metal_use.MetalUse("case__xnor2_1", 3.22, 0.0, tuple((height + 0.34, 0.0) for height in TRACKS))
+    with pytest.raises(compare.CompareError, match="different met1 tracks"):
+        compare.render([entry(FIGURES, FIGURES, metal_uses=METAL[:2] + (other,))], "abc1234", False)
 
 
 @pytest.mark.parametrize("value", ["0", "-1", "true", '"ten"'])

@@ -39,8 +39,21 @@ POINTS = {"A": (0.25, 1.30), "B": (0.67, 1.50), "C": (1.33, 1.30),
 
 STRAP = (0.300, 0.800, 2.500, 1.100)
 
+# Rail cuts at the kit's pitch
+RAIL_CUTS = [(0.145 + 0.46 * step, bottom, 0.315 + 0.46 * step, bottom + 0.17)
+             for step in range(6) for bottom in (-0.085, 2.635)]
 
-def build_layout(path, outline=True, drop=(), moved=None, extra=()):
+# Met1 wires and cuts of the connectivity cases
+X_WIRE   = (1.640, 0.380, 1.970, 0.610)
+X_CUT    = (1.720, 0.410, 1.890, 0.580)
+NET_WIRE = (0.100, 1.740, 0.600, 2.000)
+NET_CUT  = (0.200, 1.785, 0.370, 1.955)
+C_WIRE   = (1.200, 1.500, 1.470, 2.000)
+C_CUT    = (1.250, 1.200, 1.420, 1.370)
+C_FAR    = (1.250, 1.785, 1.420, 1.955)
+
+
+def build_layout(path, outline=True, drop=(), moved=None, extra=(), metal=(), cuts=()):
     cell = gdstk.Cell("boxa_case_1")
 
     # Boundary, rails and wells
@@ -62,6 +75,12 @@ def build_layout(path, outline=True, drop=(), moved=None, extra=()):
             cell.add(gdstk.Polygon(outline_points, layer=67, datatype=16))
     cell.add(gdstk.rectangle((0.085, 1.785), (1.500, 1.955), layer=67, datatype=20))
     cell.add(gdstk.rectangle(STRAP[:2], STRAP[2:], layer=68, datatype=20))
+    for left, bottom, right, top in metal:
+        cell.add(gdstk.rectangle((left, bottom), (right, top), layer=68, datatype=20))
+
+    # Cuts
+    for left, bottom, right, top in RAIL_CUTS + list(cuts):
+        cell.add(gdstk.rectangle((left, bottom), (right, top), layer=67, datatype=44))
 
     # Labels
     labels = [(name, point, 67, 5) for name, point in POINTS.items()]
@@ -136,11 +155,22 @@ def overlapping(rectangles):
     return False
 
 
-def write(tmp_path, gds, table=CASE):
-    out = tmp_path / "out" / "boxa_case_1.lef"
-    code = lef.main(["boxa_case_1", "--gds", str(gds), "--table", str(table),
-                     "--out", str(out)])
+def write(tmp_path, gds, table=CASE, name="boxa_case_1"):
+    out = tmp_path / "out" / f"{name}.lef"
+    code = lef.main([name, "--gds", str(gds), "--table", str(table), "--out", str(out)])
     return code, out
+
+
+def wired(tmp_path, metal=(), cuts=()):
+    gds = build_layout(tmp_path / "boxa_case_1.gds", metal=metal, cuts=cuts)
+    code, out = write(tmp_path, gds)
+    assert code == 0
+    return read_lef(out.read_text())
+
+
+def claimed(macro, rectangle):
+    return [name for name, pin in macro["pins"].items()
+            if rectangle in pin["layers"].get("met1", [])]
 
 
 def kit_folder():
@@ -238,6 +268,68 @@ def test_unlabelled_li1_is_obstruction(abstract):
     assert (0.0, -0.085, WIDTH, 0.085) in obstruction
     assert (0.0, 2.635, WIDTH, 2.805) in obstruction
     assert len(obstruction) == 3
+
+
+# ----------------------------------------------------------------------------
+# Pin nets through mcon
+# ----------------------------------------------------------------------------
+
+def test_pin_takes_met1_of_its_net(tmp_path):
+    macro = wired(tmp_path, metal=[X_WIRE], cuts=[X_CUT])
+    assert macro["pins"]["X"]["layers"]["met1"] == [X_WIRE]
+    assert X_WIRE not in macro["obs"]["met1"]
+    assert claimed(macro, X_WIRE) == ["X"]
+    assert list(macro["pins"]["X"]["layers"]) == ["li1", "met1"]
+    assert "shape" not in macro["pins"]["X"]
+
+
+def test_met1_of_another_net_stays_obstruction(tmp_path):
+    macro = wired(tmp_path, metal=[X_WIRE, NET_WIRE], cuts=[X_CUT, NET_CUT])
+    assert NET_WIRE in macro["obs"]["met1"]
+    assert claimed(macro, NET_WIRE) == []
+    assert (0.085, 1.785, 1.5, 1.955) in macro["obs"]["li1"]
+    assert sorted(macro["obs"]["met1"]) == sorted([NET_WIRE, STRAP])
+
+
+def test_met1_over_pin_without_shared_cut_is_not_claimed(tmp_path):
+    # C_WIRE lies on pin C's li1, C has a cut and C_WIRE has a cut, but no cut is under both
+    macro = wired(tmp_path, metal=[C_WIRE], cuts=[C_CUT, C_FAR])
+    assert claimed(macro, C_WIRE) == []
+    assert C_WIRE in macro["obs"]["met1"]
+    assert list(macro["pins"]["C"]["layers"]) == ["li1"]
+
+
+@pytest.mark.parametrize("left, joined", [(2.610, False), (2.605, True)])
+def test_cut_must_overlap_met1(tmp_path, left, joined):
+    wire = (left, 1.300, 2.740, 1.700)
+    macro = wired(tmp_path, metal=[wire], cuts=[(2.440, 1.400, 2.610, 1.570)])
+    assert claimed(macro, wire) == (["Y"] if joined else [])
+    assert (wire in macro["obs"]["met1"]) is not joined
+
+
+def test_every_cut_is_mcon_obstruction(tmp_path):
+    cuts = [X_CUT, NET_CUT, C_CUT, C_FAR]
+    gds = build_layout(tmp_path / "boxa_case_1.gds", metal=[X_WIRE, NET_WIRE, C_WIRE], cuts=cuts)
+    code, out = write(tmp_path, gds)
+    assert code == 0
+    macro = read_lef(out.read_text())
+
+    cell = gdstk.read_gds(str(gds)).cells[0]
+    drawn = [tuple(round(value, 3) for value in (*low, *high))
+             for low, high in (polygon.bounding_box()
+                               for polygon in cell.get_polygons(layer=67, datatype=44))]
+    assert len(drawn) == len(RAIL_CUTS) + len(cuts)
+    assert sorted(macro["obs"]["mcon"]) == sorted(drawn)
+    for name, pin in macro["pins"].items():
+        assert "mcon" not in pin["layers"], name
+
+
+def test_rails_keep_met1_alone_with_cuts(tmp_path):
+    macro = wired(tmp_path)
+    assert macro["pins"]["VGND"]["layers"] == {"met1": [(0.0, -0.24, WIDTH, 0.24)]}
+    assert macro["pins"]["VPWR"]["layers"] == {"met1": [(0.0, 2.48, WIDTH, 2.96)]}
+    assert (0.0, -0.085, WIDTH, 0.085) in macro["obs"]["li1"]
+    assert (0.0, 2.635, WIDTH, 2.805) in macro["obs"]["li1"]
 
 
 def test_keyhole_polygon_decomposes_exactly():
@@ -357,6 +449,34 @@ def failing(tmp_path, capsys, gds, named):
 def test_missing_gds(tmp_path, capsys):
     gds = tmp_path / "absent.gds"
     assert "no such layout" in failing(tmp_path, capsys, gds, gds)
+
+
+def test_garbled_gds(tmp_path, capsys):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(b"not a layout\n" * 20)
+    assert "cannot be read as GDS" in failing(tmp_path, capsys, gds, gds)
+
+
+def test_slanted_cut(tmp_path, capsys):
+    gds = build_layout(tmp_path / "boxa_case_1.gds")
+    library = gdstk.read_gds(str(gds))
+    library.cells[0].add(gdstk.Polygon([(1.72, 0.41), (1.89, 0.41), (1.80, 0.58)],
+                                       layer=67, datatype=44))
+    library.write_gds(str(gds))
+    message = failing(tmp_path, capsys, gds, gds)
+    assert "67/44" in message and "not Manhattan" in message
+
+
+def test_signal_pins_joined_through_met1(tmp_path, capsys):
+    gds = build_layout(tmp_path / "boxa_case_1.gds", metal=[(0.100, 1.300, 0.770, 1.600)],
+                       cuts=[(0.170, 1.350, 0.340, 1.520), (0.585, 1.350, 0.755, 1.520)])
+    assert "ports A and B share" in failing(tmp_path, capsys, gds, gds)
+
+
+def test_signal_pin_joined_to_rail(tmp_path, capsys):
+    gds = build_layout(tmp_path / "boxa_case_1.gds", metal=[(1.640, 0.0, 1.970, 0.610)],
+                       cuts=[X_CUT])
+    assert "ports VGND and X share the met1 shape" in failing(tmp_path, capsys, gds, gds)
 
 
 def test_missing_outline(tmp_path, capsys):

@@ -17,6 +17,7 @@ from pysat.solvers import Solver
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from boxa import platform  # noqa: E402
 from boxa import template as t  # noqa: E402
 from boxa.geometry import connected  # noqa: E402
 from boxa.layout import Drawing, convert, load_table  # noqa: E402
@@ -29,6 +30,36 @@ LAYERS = ("li1", "met1", "poly", "mcon", "polycont")
 
 class RouteError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Via:
+    cut:     float          # mcon side
+    pad:     tuple          # met1 pad, width and height
+    width:   float          # least met1 width, of the stub that leaves the via
+    spacing: float          # least met1 spacing
+    tracks:  tuple          # met1 track heights between the rails
+
+
+def router_via(tlef=None, tracks=None):
+    """The router's li1-to-met1 via, met1 rules and met1 tracks, read from the platform."""
+    try:
+        shapes = platform.via(tlef)
+        rules = platform.layer_rules(tlef, "met1")
+        heights = platform.row_track_heights(t.HEIGHT, "met1", tracks)
+    except platform.PlatformError as error:
+        raise RouteError(f"cannot read the router's via and tracks: {error}") from None
+    for layer in ("mcon", "met1"):
+        if len(shapes.get(layer, [])) != 1:
+            raise RouteError(f"the router's via has {len(shapes.get(layer, []))} {layer} shapes, not one")
+    (x0, y0, x1, y1), = shapes["mcon"]
+    (a0, b0, a1, b1), = shapes["met1"]
+    if abs((x1 - x0) - (y1 - y0)) > 1e-9:
+        raise RouteError("the router's via has a cut that is not square")
+    if not heights:
+        raise RouteError("the platform gives no met1 track between the rails")
+    return Via(round(x1 - x0, 3), (round(a1 - a0, 3), round(b1 - b0, 3)), rules.width, rules.spacing,
+               tuple(heights))
 
 
 @dataclass
@@ -119,6 +150,8 @@ class Router:
         self.refused = []
         self.added = 0
         self.chosen = {}
+        self.via = None
+        self.pins = [port for port in table["ports"] if port not in SUPPLIES + ("VPB", "VNB")]
         self._rows()
         self._variables()
         self._fixed_nodes()
@@ -503,6 +536,80 @@ class Router:
                 self.clauses.append(clause)
 
     # ------------------------------------------------------------------------
+    # Pin landings
+    # ------------------------------------------------------------------------
+
+    def landing_sites(self, net):
+        """(x, y, literal of the net's li1 there or None) where the router's via could land on the pin."""
+        sites = []
+        for node, fixed in self.fixed_net.items():
+            if fixed != net or node[0] not in ("strip", "popad"):
+                continue
+            position = self.grid[node[2]]
+            if node[0] == "popad":
+                sites.append((position.x, self.po_pads[node], None))
+                continue
+            _, low, high = self.drawing.strips[(node[1], position.x)]
+            for y in [(low + high) / 2] + list(self.via.tracks):
+                if low + t.LICON / 2 <= y + 1e-9 and y <= high - t.LICON / 2 + 1e-9:
+                    sites.append((position.x, t.snap(y), None))
+        for row, y in [(row, self.track_y[id(row)]) for row in self.tracks]:
+            for number, position in enumerate(self.grid):
+                sites.append((position.x, y, self.held[(("li", row.line, number), net)]))
+        return sites
+
+    def blockers(self, area, net, layer, distance):
+        """Literals of the shapes of other nets within a distance of an area; False if a fixed one is."""
+        found = []
+        for shape in self.near(layer, area, distance):
+            if shape.net == net or area.gap(shape) >= distance - 1e-9:
+                continue
+            if shape.when is None:
+                return False
+            found.append(shape.when)
+        return sorted(set(found))
+
+    def pin_landings(self, pins, via):
+        """Each pin keeps a free landing for the router's via: its li1 under the cut, no met1 of another
+        net within the met1 spacing of the pad, no mcon within the mcon spacing of the cut, and room for a
+        met1 stub of three least widths that leaves the via in some direction."""
+        pad_width, pad_height = via.pad
+        stub = 3 * via.width
+        for net in pins:
+            choices = []
+            for x, y, literal in self.landing_sites(net):
+                pad = rect("met1", x, y, pad_width, pad_height, None, None)
+                cut = rect("mcon", x, y, via.cut, via.cut, None, None)
+                near_pad = self.blockers(pad, net, "met1", via.spacing)
+                near_cut = self.blockers(cut, net, "mcon", t.SPACING["mcon"])
+                if near_pad is False or near_cut is False:
+                    continue
+                ways = []
+                for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                    half = via.width / 2
+                    wire = Shape("met1", t.snap(min(x, x + dx * stub) - (half if dy else 0)),
+                                 t.snap(min(y, y + dy * stub) - (half if dx else 0)),
+                                 t.snap(max(x, x + dx * stub) + (half if dy else 0)),
+                                 t.snap(max(y, y + dy * stub) + (half if dx else 0)), None, None)
+                    near_wire = self.blockers(wire, net, "met1", via.spacing)
+                    if near_wire is False:
+                        continue
+                    way = self.new()
+                    self.clauses.extend([-way, -value] for value in near_wire)
+                    ways.append(way)
+                if not ways:
+                    continue
+                choice = self.new()
+                self.clauses.append([-choice] + ways)
+                self.clauses.extend([-choice, -value] for value in near_pad + near_cut)
+                if literal is not None:
+                    self.clauses.append([-choice, literal])
+                choices.append(choice)
+            if not choices:
+                raise RouteError(f"pin {net} has no place where the router's via could land")
+            self.clauses.append(choices)
+
+    # ------------------------------------------------------------------------
     # Search
     # ------------------------------------------------------------------------
 
@@ -525,10 +632,16 @@ class Router:
         for node, net in self.fixed_net.items():
             counts[net] += 1
         for (node, net), held in self.held.items():
-            if counts[net] < 2:
-                continue
             links = [self.active(node, other, net, literal) for other, link_net, literal in self.links[node]
                      if link_net == net]
+            if counts[net] < 2:
+                # a net with one contact takes li1 only, as room for the router's via, and no met1,
+                # which would join nothing and fall under the least met1 area
+                if node[0] == "m1":
+                    self.clauses.append([-held])
+                elif not any(value is None for value in links):
+                    self.clauses.append([-held] + sorted({value for value in links if value}))
+                continue
             if any(value is None for value in links):
                 continue
             links = [value for value in links if value]
@@ -565,6 +678,8 @@ class Router:
         if self.solver is None:
             self.spacing()
             self.degrees()
+            if self.via is not None:
+                self.pin_landings(self.pins, self.via)
             self.solver = Solver(name="glucose4", bootstrap_with=self.clauses)
             self.solver.set_phases([-value for value in range(1, self.count + 1)])
             self.total = None
@@ -643,7 +758,7 @@ class Router:
                         if literal is not None and node[0] == "li" and other[0] == "m1":
                             form_literals = [literal]
                         exits.update(form_literals)
-                        if literal is not None and node[0] == "m1":
+                        if literal is not None and node[0] == "m1" and literal not in model:
                             exits.add(literal)
                 if any(node in self.fixed_net for node in part):
                     clauses.append(sorted(exits))
@@ -736,12 +851,13 @@ def refusal(router, path, error):
 
 
 def route(cell, placement, out, most=None, edges=(), rounds=200, tidy=True, limit=2000, shrink=40, shrink_limit=200,
-          shrink_conflicts=200000):
+          shrink_conflicts=200000, via=None):
     """Routes a placement into a stick the converter accepts, then asks for fewer entries while it can;
     returns the router, or None if no routing exists."""
     table = load_table(cell)
     stick = read(placement, table["ports"])
     router = Router(stick, table, tidy=tidy)
+    router.via = via
     router.reach_edges(edges)
     rule = "# " + "-" * 76
     header = [rule, f"# {Path(out).name}: layout grid of {cell}, wired by tools/route.py", rule, "",
@@ -796,6 +912,8 @@ def main(argv):
     parser.add_argument("--out", required=True)
     parser.add_argument("--most", type=int, help="most wiring entries allowed")
     parser.add_argument("--edges", default="", help="nets to take to both cell edges, comma separated")
+    parser.add_argument("--tlef", help="technology LEF of the platform (FLOW_HOME's sky130hd)")
+    parser.add_argument("--tracks", help="make_tracks.tcl of the platform (FLOW_HOME's sky130hd)")
     parser.add_argument("--complete", action="store_true",
                         help="allow stubs; slower, but finds every wiring the tidy search misses")
     parser.add_argument("--rounds", type=int, default=2000, help="most rounds of connection cuts")
@@ -809,8 +927,9 @@ def main(argv):
     began = time.monotonic()
     edges = [net for net in args.edges.split(",") if net]
     try:
+        via = router_via(args.tlef, args.tracks)
         router = route(args.cell, args.placement, args.out, args.most, edges, tidy=not args.complete,
-                       limit=args.rounds, shrink=args.shrink)
+                       limit=args.rounds, shrink=args.shrink, via=via)
     except (StickError, RouteError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

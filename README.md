@@ -13,13 +13,15 @@ The cells built so far are listed below with their kit counterpart and the locke
 | boxa_xnx2_1 | X = A ^ B, XN = !(A ^ B)  | 16          | 12            | 14            | xor2_1 + xnor2_1   |
 | boxa_fa_1   | SUM = A ^ B ^ CIN, COUT = AB + CIN(A ^ B) | 26 | 21 | 16      | fa_1               |
 
-In boxa_xnx2_1 the XOR node `xr` is driven by two GDI cells, one with its gates on A and one on its inverse, so a pfet and an nfet pass every level and the node swings from rail to rail with no restorer. Both GDI sources are internal nodes from the B inverter and buffer (`bn`, `bb`), so each input pin drives gates only. An inverter makes `xnr` from `xr`, and two output inverters drive X and XN. The schematic study that chose this stage over a latch is `doc/gdi_stage.rst`. The two GDI columns sit side by side with their gates crossed, A on one pfet and one nfet and `an` on the other two, so the source slots hold the same net in both rows. A is carried from one column's nfet to the other column's pfet by a Z-shaped poly jog through the `xr` slot, which is widened to 0.84 um for it, and `bb` takes a widened slot too. The hand-written placement is `cells/boxa_xnx2_1/boxa_xnx2_1.place`, and its li1 and met1 rows are filled by `tools/route.py`. The cell is 12 sites wide, which misses the 10-site aim by two sites. No wiring exists for the narrower placements in `cells/boxa_xnx2_1/narrower/` (`make route-study`), and both misses are listed in `signoff/pending` with their reasons.
+In boxa_xnx2_1 the XOR node `xr` is driven by two GDI cells, one with its gates on A and one on its inverse, so a pfet and an nfet pass every level and the node swings from rail to rail with no restorer. Both GDI sources are internal nodes from the B inverter and buffer (`bn`, `bb`), so each input pin drives gates only. An inverter makes `xnr` from `xr`, and two output inverters drive X and XN. The schematic study that chose this stage over a latch is `doc/gdi_stage.rst`. The two GDI columns sit side by side with their gates crossed, A on one pfet and one nfet and `an` on the other two, so the source slots hold the same net in both rows. A is carried from one column's nfet to the other column's pfet by a Z-shaped poly jog through the `xr` slot, which is widened to 0.84 um for it, and `bb` takes a widened slot too. The hand-written placement is `cells/boxa_xnx2_1/boxa_xnx2_1.place`, and its li1 and met1 rows are filled by `tools/route.py`, which keeps a free landing for the router's via on every pin (section 2). The cell is 12 sites wide, which misses the 10-site aim by two sites. No wiring exists for the narrower placements in `cells/boxa_xnx2_1/narrower/` (`make route-study`), and both misses are listed in `signoff/pending` with their reasons.
 
 boxa_fa_1, the GDI full adder, makes `xr` and `xnr` as boxa_xnx2_1 does, and its second stage makes the inverses of SUM and COUT from two GDI cells each, `sumn = CIN ? xr : xnr` with gates on CIN and its inverse and `coutn = xr ? cn : an` with gates on `xr` and `xnr`. Output inverters drive SUM and COUT. It has 26 transistors, a GDI core of 14 and 12 that SKY130 adds, against the 24 of the GDI full adder paper (section III); section 6 of the GDI stage study chose it at 15 conditions. Each of its three GDI pairs is drawn with the same nets in both rows and its gates crossed by a Z jog, so one diffusion break serves the whole cell. The jogs' gate contacts widen the slots beside them, and the cell is 21 sites wide: five sites over the 16-site bound of fa_1 and eight over the 13-site aim. Its devices are all at the minimum width. The placement is `cells/boxa_fa_1/boxa_fa_1.place`, wired by `tools/route.py`; section 6.5 of the stage study gives the slot rules, the narrower placements of `cells/boxa_fa_1/narrower/` that have no wiring, and the sign-off of the drawn cell. It passes every sign-off item but its area and the Liberty and arcs items that wait for the characteriser, and the misses stand in `signoff/pending`. The planted fault fa_xnor_cut cuts its `xnr` node on the load side and is caught by the logic check.
 
 ## 2. Tools
 
-Sign-off uses the `signoff` command of the machine, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The flow also calls Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys and Icarus Verilog from the machine image, and the kit in `$PDK_ROOT/sky130A`. Python is 3.11, and the Makefile calls it as `python3.11` whatever `python3` is on the PATH. Hdl21 and sky130-hdl21 are installed from PyPI into a venv of their own (`build/venv-hdl21`), because the project's own venv (`.venv`) does not need them. The wiring search `tools/route.py` uses python-sat, pinned in the `route` extra of `pyproject.toml`, which `make` installs into `.venv`.
+Sign-off uses the `signoff` command of the machine, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The flow also calls Magic, Netgen, KLayout, ngspice, OpenSTA, OpenROAD, Yosys and Icarus Verilog from the machine image, the kit in `$PDK_ROOT/sky130A`, and the sky130hd platform files of the flow in `$FLOW_HOME` (technology LEF and `make_tracks.tcl`). Python is 3.11, and the Makefile calls it as `python3.11` whatever `python3` is on the PATH. Hdl21 and sky130-hdl21 are installed from PyPI into a venv of their own (`build/venv-hdl21`), because the project's own venv (`.venv`) does not need them. The wiring search `tools/route.py` uses python-sat, pinned in the `route` extra of `pyproject.toml`, which `make` installs into `.venv`.
+
+A cell is of use in a block only where OpenROAD's router reaches its pins. `python -m boxa.pin_access CELL` (`make pin-access`) places the cell in R0 and MX in a one-row design made from the platform's technology LEF, its `make_tracks.tcl` and the cell's LEF, runs OpenROAD's `pin_access` and names every signal pin without an access point. The LEF writes every li1 and met1 shape of a signal pin's net in its port and every mcon cut of the cell as an obstruction. boxa_xnx2_1 passes in both orientations. boxa_fa_1's A and B have no access point, because other nets' met1 runs over their li1, and the miss is listed in `signoff/pending` with the met1 track and dead metal rules of the plan that the converter does not meet yet.
 
 ## 3. Commands
 
@@ -32,6 +34,7 @@ The library is built and checked with the first two commands below. The others r
 | `make report` | runs the comparison bench of every cell with kit counterparts at tt and ss through `signoff sim` and writes `reports/kit_comparison.md` |
 | `make study`  | runs the stage study of `doc/gdi_stage.rst` on the candidate schematics and on the extracted cell and kit pair, and the full adder study on its candidate schematics, and prints their tables |
 | `make route-study` | runs `tools/route.py` on every placement in `cells/*/narrower/` and prints, for each, exit 0 (routed) or 2 (no wiring exists) |
+| `make pin-access` | runs OpenROAD's pin access on every drawn cell's LEF in R0 and MX and fails on a pin without an access point |
 
 ## 4. Views
 
@@ -52,7 +55,7 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 
 Both decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
 
-The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header; for boxa_xnx2_1 it took 143 s on one core (`python tools/route.py boxa_xnx2_1 cells/boxa_xnx2_1/boxa_xnx2_1.place --out cells/boxa_xnx2_1/boxa_xnx2_1.stick` at 700fdb7) and wrote the committed stick again unchanged.
+The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header. boxa_xnx2_1's stick was written with the pin landings in 33.5 s on one core (`python tools/route.py boxa_xnx2_1 cells/boxa_xnx2_1/boxa_xnx2_1.place --out STICK --shrink 0`, on the tree of this commit's parent with the search as committed). boxa_fa_1's stick is still the one written before the pin landings.
 
 ## 5. Characterisation
 

@@ -25,7 +25,16 @@ The widths below are read from the committed LEF of boxa_fa_1 and from the kit's
 | boxa_fa_1             | 9.66       | 21    |
 | sky130_fd_sc_hd__fa_1 | 7.36       | 16    |
 
-### 1.2 Delay
+### 1.2 Metal 1
+
+The met1 of boxa_fa_1 is read from its GDS in build/gds, and that of the kit cells from the kit's own GDS. The share is the part of the area between the rails that met1 covers. Each track column gives the part of the cell's width, in percent, over which a router wire of the least met1 width centred on that track would come closer than the met1 spacing to the cell's met1.
+
+| Cell                  | met1 share (%) | Track 0.51 um (%) | Track 0.85 um (%) | Track 1.19 um (%) | Track 1.53 um (%) | Track 1.87 um (%) | Track 2.21 um (%) |
+|-----------------------|----------------|-------------------|-------------------|-------------------|-------------------|-------------------|-------------------|
+| boxa_fa_1             | 45.6           | 91.3              | 97.5              | 97.9              | 98.1              | 97.8              | 92.7              |
+| sky130_fd_sc_hd__fa_1 | 13.2           | 0.0               | 58.0              | 76.8              | 64.3              | 0.0               | 0.0               |
+
+### 1.3 Delay
 
 The worst delay of each cell over every arc of the bench is given below, with the ratio of boxa_fa_1's to the slower counterpart's.
 
@@ -34,7 +43,7 @@ The worst delay of each cell over every arc of the bench is given below, with th
 | tt     | 720.4          | 590.2     | 1.22  |
 | ss     | 1376.9         | 1026.0    | 1.34  |
 
-### 1.3 Energy
+### 1.4 Energy
 
 The energy per input edge is given below for boxa_fa_1 and for the counterparts together, each with the part drawn from its input pins.
 
@@ -43,7 +52,7 @@ The energy per input edge is given below for boxa_fa_1 and for the counterparts 
 | tt     | 45.5           | 0.62                 | 27.6           | 0.65                   | 1.64  |
 | ss     | 36.2           | 0.53                 | 22.0           | 0.54                   | 1.64  |
 
-### 1.4 Aims
+### 1.5 Aims
 
 The aims at tt are set beside the figures reached below. boxa_fa_1 misses the delay, energy, width and bound aims.
 
@@ -54,7 +63,7 @@ The aims at tt are set beside the figures reached below. boxa_fa_1 misses the de
 | width  | sites                                                 | at most 13 | 21      | missed |
 | bound  | sites over the counterparts' side by side             | at most 16 | 21      | missed |
 
-### 1.5 Bench Check
+### 1.6 Bench Check
 
 The bench is checked by its own worst delay of fa_1 against the largest cell_rise or cell_fall of sky130_fd_sc_hd__fa_1 in the kit's Liberty at the bench's transition and load. The point lies on the tt grid and is interpolated on the ss grid.
 
@@ -63,7 +72,7 @@ The bench is checked by its own worst delay of fa_1 against the largest cell_ris
 | tt     | sky130_fd_sc_hd__tt_025C_1v80 | 590.2      | 527.3        | +11.9          |
 | ss     | sky130_fd_sc_hd__ss_100C_1v60 | 1026.0     | 1116.0       | -8.1           |
 
-### 1.6 Liberty
+### 1.7 Liberty
 
 The largest cell_rise or cell_fall over every arc of each cell is read from the Liberty files below, interpolated at the transitions and loads given. The Boxa tables are boxa_fa_1's own, from the characteriser; the ratio is over the slower counterpart.
 
@@ -74,7 +83,7 @@ The largest cell_rise or cell_fall over every arc of each cell is read from the 
 | ss     | 53.1329         | 2.679     | 1371.6         | B to SUM cell_fall negative_unate  | 1116.0    | 1.23  |
 | ss     | 282.311         | 23.06     | 1969.7         | B to COUT cell_rise positive_unate | 1433.9    | 1.37  |
 
-### 1.7 Sign-off Rows
+### 1.8 Sign-off Rows
 
 The rows of signoff/boxa.toml on this bench were judged by signoff as below, at the corners that each row names. A stretch row gates nothing.
 
@@ -110,71 +119,81 @@ The widths below are read from the committed LEF of boxa_xnx2_1 and from the kit
 | sky130_fd_sc_hd__xor2_1  | 3.22       | 7     |
 | sky130_fd_sc_hd__xnor2_1 | 3.22       | 7     |
 
-### 2.2 Delay
+### 2.2 Metal 1
+
+The met1 of boxa_xnx2_1 is read from its GDS in build/gds, and that of the kit cells from the kit's own GDS. The share is the part of the area between the rails that met1 covers. Each track column gives the part of the cell's width, in percent, over which a router wire of the least met1 width centred on that track would come closer than the met1 spacing to the cell's met1.
+
+| Cell                     | met1 share (%) | Track 0.51 um (%) | Track 0.85 um (%) | Track 1.19 um (%) | Track 1.53 um (%) | Track 1.87 um (%) | Track 2.21 um (%) |
+|--------------------------|----------------|-------------------|-------------------|-------------------|-------------------|-------------------|-------------------|
+| boxa_xnx2_1              | 43.3           | 97.5              | 89.3              | 97.5              | 97.5              | 79.3              | 89.9              |
+| sky130_fd_sc_hd__xor2_1  | 0.0            | 0.0               | 0.0               | 0.0               | 0.0               | 0.0               | 0.0               |
+| sky130_fd_sc_hd__xnor2_1 | 0.0            | 0.0               | 0.0               | 0.0               | 0.0               | 0.0               | 0.0               |
+
+### 2.3 Delay
 
 The worst delay of each cell over every arc of the bench is given below, with the ratio of boxa_xnx2_1's to the slower counterpart's.
 
 | Corner | boxa_xnx2_1 (ps) | xor2_1 (ps) | xnor2_1 (ps) | Ratio |
 |--------|------------------|-------------|--------------|-------|
-| tt     | 321.1            | 163.4       | 144.6        | 1.96  |
-| ss     | 544.3            | 243.4       | 205.4        | 2.24  |
+| tt     | 338.9            | 163.4       | 144.6        | 2.07  |
+| ss     | 574.0            | 243.5       | 205.4        | 2.36  |
 
-### 2.3 Energy
+### 2.4 Energy
 
 The energy per input edge is given below for boxa_xnx2_1 and for the counterparts together, each with the part drawn from its input pins.
 
 | Corner | boxa_xnx2_1 (fJ) | From its inputs (fJ) | Kit cells (fJ) | From their inputs (fJ) | Ratio |
 |--------|------------------|----------------------|----------------|------------------------|-------|
-| tt     | 37.8             | 0.71                 | 31.1           | 1.04                   | 1.22  |
-| ss     | 30.3             | 0.62                 | 25.4           | 0.90                   | 1.19  |
+| tt     | 39.4             | 0.75                 | 31.1           | 1.04                   | 1.27  |
+| ss     | 31.6             | 0.66                 | 25.4           | 0.90                   | 1.24  |
 
-### 2.4 Aims
+### 2.5 Aims
 
-The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the energy and width aims.
+The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the delay, energy and width aims.
 
 | Aim    | Figure                                                | Bound      | Reached | Result |
 |--------|-------------------------------------------------------|------------|---------|--------|
-| delay  | worst delay over the slower counterpart's             | at most 2  | 1.96    | met    |
-| energy | energy per input edge over the counterparts' together | at most 1  | 1.22    | missed |
+| delay  | worst delay over the slower counterpart's             | at most 2  | 2.07    | missed |
+| energy | energy per input edge over the counterparts' together | at most 1  | 1.27    | missed |
 | width  | sites                                                 | at most 10 | 12      | missed |
 | bound  | sites over the counterparts' side by side             | at most 14 | 12      | met    |
 
-### 2.5 Bench Check
+### 2.6 Bench Check
 
 The bench is checked by its own worst delay of xor2_1 against the largest cell_rise or cell_fall of sky130_fd_sc_hd__xor2_1 in the kit's Liberty at the bench's transition and load. The point lies on the tt grid and is interpolated on the ss grid.
 
 | Corner | Liberty                       | Bench (ps) | Liberty (ps) | Difference (%) |
 |--------|-------------------------------|------------|--------------|----------------|
 | tt     | sky130_fd_sc_hd__tt_025C_1v80 | 163.4      | 156.1        | +4.7           |
-| ss     | sky130_fd_sc_hd__ss_100C_1v60 | 243.4      | 282.6        | -13.8          |
+| ss     | sky130_fd_sc_hd__ss_100C_1v60 | 243.5      | 282.6        | -13.8          |
 
-### 2.6 Liberty
+### 2.7 Liberty
 
 The largest cell_rise or cell_fall over every arc of each cell is read from the Liberty files below, interpolated at the transitions and loads given. The Boxa tables are boxa_xnx2_1's own, from the characteriser; the ratio is over the slower counterpart.
 
 | Corner | Transition (ps) | Load (fF) | boxa_xnx2_1 (ps) | Its arc                          | xor2_1 (ps) | xnor2_1 (ps) | Ratio |
 |--------|-----------------|-----------|------------------|----------------------------------|-------------|--------------|-------|
-| tt     | 53.1329         | 2.679     | 324.6            | B to X cell_rise positive_unate  | 156.1       | 145.6        | 2.08  |
-| tt     | 282.311         | 23.06     | 747.0            | B to XN cell_rise negative_unate | 510.3       | 542.2        | 1.38  |
-| ss     | 53.1329         | 2.679     | 550.3            | B to X cell_rise positive_unate  | 282.6       | 228.5        | 1.95  |
-| ss     | 282.311         | 23.06     | 1164.6           | B to XN cell_rise negative_unate | 783.4       | 836.4        | 1.39  |
+| tt     | 53.1329         | 2.679     | 342.9            | B to X cell_rise positive_unate  | 156.1       | 145.6        | 2.20  |
+| tt     | 282.311         | 23.06     | 756.1            | B to XN cell_rise negative_unate | 510.3       | 542.2        | 1.39  |
+| ss     | 53.1329         | 2.679     | 580.5            | B to X cell_rise positive_unate  | 282.6       | 228.5        | 2.05  |
+| ss     | 282.311         | 23.06     | 1180.1           | B to XN cell_rise negative_unate | 783.4       | 836.4        | 1.41  |
 
-### 2.7 Sign-off Rows
+### 2.8 Sign-off Rows
 
 The rows of signoff/boxa.toml on this bench were judged by signoff as below, at the corners that each row names. A stretch row gates nothing.
 
 | Row                     | Corner | Result           | Figure (bound)                        |
 |-------------------------|--------|------------------|---------------------------------------|
-| `compare_delay_xnx2_1`  | tt     | met (stretch)    | 1.9645 (at most 2)                    |
-| `compare_energy_xnx2_1` | tt     | missed (stretch) | 1.2152 (at most 1)                    |
+| `compare_delay_xnx2_1`  | tt     | missed (stretch) | 2.07366 (at most 2)                   |
+| `compare_energy_xnx2_1` | tt     | missed (stretch) | 1.26728 (at most 1)                   |
 | `compare_kit_xnx2_1`    | tt     | met              | 4.67078 % (at least -10, at most 10)  |
-| `compare_kit_xnx2_1`    | ss     | missed           | -13.8418 % (at least -10, at most 10) |
+| `compare_kit_xnx2_1`    | ss     | missed           | -13.8402 % (at least -10, at most 10) |
 | `compare_switch_xnx2_1` | tt     | met              | 0 arcs (at most 0)                    |
 | `compare_switch_xnx2_1` | ss     | met              | 0 arcs (at most 0)                    |
 
 ## 3. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit 070372c, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit bc909f2, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

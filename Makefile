@@ -152,7 +152,7 @@ signoff:
 # come after the build, because the second simulations read the extracted
 # netlists and the built Liberty
 check:
-	@for step in venv rebuild characterise test signoff; do \
+	@for step in venv rebuild pin-access characterise test signoff; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  awk -v step=$$step -v s=$$(( $$(date +%s) - begin )) 'BEGIN { printf "== %s: %.1f minutes\n", step, s / 60 }'; \

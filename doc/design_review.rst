@@ -437,8 +437,8 @@ access rule are listed below (the design review, findings 27 to 31).
      - ``tools/route.py`` with its landing tests in ``tests/test_route.py``
        (a pad 0.14 um from another net's met1 is taken, one at 0.13 um is
        refused, a pin with no landing fails, a missing technology LEF and a
-       garbled tracks file fail). boxa_xnx2_1 is wired again under it and
-       passes pin access in R0 and MX.
+       garbled tracks file fail). boxa_xnx2_1 and boxa_fa_1 are wired again
+       under it and pass pin access in R0 and MX.
    * - 29
      - Straps centred on li1 tracks close two router tracks each
      - The first boxa_fa_1 closed all six met1 tracks between the rails

@@ -267,12 +267,7 @@ def test_met1_over_pin_a_is_named_in_both_orientations(tmp_path, capsys):
 # Drawn cells, from the LEF that the build writes before the tests run
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", [
-    "boxa_xnx2_1",
-    pytest.param("boxa_fa_1", marks=pytest.mark.xfail(strict=True, reason=(
-        "A and B have no access point in R0 or MX: other nets' met1 runs over their li1, and the wiring "
-        "search with pin landings did not finish on the drawn placement (listed in signoff/pending)"))),
-])
+@pytest.mark.parametrize("cell", ["boxa_xnx2_1", "boxa_fa_1"])
 def test_drawn_cell_has_access_everywhere(cell, tmp_path):
     need_openroad()
     lef = ROOT / "build" / "lef" / f"{cell}.lef"

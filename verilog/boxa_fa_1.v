@@ -41,24 +41,24 @@ module boxa_fa_1 (
 
     // Delays at index 2 of the tt Liberty tables
     specify
-        if (~B&CIN) (A +=> COUT) = (0.462, 0.575);
-        if (B&~CIN) (A +=> COUT) = (0.462, 0.575);
-        if (~A&CIN) (B +=> COUT) = (0.713, 0.718);
-        if (A&~CIN) (B +=> COUT) = (0.713, 0.718);
-        if (~A&B) (CIN +=> COUT) = (0.242, 0.332);
-        if (A&~B) (CIN +=> COUT) = (0.242, 0.332);
-        if (~B&~CIN) (A +=> SUM) = (0.581, 0.590);
-        if (B&CIN) (A +=> SUM) = (0.581, 0.590);
-        if (~B&CIN) (A -=> SUM) = (0.558, 0.540);
-        if (B&~CIN) (A -=> SUM) = (0.558, 0.540);
-        if (~A&~CIN) (B +=> SUM) = (0.628, 0.603);
-        if (A&CIN) (B +=> SUM) = (0.628, 0.603);
-        if (~A&CIN) (B -=> SUM) = (0.645, 0.631);
-        if (A&~CIN) (B -=> SUM) = (0.645, 0.631);
-        if (~A&~B) (CIN +=> SUM) = (0.157, 0.195);
-        if (A&B) (CIN +=> SUM) = (0.157, 0.195);
-        if (~A&B) (CIN -=> SUM) = (0.322, 0.242);
-        if (A&~B) (CIN -=> SUM) = (0.322, 0.242);
+        if (~B&CIN) (A +=> COUT) = (0.461, 0.560);
+        if (B&~CIN) (A +=> COUT) = (0.461, 0.560);
+        if (~A&CIN) (B +=> COUT) = (0.668, 0.731);
+        if (A&~CIN) (B +=> COUT) = (0.668, 0.731);
+        if (~A&B) (CIN +=> COUT) = (0.245, 0.334);
+        if (A&~B) (CIN +=> COUT) = (0.245, 0.334);
+        if (~B&~CIN) (A +=> SUM) = (0.565, 0.586);
+        if (B&CIN) (A +=> SUM) = (0.565, 0.586);
+        if (~B&CIN) (A -=> SUM) = (0.556, 0.522);
+        if (B&~CIN) (A -=> SUM) = (0.556, 0.522);
+        if (~A&~CIN) (B +=> SUM) = (0.600, 0.610);
+        if (A&CIN) (B +=> SUM) = (0.600, 0.610);
+        if (~A&CIN) (B -=> SUM) = (0.653, 0.601);
+        if (A&~CIN) (B -=> SUM) = (0.653, 0.601);
+        if (~A&~B) (CIN +=> SUM) = (0.159, 0.198);
+        if (A&B) (CIN +=> SUM) = (0.159, 0.198);
+        if (~A&B) (CIN -=> SUM) = (0.319, 0.236);
+        if (A&~B) (CIN -=> SUM) = (0.319, 0.236);
     endspecify
 
 endmodule
@@ -94,24 +94,24 @@ module boxa_fa_1 (
 
     // Delays at index 2 of the tt Liberty tables
     specify
-        if (~B&CIN) (A +=> COUT) = (0.462, 0.575);
-        if (B&~CIN) (A +=> COUT) = (0.462, 0.575);
-        if (~A&CIN) (B +=> COUT) = (0.713, 0.718);
-        if (A&~CIN) (B +=> COUT) = (0.713, 0.718);
-        if (~A&B) (CIN +=> COUT) = (0.242, 0.332);
-        if (A&~B) (CIN +=> COUT) = (0.242, 0.332);
-        if (~B&~CIN) (A +=> SUM) = (0.581, 0.590);
-        if (B&CIN) (A +=> SUM) = (0.581, 0.590);
-        if (~B&CIN) (A -=> SUM) = (0.558, 0.540);
-        if (B&~CIN) (A -=> SUM) = (0.558, 0.540);
-        if (~A&~CIN) (B +=> SUM) = (0.628, 0.603);
-        if (A&CIN) (B +=> SUM) = (0.628, 0.603);
-        if (~A&CIN) (B -=> SUM) = (0.645, 0.631);
-        if (A&~CIN) (B -=> SUM) = (0.645, 0.631);
-        if (~A&~B) (CIN +=> SUM) = (0.157, 0.195);
-        if (A&B) (CIN +=> SUM) = (0.157, 0.195);
-        if (~A&B) (CIN -=> SUM) = (0.322, 0.242);
-        if (A&~B) (CIN -=> SUM) = (0.322, 0.242);
+        if (~B&CIN) (A +=> COUT) = (0.461, 0.560);
+        if (B&~CIN) (A +=> COUT) = (0.461, 0.560);
+        if (~A&CIN) (B +=> COUT) = (0.668, 0.731);
+        if (A&~CIN) (B +=> COUT) = (0.668, 0.731);
+        if (~A&B) (CIN +=> COUT) = (0.245, 0.334);
+        if (A&~B) (CIN +=> COUT) = (0.245, 0.334);
+        if (~B&~CIN) (A +=> SUM) = (0.565, 0.586);
+        if (B&CIN) (A +=> SUM) = (0.565, 0.586);
+        if (~B&CIN) (A -=> SUM) = (0.556, 0.522);
+        if (B&~CIN) (A -=> SUM) = (0.556, 0.522);
+        if (~A&~CIN) (B +=> SUM) = (0.600, 0.610);
+        if (A&CIN) (B +=> SUM) = (0.600, 0.610);
+        if (~A&CIN) (B -=> SUM) = (0.653, 0.601);
+        if (A&~CIN) (B -=> SUM) = (0.653, 0.601);
+        if (~A&~B) (CIN +=> SUM) = (0.159, 0.198);
+        if (A&B) (CIN +=> SUM) = (0.159, 0.198);
+        if (~A&B) (CIN -=> SUM) = (0.319, 0.236);
+        if (A&~B) (CIN -=> SUM) = (0.319, 0.236);
     endspecify
 
 endmodule

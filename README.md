@@ -74,30 +74,30 @@ The Liberty of each drawn cell is measured by `python -m boxa characterise` on t
 
 An XOR-type arc is written once for each timing sense, with a `when` that lists the side states it covers. Where an arc covers more than one state, each state is probed at the smallest and at the largest transition and load, every state that is slowest for either output edge at either point is swept over the grid, and each entry takes the slowest swept state. A run that exits non-zero, prints no value, gives one that is not a finite number or leaves an output unsettled stops the step, and no Liberty is written. The Verilog models carry a specify path for each side state of each arc, with the rise and fall delays at index 2 of both axes of the tt tables.
 
-Two separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit bc909f2).
+Two separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit 45cba2a).
 
 | Cell        | Corner | Worst delay in Liberty (ps) | Worst delay in the bench (ps) |
 |-------------|--------|-----------------------------|-------------------------------|
-| boxa_fa_1   | tt     | 720.7                       | 720.4                         |
-| boxa_fa_1   | ss     | 1371.6                      | 1376.9                        |
+| boxa_fa_1   | tt     | 733.1                       | 732.8                         |
+| boxa_fa_1   | ss     | 1331.8                      | 1331.4                        |
 | boxa_xnx2_1 | tt     | 342.9                       | 338.9                         |
 | boxa_xnx2_1 | ss     | 580.5                       | 574.0                         |
 
 ## 6. Flow Times
 
-The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit 070372c with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 573 unit tests passed. The plan's budget is 60 minutes on 2 cores.
+The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit bc909f2 with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 724 unit tests passed with 2 listed as expected failures. The pin access step (`make pin-access`) joined `make check` after that run, and takes under a minute for both cells. The plan's budget is 60 minutes on 2 cores.
 
 | Step                                   | Minutes |
 |----------------------------------------|---------|
 | Install (apt packages)                 | 0.1     |
-| venv (`.venv`, `build/venv-hdl21`)     | 1.3     |
+| venv (`.venv`, `build/venv-hdl21`)     | 1.0     |
 | Rebuild of layout, LEF and CDL         | 0.1     |
-| Extraction and characterisation        | 7.8     |
-| Unit tests                             | 2.1     |
-| signoff run, whole                     | 4.8     |
-| Total                                  | 16.1    |
+| Extraction and characterisation        | 6.0     |
+| Unit tests                             | 3.1     |
+| signoff run, whole                     | 4.4     |
+| Total                                  | 14.8    |
 
-The characteriser ran 2,570 transients at 0.319 s each on two workers, as it printed, in 7.7 minutes. They are counted per corner below against the plan's budget for release 0.1, which holds four cells.
+In the CI run of 070372c the characteriser ran 2,570 transients at 0.319 s each on two workers, as it printed, in 7.7 minutes, and in that of bc909f2 the same count at 0.252 s each in 6.0 minutes. They are counted per corner below against the plan's budget for release 0.1, which holds four cells.
 
 | Cell        | Sweeps | Probe runs | Limit and pin runs | Transients |
 |-------------|--------|------------|--------------------|------------|

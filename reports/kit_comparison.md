@@ -31,7 +31,7 @@ The met1 of boxa_fa_1 is read from its GDS in build/gds, and that of the kit cel
 
 | Cell                  | met1 share (%) | Track 0.51 um (%) | Track 0.85 um (%) | Track 1.19 um (%) | Track 1.53 um (%) | Track 1.87 um (%) | Track 2.21 um (%) |
 |-----------------------|----------------|-------------------|-------------------|-------------------|-------------------|-------------------|-------------------|
-| boxa_fa_1             | 45.6           | 91.3              | 97.5              | 97.9              | 98.1              | 97.8              | 92.7              |
+| boxa_fa_1             | 45.2           | 89.0              | 93.9              | 97.6              | 97.6              | 96.7              | 96.0              |
 | sky130_fd_sc_hd__fa_1 | 13.2           | 0.0               | 58.0              | 76.8              | 64.3              | 0.0               | 0.0               |
 
 ### 1.3 Delay
@@ -40,8 +40,8 @@ The worst delay of each cell over every arc of the bench is given below, with th
 
 | Corner | boxa_fa_1 (ps) | fa_1 (ps) | Ratio |
 |--------|----------------|-----------|-------|
-| tt     | 720.4          | 590.2     | 1.22  |
-| ss     | 1376.9         | 1026.0    | 1.34  |
+| tt     | 732.8          | 590.2     | 1.24  |
+| ss     | 1331.4         | 1026.0    | 1.30  |
 
 ### 1.4 Energy
 
@@ -49,8 +49,8 @@ The energy per input edge is given below for boxa_fa_1 and for the counterparts 
 
 | Corner | boxa_fa_1 (fJ) | From its inputs (fJ) | Kit cells (fJ) | From their inputs (fJ) | Ratio |
 |--------|----------------|----------------------|----------------|------------------------|-------|
-| tt     | 45.5           | 0.62                 | 27.6           | 0.65                   | 1.64  |
-| ss     | 36.2           | 0.53                 | 22.0           | 0.54                   | 1.64  |
+| tt     | 44.9           | 0.77                 | 27.6           | 0.65                   | 1.62  |
+| ss     | 35.8           | 0.66                 | 22.0           | 0.54                   | 1.62  |
 
 ### 1.5 Aims
 
@@ -58,8 +58,8 @@ The aims at tt are set beside the figures reached below. boxa_fa_1 misses the de
 
 | Aim    | Figure                                                | Bound      | Reached | Result |
 |--------|-------------------------------------------------------|------------|---------|--------|
-| delay  | worst delay over the slower counterpart's             | at most 1  | 1.22    | missed |
-| energy | energy per input edge over the counterparts' together | at most 1  | 1.64    | missed |
+| delay  | worst delay over the slower counterpart's             | at most 1  | 1.24    | missed |
+| energy | energy per input edge over the counterparts' together | at most 1  | 1.62    | missed |
 | width  | sites                                                 | at most 13 | 21      | missed |
 | bound  | sites over the counterparts' side by side             | at most 16 | 21      | missed |
 
@@ -78,10 +78,10 @@ The largest cell_rise or cell_fall over every arc of each cell is read from the 
 
 | Corner | Transition (ps) | Load (fF) | boxa_fa_1 (ps) | Its arc                            | fa_1 (ps) | Ratio |
 |--------|-----------------|-----------|----------------|------------------------------------|-----------|-------|
-| tt     | 53.1329         | 2.679     | 720.7          | B to COUT cell_fall positive_unate | 527.3     | 1.37  |
-| tt     | 282.311         | 23.06     | 1136.3         | B to COUT cell_rise positive_unate | 750.1     | 1.51  |
-| ss     | 53.1329         | 2.679     | 1371.6         | B to SUM cell_fall negative_unate  | 1116.0    | 1.23  |
-| ss     | 282.311         | 23.06     | 1969.7         | B to COUT cell_rise positive_unate | 1433.9    | 1.37  |
+| tt     | 53.1329         | 2.679     | 733.1          | B to COUT cell_fall positive_unate | 527.3     | 1.39  |
+| tt     | 282.311         | 23.06     | 1129.4         | B to SUM cell_rise negative_unate  | 750.1     | 1.51  |
+| ss     | 53.1329         | 2.679     | 1331.8         | B to COUT cell_fall positive_unate | 1116.0    | 1.19  |
+| ss     | 282.311         | 23.06     | 1891.7         | B to COUT cell_rise positive_unate | 1433.9    | 1.32  |
 
 ### 1.8 Sign-off Rows
 
@@ -89,10 +89,10 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 | Row                   | Corner | Result           | Figure (bound)                        |
 |-----------------------|--------|------------------|---------------------------------------|
-| `compare_delay_fa_1`  | tt     | missed (stretch) | 1.22057 (at most 1)                   |
-| `compare_energy_fa_1` | tt     | missed (stretch) | 1.64407 (at most 1)                   |
-| `compare_kit_fa_1`    | tt     | missed           | 11.9241 % (at least -10, at most 10)  |
-| `compare_kit_fa_1`    | ss     | met              | -8.06498 % (at least -10, at most 10) |
+| `compare_delay_fa_1`  | tt     | missed (stretch) | 1.24155 (at most 1)                   |
+| `compare_energy_fa_1` | tt     | missed (stretch) | 1.62373 (at most 1)                   |
+| `compare_kit_fa_1`    | tt     | missed           | 11.9243 % (at least -10, at most 10)  |
+| `compare_kit_fa_1`    | ss     | met              | -8.06509 % (at least -10, at most 10) |
 | `compare_switch_fa_1` | tt     | met              | 0 arcs (at most 0)                    |
 | `compare_switch_fa_1` | ss     | met              | 0 arcs (at most 0)                    |
 
@@ -193,7 +193,7 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 ## 3. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit bc909f2, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit 45cba2a, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

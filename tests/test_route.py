@@ -64,10 +64,9 @@ def test_two_fingers_are_routed(work, capsys):
     assert pieces(drawing, "Y") == 1
     assert pieces(drawing, "A") == 1
 
-    # Shrunk within its conflict budget, which now ends at 13 entries with free via landings on Y and A,
-    # though 10 exist (the --most test below); one contact serves both A gates
+    # Shrunk to the fewest entries: Y on one track and its two ends, one contact for both A gates
     rows = wiring(out)
-    assert sum(text != "." for row in rows for text in row) == 13
+    assert sum(text != "." for row in rows for text in row) == 10
     assert sum(text.startswith("*") for row in rows for text in row) == 1
 
 
@@ -104,8 +103,6 @@ def test_fewest_entries_bound_just_under_is_refused(work, capsys):
     assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(work / "under.stick"), "--most", "9"]) == 2
 
 
-@pytest.mark.xfail(strict=True, reason="with the pin landings, the search does not settle within 2000 rounds of "
-                                       "connection cuts when A must reach both edges")
 def test_edges_take_a_net_to_both_sides(work, capsys):
     out = work / "edges.stick"
     assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(out), "--edges", "A"]) == 0

@@ -744,6 +744,9 @@ class Router:
                 parts.append(part)
             if len(parts) == 1:
                 continue
+            # parts with contacts must meet only when the contacts are split among them; a loose
+            # part beside the one that holds every contact must grow or go
+            contacted = sum(1 for part in parts if any(node in self.fixed_net for node in part))
             for part in parts:
                 exits = set()
                 for node in sorted(part):
@@ -754,14 +757,13 @@ class Router:
                             if literal is not None:
                                 exits.add(literal)
                             continue
-                        form_literals = self.any_li(other, net) if other[0] == "li" else self.any_m1(other, net)
-                        if literal is not None and node[0] == "li" and other[0] == "m1":
-                            form_literals = [literal]
-                        exits.update(form_literals)
-                        if literal is not None and node[0] == "m1" and literal not in model:
-                            exits.add(literal)
+                        # a link is taken by its literal or, once that holds, by the other end
+                        # taking the net
+                        taken = literal is not None and literal not in model
+                        exits.update([literal] if taken else self.any_li(other, net))
                 if any(node in self.fixed_net for node in part):
-                    clauses.append(sorted(exits))
+                    if contacted > 1:
+                        clauses.append(sorted(exits))
                 else:
                     own = sorted(-value for value in model if value in self.forms and self.forms[value][0] in part
                                  and self.forms[value][2] == net)

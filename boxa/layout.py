@@ -4,6 +4,7 @@
 
 import argparse
 import math
+from collections import defaultdict, deque
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -288,6 +289,7 @@ class Drawing(PolyMixin, WiringMixin):
                                                 f"{a.net}{detail}; {need} um is needed")
         self.check_notches()
         self.check_holes()
+        self.check_dead()
         diffs = [item for item in self.boxes if item.layer == "diff"]
         for pad in (item for item in self.boxes if item.layer == "polycont"):
             for diff in diffs:
@@ -357,6 +359,40 @@ class Drawing(PolyMixin, WiringMixin):
                     raise self.error_near(items, (a0, b0, a1, b1), f"{layer} of {net} encloses a hole of "
                                                                     f"{area:.3f} um2; {least} um2 is needed")
 
+    def check_dead(self):
+        """Every li1 and met1 entry must lie on a path between two contacts of its net. An mcon entry is
+        two nodes, its met1 and its cut with the li1 under it, so that a pad whose one cut is all it
+        touches counts as joining nothing. The li1 of a signal port is its pin, where the router lands,
+        so it is not held to the rule."""
+        ports = set(self.cell_table["ports"])
+        nodes = {}
+        for item in self.boxes:
+            if item.layer not in ("li1", "met1", "mcon", "licon", "polycont") or item.token is None \
+                    or item.net in SUPPLY_PORTS or item.net is None:
+                continue
+            part = "met1" if item.layer == "met1" else "li1"
+            nodes.setdefault((item.token.line, item.token.column, item.net, part), []).append(item)
+        layers = {("li1", "li1"), ("mcon", "li1"), ("li1", "mcon"), ("met1", "met1")}
+        keys = sorted(nodes)
+        for net in sorted({key[2] for key in keys}):
+            members = [key for key in keys if key[2] == net]
+            contacts = {key for key in members
+                        if any(item.layer in ("licon", "polycont") for item in nodes[key])}
+            links = {key: set() for key in members}
+            for first, a in enumerate(members):
+                for b in members[first + 1:]:
+                    own_cut = a[:3] == b[:3] and any(item.layer == "mcon" for item in nodes[a] + nodes[b])
+                    if own_cut or any((one.layer, two.layer) in layers and self.touch(one, two)
+                                      for one in nodes[a] for two in nodes[b]):
+                        links[a].add(b)
+                        links[b].add(a)
+            for key in sorted(members, key=lambda key: (key[0], key[1], key[3] != "met1")):
+                if key in contacts or key[3] == "li1" and net in ports or two_ways(links, key, contacts):
+                    continue
+                item = nodes[key][0]
+                raise self.error(item.token, f"{key[3]} of {net} joins nothing: it lies on no path "
+                                             f"between two contacts of {net}")
+
     def build(self):
         self.diffusion("p")
         self.diffusion("n")
@@ -371,6 +407,49 @@ class Drawing(PolyMixin, WiringMixin):
         self.pins()
         self.check()
         return self
+
+
+# ----------------------------------------------------------------------------
+# Dead metal
+# ----------------------------------------------------------------------------
+
+def two_ways(links, start, contacts):
+    """Whether two paths that share only the start lead from it to two different contacts. Menger's
+    theorem: a flow of two through nodes of unit capacity."""
+    capacity = defaultdict(int)
+    for node, others in links.items():
+        if node != start:
+            capacity[(("in", node), ("out", node))] = 1
+        for other in others:
+            capacity[(("out", node), ("in", other))] = 1
+        if node in contacts and node != start:
+            capacity[(("out", node), "sink")] = 1
+    following = defaultdict(set)
+    for head, tail in list(capacity):
+        following[head].add(tail)
+        following[tail].add(head)
+
+    flow = 0
+    source = ("out", start)
+    while flow < 2:
+        origin = {source: None}
+        queue = deque([source])
+        while queue and "sink" not in origin:
+            state = queue.popleft()
+            for step in sorted(following[state], key=str):
+                if step not in origin and capacity[(state, step)] > 0:
+                    origin[step] = state
+                    queue.append(step)
+        if "sink" not in origin:
+            break
+        state = "sink"
+        while origin[state] is not None:
+            before = origin[state]
+            capacity[(before, state)] -= 1
+            capacity[(state, before)] += 1
+            state = before
+        flow += 1
+    return flow >= 2
 
 
 # ----------------------------------------------------------------------------

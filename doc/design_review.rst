@@ -448,8 +448,9 @@ access rule are listed below (the design review, findings 27 to 31).
        the blocked length of each track reported beside the kit's.
      - Open. The blocked length of each track is reported
        (``boxa/metal_use.py``, ``reports/kit_comparison.md``), but the
-       converter does not yet draw straps on the met1 tracks, and no wiring
-       of either cell was found under that rule (``signoff/pending``).
+       converter does not yet draw straps on the met1 tracks. Under that
+       rule boxa_xnx2_1 routed only in 15 sites, one over its bound, and
+       no order of boxa_fa_1 tried routed (``signoff/pending``).
    * - 30
      - A port with li1 and met1 lets the router drop a via beside the
        cell's own mcon

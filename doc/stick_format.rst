@@ -678,6 +678,13 @@ Its messages are listed below.
    * - ``met1 of X encloses a hole of A um2; 0.14 um2 is needed``
      - A ring of one net's met1 around a hole smaller than the kit's least
        hole area (rule m1.7)
+   * - ``LAYER of X joins nothing: it lies on no path between two contacts
+       of X``
+     - An li1 or met1 entry of a signal net without two paths, meeting
+       only at the entry, to two contacts of its net (diffusion licons or
+       gate contacts). An mcon entry counts as its met1 and its cut, so a
+       pad that touches nothing but li1 through its cut joins nothing. The
+       li1 of a signal port is its pin and is not held to this
    * - ``gate contact is G um from the p diffusion; 0.235 um is needed``,
        and 0.19 um for the n diffusion
      - Gate contact too close to a diffusion
@@ -765,7 +772,7 @@ installs.
 
 ::
 
-    python tools/route.py CELL PLACEMENT --out STICK [--edges NET,...] [--shrink N]
+    python tools/route.py CELL PLACEMENT --out STICK [--shrink N] [--tlef PATH] [--tracks PATH]
 
 It draws every choice of net and form (li1, gate contact, met1, mcon) at
 every position with the converter's template values, refuses each pair
@@ -783,8 +790,10 @@ looked for after the first (40 by default); ``--shrink 0`` keeps the first
 wiring that the converter accepts, which boxa_fa_1's stick is: on a
 22-site placement of the same order, a search for fewer entries ran 12
 minutes without finding a smaller wiring and was stopped. A grid that the converter refuses for a met1 hole
-(section 5.2) is cut off like one refused for a notch. ``--edges`` takes
-the named nets to the first and last position of the grid.
+(section 5.2) is cut off like one refused for a notch. An entry that the
+converter finds joining nothing (section 5.2) is dropped, one at a time,
+before the stick is written, and a net with one contact gets no met1 and,
+unless it is a signal pin, no li1.
 
 By default every wire must join two others of its net, which settles far
 sooner but can miss a wiring that needs a stub to fill a notch.

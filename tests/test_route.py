@@ -103,14 +103,6 @@ def test_fewest_entries_bound_just_under_is_refused(work, capsys):
     assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(work / "under.stick"), "--most", "9"]) == 2
 
 
-def test_edges_take_a_net_to_both_sides(work, capsys):
-    out = work / "edges.stick"
-    assert route.main([CELL, str(CASES / "fingers.place"), "--out", str(out), "--edges", "A"]) == 0
-    rows = wiring(out)
-    assert any(row[0].lstrip("*@") == "A" for row in rows)
-    assert any(row[-1].lstrip("*@") == "A" for row in rows)
-
-
 # ----------------------------------------------------------------------------
 # Landing model of the router's via
 # ----------------------------------------------------------------------------
@@ -193,12 +185,6 @@ def test_garbled_placement_fails_with_its_place(work, capsys):
     code = route.main([CELL, str(placement), "--out", str(work / "garbled.stick")])
     assert code == 1
     assert f"{placement}:7:16: bad net name 'VPWR?'" in capsys.readouterr().err
-
-
-def test_unknown_edge_net_fails(work, capsys):
-    code = route.main([CELL, str(CASES / "fingers.place"), "--out", str(work / "x.stick"), "--edges", "nokit"])
-    assert code == 1
-    assert "unknown net nokit" in capsys.readouterr().err
 
 
 def test_uncontacted_split_gate_fails(work, capsys):

@@ -238,7 +238,7 @@ def test_impossible_contact_is_rejected(work, capsys, name, line, column, messag
 
 def test_li1_one_position_apart_passes(work, capsys):
     cell, _ = converts(work, CASES / "li_apart.stick", capsys)
-    pieces = slice_at(cell, LI1, 0.93)
+    pieces = slice_at(cell, LI1, 1.34)
     assert len(pieces) == 2
     assert gap(*pieces) == 0.25
 
@@ -575,3 +575,46 @@ def test_npc_away_from_the_sides_stays_put(work, capsys):
     width = boxes(cell, OUTLINE)[0][2]
     for item in boxes(cell, NPC):
         assert item[0] >= 0.27 - EPS and item[2] <= width - 0.27 + EPS
+
+
+# ----------------------------------------------------------------------------
+# Dead metal
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, line, column, layer, net", [
+    ("dead_met1",       8, 11, "met1", "Y"),
+    ("li_stub",         10, 21, "li1",  "m"),
+    ("dead_pad_bridge", 8, 16, "met1", "Y"),
+])
+def test_metal_that_joins_nothing_is_rejected(work, capsys, name, line, column, layer, net):
+    rejects(work, CASES / f"{name}.stick", capsys, line, column,
+            f"{layer} of {net} joins nothing: it lies on no path between two contacts of {net}")
+
+
+def test_pin_li1_is_kept_as_landing_room(work, capsys):
+    converts(work, CASES / "pin_stub.stick", capsys)
+
+
+def graph(*edges, order=1):
+    links = {}
+    for a, b in edges[::order]:
+        links.setdefault(a, set()).add(b)
+        links.setdefault(b, set()).add(a)
+    return dict(sorted(links.items(), reverse=order < 0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("edges, start, contacts, expected", [
+    ([("c1", "a"), ("a", "c2")],                                         "a",  ["c1", "c2"], True),
+    ([("c1", "a")],                                                      "a",  ["c1"],       False),
+    ([("c1", "a"), ("a", "b")],                                          "b",  ["c1"],       False),
+    ([("c", "x"), ("c", "y"), ("x", "s"), ("y", "s")],                   "s",  ["c"],        False),
+    ([("c1", "x"), ("c2", "y"), ("x", "s"), ("y", "s")],                 "s",  ["c1", "c2"], True),
+    ([("c1", "h"), ("h", "r1"), ("r1", "r2"), ("r2", "h")],              "r1", ["c1"],       False),
+    ([("c1", "h"), ("h", "r1"), ("r1", "r2"), ("r2", "h"), ("h", "c2")], "r1", ["c1", "c2"], False),
+    ([("c1", "h"), ("h", "r1"), ("r1", "r2"), ("r2", "c2")],             "r1", ["c1", "c2"], True),
+    ([("c1", "x"), ("x", "s"), ("s", "y"), ("y", "x")],                  "s",  ["c1", "y"],  True),
+])
+def test_two_ways(edges, start, contacts, expected, order):
+    links = graph(*edges, order=order)
+    assert layout.two_ways(links, start, set(contacts[::order])) is expected

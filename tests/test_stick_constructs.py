@@ -321,26 +321,29 @@ def test_middle_bar_to_pfet(work, capsys, width, error):
 # li1 along the diffusion rows
 # ----------------------------------------------------------------------------
 
-# The run ends on column 1, 0.21 um of li1 from the slot 2 strip at the
-# default pitch, so slot 2 needs 0.34 um each side.
+# The run ends on column 3, 0.21 um of li1 from the slot 4 strip at the
+# default pitch, so slot 4 needs 0.34 um each side. The run carries on along
+# column 3 to a contact of the other row, since li1 that ends on the column
+# would join nothing.
 @pytest.mark.parametrize("name, rail, line, other", [
-    ("construct_pl_run", "VPWR", 9, 7),
-    ("construct_nl_run", "VGND", 11, 12),
+    ("construct_pl_run", "VPWR", 12, 10),
+    ("construct_nl_run", "VGND", 13, 14),
 ])
 @pytest.mark.parametrize("pitch, distance", [("0.68", None), ("0.67", "0.165")])
 def test_run_beside_rail_strip(work, capsys, name, rail, line, other, pitch, distance):
-    stick = edited(work, name, ("sp", 0, 2, pitch))
+    stick = edited(work, name, ("sp", 0, 4, pitch))
     if distance:
-        rejects(work, stick, capsys, line, 6,
-                f"li1 of Y is {distance} um from li1 of {rail} (line {other}, column 16); 0.17 um is needed")
+        rejects(work, stick, capsys, line, 16,
+                f"li1 of Y is {distance} um from li1 of {rail} (line {other}, column 26); 0.17 um is needed")
         return
     cell = converts(work, stick, capsys)
     assert spacing_faults(cell) == []
     drawing = drawn(stick)
     assert nearest(shapes(drawing, "li1", "Y"), shapes(drawing, "li1", rail)) == 0.17
     x = columns(drawing)
-    y = 2.275 if name == "construct_pl_run" else 0.445
-    holding(cell, LI1, (x[0], y), (x[1], y))
+    run, contact = (2.275, 0.445) if name == "construct_pl_run" else (0.445, 2.275)
+    holding(cell, LI1, (x[0], run), (x[1], run), (x[2], run), (x[3], run), (x[3], 1.34), (x[4], 1.34),
+            (x[4], contact))
 
 
 # Slot 0 contact, run over both devices, then along column 3 past the A bar
@@ -385,15 +388,15 @@ def test_join_passes_po_rows_and_stops_at_li_dots(work, capsys):
     ("construct_hug",    "po", 0, "*VGND",  7,  6, "rails are drawn by the template"),
     ("construct_hug",    "po", 2, "A|A",    7, 16, "a break must be drawn in the p row first"),
     ("construct_hug",    "po", 2, "",       7, 11, "ragged row: 2 entries where the grid has 3"),
-    ("construct_pl_run", "pl", 4, "@Y",     9, 26, "bad net name '@Y'"),
-    ("construct_pl_run", "pl", 1, "*Y",     9, 11, "bad net name '*Y'"),
-    ("construct_pl_run", "pl", 3, "~Y",     9, 21, "bad net name '~Y'"),
-    ("construct_pl_run", "pl", 2, "VPWR",   9, 16, "rails are drawn by the template"),
-    ("construct_pl_run", "pl", 4, ". Y",    9, 28, "ragged row: 6 entries where the grid has 5"),
-    ("construct_nl_run", "nl", 2, "VGND",  11, 16, "rails are drawn by the template"),
-    ("construct_nl_run", "nl", 4, "@Y",    11, 26, "bad net name '@Y'"),
-    ("construct_nl_run", "nl", 3, "Z",     11, 21, "unknown net 'Z'"),
-    ("construct_nl_run", "nl", 4, "",      11, 21, "ragged row: 4 entries where the grid has 5"),
+    ("construct_pl_run", "pl", 4, "@Y",    12, 26, "bad net name '@Y'"),
+    ("construct_pl_run", "pl", 1, "*Y",    12, 11, "bad net name '*Y'"),
+    ("construct_pl_run", "pl", 3, "~Y",    12, 21, "bad net name '~Y'"),
+    ("construct_pl_run", "pl", 2, "VPWR",  12, 16, "rails are drawn by the template"),
+    ("construct_pl_run", "pl", 6, ". Y",   12, 38, "ragged row: 8 entries where the grid has 7"),
+    ("construct_nl_run", "nl", 2, "VGND",  13, 16, "rails are drawn by the template"),
+    ("construct_nl_run", "nl", 4, "@Y",    13, 26, "bad net name '@Y'"),
+    ("construct_nl_run", "nl", 3, "Z",     13, 21, "unknown net 'Z'"),
+    ("construct_nl_run", "nl", 6, "",      13, 31, "ragged row: 6 entries where the grid has 7"),
 ])
 def test_bad_token_is_rejected(work, capsys, name, row, index, text, line, column, message):
     rejects(work, edited(work, name, (row, 0, index, text)), capsys, line, column, message)
@@ -420,7 +423,7 @@ def test_row_order_is_rejected(work, capsys, name, line, column, message):
     ("construct_hug",    [("po", 0, 2, "Y")],  7, 16, "poly of Y reaches no gate"),
     ("construct_hug",    [("po", 0, 2, "*Y")], 7, 16, "contact to Y has no Y gate beside it"),
     ("construct_hug",    [("po", 0, 1, "*Y")], 7, 11, "contact to Y on a column whose gates are A and A"),
-    ("construct_pl_run", [("po", 0, 1, "."), ("po", 0, 2, ".")], 7, 11, "gate A has no contact"),
+    ("construct_pl_run", [("po", 0, 1, "."), ("po", 0, 2, ".")], 10, 11, "gate A has no contact"),
 ])
 def test_unreached_poly_is_rejected(work, capsys, name, changes, line, column, message):
     rejects(work, edited(work, name, *changes), capsys, line, column, message)
@@ -515,7 +518,7 @@ def test_good_constructs_pass_magic_drc(work, capsys):
 
 NOTCHES = {
     "construct_pl_notch": (10, 11, "li1 of Y leaves a gap of 0.040 um within itself; 0.17 um is needed"),
-    "construct_nl_notch": (10, 11, "li1 of Y leaves a gap of 0.040 um within itself; 0.17 um is needed"),
+    "construct_nl_notch": ( 9, 11, "li1 of Y leaves a gap of 0.040 um within itself; 0.17 um is needed"),
     "construct_bar_hole": ( 7, 21, "poly of A leaves a gap of 0.170 um within itself; 0.21 um is needed"),
 }
 
@@ -528,17 +531,17 @@ def test_notch_within_one_net_is_rejected(work, capsys, name):
 # A contact in a slot widened past the default pitch stands 0.13 um off the
 # gates beside it, above and below its bar
 def test_po_contact_in_widened_slot_is_rejected(work, capsys):
-    stick = edited(work, "construct_pl_run", ("po", 0, 2, "*A"), ("po", 0, 3, "A"))
-    rejects(work, stick, capsys, 7, 11, "poly of A leaves a gap of 0.130 um within itself; 0.21 um is needed")
+    stick = edited(work, "construct_po_widened", ("po", 0, 2, "*A"), ("po", 0, 3, "A"))
+    rejects(work, stick, capsys, 8, 11, "poly of A leaves a gap of 0.130 um within itself; 0.21 um is needed")
 
 
 # With the notch check left out the same grids convert, and Magic reports
 # the notches, so the refusal stands for a rule of the kit
 @pytest.mark.parametrize("name, changes, found", [
-    ("construct_pl_notch", [], {"li.3", "li.c2"}),
-    ("construct_nl_notch", [], {"li.3", "li.c2"}),
-    ("construct_bar_hole", [], {"poly.2"}),
-    ("construct_pl_run",   [("po", 0, 2, "*A"), ("po", 0, 3, "A")], {"poly.2"}),
+    ("construct_pl_notch",   [], {"li.3", "li.c2"}),
+    ("construct_nl_notch",   [], {"li.3", "li.c2"}),
+    ("construct_bar_hole",   [], {"poly.2"}),
+    ("construct_po_widened", [("po", 0, 2, "*A"), ("po", 0, 3, "A")], {"poly.2"}),
 ])
 def test_refused_notch_is_a_drc_error(work, capsys, monkeypatch, name, changes, found):
     monkeypatch.setattr(layout.Drawing, "check_notches", lambda self: None)
@@ -553,17 +556,23 @@ def test_refused_notch_is_a_drc_error(work, capsys, monkeypatch, name, changes, 
 # ----------------------------------------------------------------------------
 
 # A ring of met1 encloses a hole 0.585 um tall and the column pitch less
-# 0.23 um wide: 0.1404 um2 at a pitch of 0.47 um, 0.1346 um2 at 0.46 um
+# 0.23 um wide: 0.1404 um2 at a pitch of 0.47 um, 0.1346 um2 at 0.46 um. The
+# mcons that join the ring to the gate contacts sit at its corners, where
+# their pads stay within the straps and leave the hole as it is.
 @pytest.mark.parametrize("pitch, error", [
     ("0.47", None),
-    ("0.46", "met1 of Y encloses a hole of 0.135 um2; 0.14 um2 is needed"),
+    ("0.46", "met1 of A encloses a hole of 0.135 um2; 0.14 um2 is needed"),
 ])
 def test_met1_hole_needs_least_area(work, capsys, pitch, error):
     stick = edited(work, "construct_m1_ring", ("sp", 0, 2, pitch))
     if error:
-        rejects(work, stick, capsys, 14, 21, error)
-    else:
-        converts(work, stick, capsys)
+        rejects(work, stick, capsys, 15, 21, error)
+        return
+    cell = converts(work, stick, capsys)
+    assert spacing_faults(cell) == []
+    outside = gdstk.boolean(gdstk.rectangle((0, 0.3), (3, 2.4)), polygons(cell, MET1), "not")
+    holes = [piece for piece in outside if piece.area() < 0.5]
+    assert len(holes) == 1 and round(holes[0].area(), 4) == 0.1404
 
 
 # With the hole check left out the refused ring converts, and the kit's

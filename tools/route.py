@@ -146,7 +146,6 @@ class Router:
         self.conjunctions = {}
         self.held = {}
         self.solver = None
-        self.edge_nets = set()
         self.refused = []
         self.added = 0
         self.chosen = {}
@@ -626,7 +625,7 @@ class Router:
 
     def degrees(self):
         """Every wire of a net links to another of it, and so does every fixed node of a net with two or more
-        fixed nodes. A tidy search also asks two links of every wire but those at the edges, which settles
+        fixed nodes. A tidy search also asks two links of every wire, which settles
         far sooner, though it misses a wiring that needs a stub to fill a notch."""
         counts = defaultdict(int)
         for node, net in self.fixed_net.items():
@@ -635,10 +634,12 @@ class Router:
             links = [self.active(node, other, net, literal) for other, link_net, literal in self.links[node]
                      if link_net == net]
             if counts[net] < 2:
-                # a net with one contact takes li1 only, as room for the router's via, and no met1,
-                # which would join nothing and fall under the least met1 area
-                if node[0] == "m1":
-                    self.clauses.append([-held])
+                # a net with one contact takes no met1, which would join nothing, and li1 only as its
+                # pin, so only where it is a port
+                if node[0] == "m1" or net not in self.pins:
+                    for form in ("li", "strap", "mcon"):
+                        if (node, form, net) in self.vars:
+                            self.clauses.append([-self.vars[(node, form, net)]])
                 elif not any(value is None for value in links):
                     self.clauses.append([-held] + sorted({value for value in links if value}))
                 continue
@@ -647,7 +648,7 @@ class Router:
             links = [value for value in links if value]
             distinct = sorted(set(links))
             self.clauses.append([-held] + distinct)
-            if not self.tidy or node[2] in (0, len(self.grid) - 1) and net in self.edge_nets:
+            if not self.tidy:
                 continue
             for value in distinct:
                 if links.count(value) == 1:
@@ -660,18 +661,6 @@ class Router:
             if any(value is None for value in links):
                 continue
             self.clauses.append(sorted({value for value in links if value}))
-
-    def reach_edges(self, nets):
-        """Each net holds a wire at the first and at the last position, so that it can leave the cell on
-        either side."""
-        self.edge_nets = set(nets)
-        for net in nets:
-            if net not in self.nets:
-                raise RouteError(f"unknown net {net} to take to the edges")
-            for number in (0, len(self.grid) - 1):
-                literals = [self.held[(node, net)] for (node, other), held in self.held.items()
-                            if other == net and node[2] == number]
-                self.clauses.append(literals)
 
     def solve(self, limit=2000, most=None, extra=(), conflicts=None):
         """A wiring of every net, with at most the given number of entries; None if there is none."""
@@ -852,7 +841,47 @@ def refusal(router, path, error):
     return sorted(clause)
 
 
-def route(cell, placement, out, most=None, edges=(), rounds=200, tidy=True, limit=2000, shrink=40, shrink_limit=200,
+def prune(router, stick, chosen, header, out, table):
+    """Writes the wiring and drops, one at a time, every entry that the converter finds joining
+    nothing; returns the stick text the converter accepts, or raises its other refusals."""
+    while True:
+        text = render(stick, router.drawing, chosen, header)
+        Path(out).write_text(text)
+        try:
+            convert(out, table)
+            return text
+        except StickError as error:
+            if "joins nothing" not in error.message:
+                raise
+            net = error.message.split(" of ", 1)[1].split(" ", 1)[0]
+            place = entry_at(router, out, error.line, error.column, net)
+            if place is None:
+                raise
+            del chosen[place]
+
+
+def entry_at(router, path, line, column, net):
+    """Wiring node of the entry at a line and column of a routed stick."""
+    routed = read(path, router.table["ports"])
+    rows = routed.tracks + routed.metal
+    originals = {row.line: original for row, original in zip(rows, router.stick.tracks + router.stick.metal)}
+    for row in rows:
+        if row.line != line:
+            continue
+        kind = "li" if row.kind == "li" else "m1"
+        index = next((number for number, token in enumerate(row.tokens) if token.column == column), None)
+        if index is None:
+            return None
+        for number, position in enumerate(router.grid):
+            if position.index != index:
+                continue
+            entry = router.chosen.get((kind, originals[line].line, number))
+            if entry is not None and entry[2] == net:
+                return (kind, originals[line].line, number)
+    return None
+
+
+def route(cell, placement, out, most=None, rounds=200, tidy=True, limit=2000, shrink=40, shrink_limit=200,
           shrink_conflicts=200000, via=None):
     """Routes a placement into a stick the converter accepts, then asks for fewer entries while it can;
     returns the router, or None if no routing exists."""
@@ -860,7 +889,6 @@ def route(cell, placement, out, most=None, edges=(), rounds=200, tidy=True, limi
     stick = read(placement, table["ports"])
     router = Router(stick, table, tidy=tidy)
     router.via = via
-    router.reach_edges(edges)
     rule = "# " + "-" * 76
     header = [rule, f"# {Path(out).name}: layout grid of {cell}, wired by tools/route.py", rule, "",
               f"# Generated from {Path(placement).name} by tools/route.py, which filled its li and m1 rows;",
@@ -881,11 +909,9 @@ def route(cell, placement, out, most=None, edges=(), rounds=200, tidy=True, limi
         router.cut_count += cuts
         if chosen is None:
             break
-        text = render(stick, router.drawing, chosen, header)
-        Path(out).write_text(text)
         router.chosen = chosen
         try:
-            convert(out, table)
+            text = prune(router, stick, chosen, header, out, table)
         except StickError as error:
             extra.append(refusal(router, out, error))
             router.refused.append(str(error))
@@ -913,7 +939,6 @@ def main(argv):
     parser.add_argument("placement")
     parser.add_argument("--out", required=True)
     parser.add_argument("--most", type=int, help="most wiring entries allowed")
-    parser.add_argument("--edges", default="", help="nets to take to both cell edges, comma separated")
     parser.add_argument("--tlef", help="technology LEF of the platform (FLOW_HOME's sky130hd)")
     parser.add_argument("--tracks", help="make_tracks.tcl of the platform (FLOW_HOME's sky130hd)")
     parser.add_argument("--complete", action="store_true",
@@ -927,10 +952,9 @@ def main(argv):
         return 1
 
     began = time.monotonic()
-    edges = [net for net in args.edges.split(",") if net]
     try:
         via = router_via(args.tlef, args.tracks)
-        router = route(args.cell, args.placement, args.out, args.most, edges, tidy=not args.complete,
+        router = route(args.cell, args.placement, args.out, args.most, tidy=not args.complete,
                        limit=args.rounds, shrink=args.shrink, via=via)
     except (StickError, RouteError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -41,24 +41,24 @@ module boxa_fa_1 (
 
     // Delays at index 2 of the tt Liberty tables
     specify
-        if (~B&CIN) (A +=> COUT) = (0.461, 0.560);
-        if (B&~CIN) (A +=> COUT) = (0.461, 0.560);
-        if (~A&CIN) (B +=> COUT) = (0.668, 0.731);
-        if (A&~CIN) (B +=> COUT) = (0.668, 0.731);
-        if (~A&B) (CIN +=> COUT) = (0.245, 0.334);
-        if (A&~B) (CIN +=> COUT) = (0.245, 0.334);
-        if (~B&~CIN) (A +=> SUM) = (0.565, 0.586);
-        if (B&CIN) (A +=> SUM) = (0.565, 0.586);
-        if (~B&CIN) (A -=> SUM) = (0.556, 0.522);
-        if (B&~CIN) (A -=> SUM) = (0.556, 0.522);
-        if (~A&~CIN) (B +=> SUM) = (0.600, 0.610);
-        if (A&CIN) (B +=> SUM) = (0.600, 0.610);
-        if (~A&CIN) (B -=> SUM) = (0.653, 0.601);
-        if (A&~CIN) (B -=> SUM) = (0.653, 0.601);
-        if (~A&~B) (CIN +=> SUM) = (0.159, 0.198);
-        if (A&B) (CIN +=> SUM) = (0.159, 0.198);
-        if (~A&B) (CIN -=> SUM) = (0.319, 0.236);
-        if (A&~B) (CIN -=> SUM) = (0.319, 0.236);
+        if (~B&CIN) (A +=> COUT) = (0.472, 0.578);
+        if (B&~CIN) (A +=> COUT) = (0.472, 0.578);
+        if (~A&CIN) (B +=> COUT) = (0.672, 0.722);
+        if (A&~CIN) (B +=> COUT) = (0.672, 0.722);
+        if (~A&B) (CIN +=> COUT) = (0.251, 0.341);
+        if (A&~B) (CIN +=> COUT) = (0.251, 0.341);
+        if (~B&~CIN) (A +=> SUM) = (0.575, 0.601);
+        if (B&CIN) (A +=> SUM) = (0.575, 0.601);
+        if (~B&CIN) (A -=> SUM) = (0.570, 0.529);
+        if (B&~CIN) (A -=> SUM) = (0.570, 0.529);
+        if (~A&~CIN) (B +=> SUM) = (0.595, 0.595);
+        if (A&CIN) (B +=> SUM) = (0.595, 0.595);
+        if (~A&CIN) (B -=> SUM) = (0.640, 0.593);
+        if (A&~CIN) (B -=> SUM) = (0.640, 0.593);
+        if (~A&~B) (CIN +=> SUM) = (0.158, 0.194);
+        if (A&B) (CIN +=> SUM) = (0.158, 0.194);
+        if (~A&B) (CIN -=> SUM) = (0.322, 0.238);
+        if (A&~B) (CIN -=> SUM) = (0.322, 0.238);
     endspecify
 
 endmodule
@@ -94,24 +94,24 @@ module boxa_fa_1 (
 
     // Delays at index 2 of the tt Liberty tables
     specify
-        if (~B&CIN) (A +=> COUT) = (0.461, 0.560);
-        if (B&~CIN) (A +=> COUT) = (0.461, 0.560);
-        if (~A&CIN) (B +=> COUT) = (0.668, 0.731);
-        if (A&~CIN) (B +=> COUT) = (0.668, 0.731);
-        if (~A&B) (CIN +=> COUT) = (0.245, 0.334);
-        if (A&~B) (CIN +=> COUT) = (0.245, 0.334);
-        if (~B&~CIN) (A +=> SUM) = (0.565, 0.586);
-        if (B&CIN) (A +=> SUM) = (0.565, 0.586);
-        if (~B&CIN) (A -=> SUM) = (0.556, 0.522);
-        if (B&~CIN) (A -=> SUM) = (0.556, 0.522);
-        if (~A&~CIN) (B +=> SUM) = (0.600, 0.610);
-        if (A&CIN) (B +=> SUM) = (0.600, 0.610);
-        if (~A&CIN) (B -=> SUM) = (0.653, 0.601);
-        if (A&~CIN) (B -=> SUM) = (0.653, 0.601);
-        if (~A&~B) (CIN +=> SUM) = (0.159, 0.198);
-        if (A&B) (CIN +=> SUM) = (0.159, 0.198);
-        if (~A&B) (CIN -=> SUM) = (0.319, 0.236);
-        if (A&~B) (CIN -=> SUM) = (0.319, 0.236);
+        if (~B&CIN) (A +=> COUT) = (0.472, 0.578);
+        if (B&~CIN) (A +=> COUT) = (0.472, 0.578);
+        if (~A&CIN) (B +=> COUT) = (0.672, 0.722);
+        if (A&~CIN) (B +=> COUT) = (0.672, 0.722);
+        if (~A&B) (CIN +=> COUT) = (0.251, 0.341);
+        if (A&~B) (CIN +=> COUT) = (0.251, 0.341);
+        if (~B&~CIN) (A +=> SUM) = (0.575, 0.601);
+        if (B&CIN) (A +=> SUM) = (0.575, 0.601);
+        if (~B&CIN) (A -=> SUM) = (0.570, 0.529);
+        if (B&~CIN) (A -=> SUM) = (0.570, 0.529);
+        if (~A&~CIN) (B +=> SUM) = (0.595, 0.595);
+        if (A&CIN) (B +=> SUM) = (0.595, 0.595);
+        if (~A&CIN) (B -=> SUM) = (0.640, 0.593);
+        if (A&~CIN) (B -=> SUM) = (0.640, 0.593);
+        if (~A&~B) (CIN +=> SUM) = (0.158, 0.194);
+        if (A&B) (CIN +=> SUM) = (0.158, 0.194);
+        if (~A&B) (CIN -=> SUM) = (0.322, 0.238);
+        if (A&~B) (CIN -=> SUM) = (0.322, 0.238);
     endspecify
 
 endmodule

@@ -21,7 +21,7 @@ boxa_fa_1, the GDI full adder, makes `xr` and `xnr` as boxa_xnx2_1 does, and its
 
 Sign-off uses the `signoff` command of the machine, which the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The flow also calls Magic, Netgen, KLayout, ngspice, OpenSTA, OpenROAD, Yosys and Icarus Verilog from the machine image, the kit in `$PDK_ROOT/sky130A`, and the sky130hd platform files of the flow in `$FLOW_HOME` (technology LEF and `make_tracks.tcl`). Python is 3.11, and the Makefile calls it as `python3.11` whatever `python3` is on the PATH. Hdl21 and sky130-hdl21 are installed from PyPI into a venv of their own (`build/venv-hdl21`), because the project's own venv (`.venv`) does not need them. The wiring search `tools/route.py` uses python-sat, pinned in the `route` extra of `pyproject.toml`, which `make` installs into `.venv`.
 
-A cell is of use in a block only where OpenROAD's router reaches its pins. `python -m boxa.pin_access CELL` (`make pin-access`) places the cell in R0 and MX in a one-row design made from the platform's technology LEF, its `make_tracks.tcl` and the cell's LEF, runs OpenROAD's `pin_access` and names every signal pin without an access point. The LEF writes every li1 and met1 shape of a signal pin's net in its port and every mcon cut of the cell as an obstruction. Both drawn cells pass in both orientations, and `make check` runs it on both. The met1 track and dead metal rules of the plan are not met yet, and are listed in `signoff/pending`.
+A cell is of use in a block only where OpenROAD's router reaches its pins. `python -m boxa.pin_access CELL` (`make pin-access`) places the cell in R0 and MX in a one-row design made from the platform's technology LEF, its `make_tracks.tcl` and the cell's LEF, runs OpenROAD's `pin_access` and names every signal pin without an access point. The LEF writes every li1 and met1 shape of a signal pin's net in its port and every mcon cut of the cell as an obstruction. Both drawn cells pass in both orientations, and `make check` runs it on both. The converter refuses dead metal: every li1 and met1 entry must lie on a path between two contacts of its net, except the li1 of a signal pin, where the router lands, and the search drops such entries before it writes a stick. The plan's rule that met1 straps sit on the router's met1 tracks with two tracks free across the cell is not met yet and is listed in `signoff/pending`.
 
 ## 3. Commands
 
@@ -55,7 +55,7 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 
 Both decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
 
-The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header. boxa_xnx2_1's stick was written with the pin landings in 25.8 s on one core (`python tools/route.py boxa_xnx2_1 cells/boxa_xnx2_1/boxa_xnx2_1.place --out cells/boxa_xnx2_1/boxa_xnx2_1.stick --shrink 0` at bc909f2). boxa_fa_1's stick was written with the pin landings in 1311.6 s on one core from the same placement as committed, by the search before it refused met1 on nets with one contact. The stick keeps such met1 on B, a strap and an mcon beside B's one gate contact, which the committed search would not draw, and the committed search was not run again on it to the end.
+The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header. The committed sticks are the search's own output from the committed placements, written by the search of this tree: boxa_xnx2_1's in 6.9 s and boxa_fa_1's in 505.2 s on one core (`python tools/route.py CELL cells/CELL/CELL.place --out cells/CELL/CELL.stick --shrink 0`).
 
 ## 5. Characterisation
 

@@ -55,7 +55,7 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 
 Both decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
 
-The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header. The committed sticks are the search's own output from the committed placements, written by the search of this tree: boxa_xnx2_1's in 6.9 s and boxa_fa_1's in 505.2 s on one core (`python tools/route.py CELL cells/CELL/CELL.place --out cells/CELL/CELL.stick --shrink 0`).
+The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header. The committed sticks are the search's own output from the committed placements, written by the search as committed at e6dc734: boxa_xnx2_1's in 6.9 s and boxa_fa_1's in 505.2 s on one core (`python tools/route.py CELL cells/CELL/CELL.place --out cells/CELL/CELL.stick --shrink 0`).
 
 ## 5. Characterisation
 
@@ -74,14 +74,14 @@ The Liberty of each drawn cell is measured by `python -m boxa characterise` on t
 
 An XOR-type arc is written once for each timing sense, with a `when` that lists the side states it covers. Where an arc covers more than one state, each state is probed at the smallest and at the largest transition and load, every state that is slowest for either output edge at either point is swept over the grid, and each entry takes the slowest swept state. A run that exits non-zero, prints no value, gives one that is not a finite number or leaves an output unsettled stops the step, and no Liberty is written. The Verilog models carry a specify path for each side state of each arc, with the rise and fall delays at index 2 of both axes of the tt tables.
 
-Two separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit 45cba2a).
+Two separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit e6dc734).
 
 | Cell        | Corner | Worst delay in Liberty (ps) | Worst delay in the bench (ps) |
 |-------------|--------|-----------------------------|-------------------------------|
-| boxa_fa_1   | tt     | 733.1                       | 732.8                         |
-| boxa_fa_1   | ss     | 1331.8                      | 1331.4                        |
-| boxa_xnx2_1 | tt     | 342.9                       | 338.9                         |
-| boxa_xnx2_1 | ss     | 580.5                       | 574.0                         |
+| boxa_fa_1   | tt     | 724.3                       | 723.9                         |
+| boxa_fa_1   | ss     | 1316.9                      | 1316.4                        |
+| boxa_xnx2_1 | tt     | 333.0                       | 329.7                         |
+| boxa_xnx2_1 | ss     | 565.4                       | 559.9                         |
 
 ## 6. Flow Times
 

@@ -31,7 +31,7 @@ The met1 of boxa_fa_1 is read from its GDS in build/gds, and that of the kit cel
 
 | Cell                  | met1 share (%) | Track 0.51 um (%) | Track 0.85 um (%) | Track 1.19 um (%) | Track 1.53 um (%) | Track 1.87 um (%) | Track 2.21 um (%) |
 |-----------------------|----------------|-------------------|-------------------|-------------------|-------------------|-------------------|-------------------|
-| boxa_fa_1             | 45.2           | 89.0              | 93.9              | 97.6              | 97.6              | 96.7              | 96.0              |
+| boxa_fa_1             | 45.0           | 94.4              | 90.1              | 97.6              | 94.5              | 86.4              | 98.8              |
 | sky130_fd_sc_hd__fa_1 | 13.2           | 0.0               | 58.0              | 76.8              | 64.3              | 0.0               | 0.0               |
 
 ### 1.3 Delay
@@ -40,8 +40,8 @@ The worst delay of each cell over every arc of the bench is given below, with th
 
 | Corner | boxa_fa_1 (ps) | fa_1 (ps) | Ratio |
 |--------|----------------|-----------|-------|
-| tt     | 732.8          | 590.2     | 1.24  |
-| ss     | 1331.4         | 1026.0    | 1.30  |
+| tt     | 723.9          | 590.2     | 1.23  |
+| ss     | 1316.4         | 1026.0    | 1.28  |
 
 ### 1.4 Energy
 
@@ -49,8 +49,8 @@ The energy per input edge is given below for boxa_fa_1 and for the counterparts 
 
 | Corner | boxa_fa_1 (fJ) | From its inputs (fJ) | Kit cells (fJ) | From their inputs (fJ) | Ratio |
 |--------|----------------|----------------------|----------------|------------------------|-------|
-| tt     | 44.9           | 0.77                 | 27.6           | 0.65                   | 1.62  |
-| ss     | 35.8           | 0.66                 | 22.0           | 0.54                   | 1.62  |
+| tt     | 45.3           | 0.68                 | 27.6           | 0.65                   | 1.64  |
+| ss     | 36.0           | 0.58                 | 22.0           | 0.54                   | 1.64  |
 
 ### 1.5 Aims
 
@@ -58,8 +58,8 @@ The aims at tt are set beside the figures reached below. boxa_fa_1 misses the de
 
 | Aim    | Figure                                                | Bound      | Reached | Result |
 |--------|-------------------------------------------------------|------------|---------|--------|
-| delay  | worst delay over the slower counterpart's             | at most 1  | 1.24    | missed |
-| energy | energy per input edge over the counterparts' together | at most 1  | 1.62    | missed |
+| delay  | worst delay over the slower counterpart's             | at most 1  | 1.23    | missed |
+| energy | energy per input edge over the counterparts' together | at most 1  | 1.64    | missed |
 | width  | sites                                                 | at most 13 | 21      | missed |
 | bound  | sites over the counterparts' side by side             | at most 16 | 21      | missed |
 
@@ -78,10 +78,10 @@ The largest cell_rise or cell_fall over every arc of each cell is read from the 
 
 | Corner | Transition (ps) | Load (fF) | boxa_fa_1 (ps) | Its arc                            | fa_1 (ps) | Ratio |
 |--------|-----------------|-----------|----------------|------------------------------------|-----------|-------|
-| tt     | 53.1329         | 2.679     | 733.1          | B to COUT cell_fall positive_unate | 527.3     | 1.39  |
-| tt     | 282.311         | 23.06     | 1129.4         | B to SUM cell_rise negative_unate  | 750.1     | 1.51  |
-| ss     | 53.1329         | 2.679     | 1331.8         | B to COUT cell_fall positive_unate | 1116.0    | 1.19  |
-| ss     | 282.311         | 23.06     | 1891.7         | B to COUT cell_rise positive_unate | 1433.9    | 1.32  |
+| tt     | 53.1329         | 2.679     | 724.3          | B to COUT cell_fall positive_unate | 527.3     | 1.37  |
+| tt     | 282.311         | 23.06     | 1117.3         | B to SUM cell_rise negative_unate  | 750.1     | 1.49  |
+| ss     | 53.1329         | 2.679     | 1316.9         | B to COUT cell_fall positive_unate | 1116.0    | 1.18  |
+| ss     | 282.311         | 23.06     | 1895.2         | B to COUT cell_rise positive_unate | 1433.9    | 1.32  |
 
 ### 1.8 Sign-off Rows
 
@@ -89,10 +89,10 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 | Row                   | Corner | Result           | Figure (bound)                        |
 |-----------------------|--------|------------------|---------------------------------------|
-| `compare_delay_fa_1`  | tt     | missed (stretch) | 1.24155 (at most 1)                   |
-| `compare_energy_fa_1` | tt     | missed (stretch) | 1.62373 (at most 1)                   |
-| `compare_kit_fa_1`    | tt     | missed           | 11.9243 % (at least -10, at most 10)  |
-| `compare_kit_fa_1`    | ss     | met              | -8.06509 % (at least -10, at most 10) |
+| `compare_delay_fa_1`  | tt     | missed (stretch) | 1.22657 (at most 1)                   |
+| `compare_energy_fa_1` | tt     | missed (stretch) | 1.63669 (at most 1)                   |
+| `compare_kit_fa_1`    | tt     | missed           | 11.9259 % (at least -10, at most 10)  |
+| `compare_kit_fa_1`    | ss     | met              | -8.06402 % (at least -10, at most 10) |
 | `compare_switch_fa_1` | tt     | met              | 0 arcs (at most 0)                    |
 | `compare_switch_fa_1` | ss     | met              | 0 arcs (at most 0)                    |
 
@@ -125,7 +125,7 @@ The met1 of boxa_xnx2_1 is read from its GDS in build/gds, and that of the kit c
 
 | Cell                     | met1 share (%) | Track 0.51 um (%) | Track 0.85 um (%) | Track 1.19 um (%) | Track 1.53 um (%) | Track 1.87 um (%) | Track 2.21 um (%) |
 |--------------------------|----------------|-------------------|-------------------|-------------------|-------------------|-------------------|-------------------|
-| boxa_xnx2_1              | 43.3           | 97.5              | 89.3              | 97.5              | 97.5              | 79.3              | 89.9              |
+| boxa_xnx2_1              | 43.2           | 98.0              | 89.7              | 96.7              | 96.9              | 86.6              | 94.7              |
 | sky130_fd_sc_hd__xor2_1  | 0.0            | 0.0               | 0.0               | 0.0               | 0.0               | 0.0               | 0.0               |
 | sky130_fd_sc_hd__xnor2_1 | 0.0            | 0.0               | 0.0               | 0.0               | 0.0               | 0.0               | 0.0               |
 
@@ -135,8 +135,8 @@ The worst delay of each cell over every arc of the bench is given below, with th
 
 | Corner | boxa_xnx2_1 (ps) | xor2_1 (ps) | xnor2_1 (ps) | Ratio |
 |--------|------------------|-------------|--------------|-------|
-| tt     | 338.9            | 163.4       | 144.6        | 2.07  |
-| ss     | 574.0            | 243.5       | 205.4        | 2.36  |
+| tt     | 329.7            | 163.4       | 144.6        | 2.02  |
+| ss     | 559.9            | 243.5       | 205.4        | 2.30  |
 
 ### 2.4 Energy
 
@@ -144,8 +144,8 @@ The energy per input edge is given below for boxa_xnx2_1 and for the counterpart
 
 | Corner | boxa_xnx2_1 (fJ) | From its inputs (fJ) | Kit cells (fJ) | From their inputs (fJ) | Ratio |
 |--------|------------------|----------------------|----------------|------------------------|-------|
-| tt     | 39.4             | 0.75                 | 31.1           | 1.04                   | 1.27  |
-| ss     | 31.6             | 0.66                 | 25.4           | 0.90                   | 1.24  |
+| tt     | 38.9             | 0.79                 | 31.1           | 1.04                   | 1.25  |
+| ss     | 31.2             | 0.69                 | 25.4           | 0.90                   | 1.23  |
 
 ### 2.5 Aims
 
@@ -153,8 +153,8 @@ The aims at tt are set beside the figures reached below. boxa_xnx2_1 misses the 
 
 | Aim    | Figure                                                | Bound      | Reached | Result |
 |--------|-------------------------------------------------------|------------|---------|--------|
-| delay  | worst delay over the slower counterpart's             | at most 2  | 2.07    | missed |
-| energy | energy per input edge over the counterparts' together | at most 1  | 1.27    | missed |
+| delay  | worst delay over the slower counterpart's             | at most 2  | 2.02    | missed |
+| energy | energy per input edge over the counterparts' together | at most 1  | 1.25    | missed |
 | width  | sites                                                 | at most 10 | 12      | missed |
 | bound  | sites over the counterparts' side by side             | at most 14 | 12      | met    |
 
@@ -173,27 +173,27 @@ The largest cell_rise or cell_fall over every arc of each cell is read from the 
 
 | Corner | Transition (ps) | Load (fF) | boxa_xnx2_1 (ps) | Its arc                          | xor2_1 (ps) | xnor2_1 (ps) | Ratio |
 |--------|-----------------|-----------|------------------|----------------------------------|-------------|--------------|-------|
-| tt     | 53.1329         | 2.679     | 342.9            | B to X cell_rise positive_unate  | 156.1       | 145.6        | 2.20  |
-| tt     | 282.311         | 23.06     | 756.1            | B to XN cell_rise negative_unate | 510.3       | 542.2        | 1.39  |
-| ss     | 53.1329         | 2.679     | 580.5            | B to X cell_rise positive_unate  | 282.6       | 228.5        | 2.05  |
-| ss     | 282.311         | 23.06     | 1180.1           | B to XN cell_rise negative_unate | 783.4       | 836.4        | 1.41  |
+| tt     | 53.1329         | 2.679     | 333.0            | B to X cell_rise positive_unate  | 156.1       | 145.6        | 2.13  |
+| tt     | 282.311         | 23.06     | 746.3            | B to XN cell_rise negative_unate | 510.3       | 542.2        | 1.38  |
+| ss     | 53.1329         | 2.679     | 565.4            | B to X cell_rise positive_unate  | 282.6       | 228.5        | 2.00  |
+| ss     | 282.311         | 23.06     | 1163.6           | B to XN cell_rise negative_unate | 783.4       | 836.4        | 1.39  |
 
 ### 2.8 Sign-off Rows
 
 The rows of signoff/boxa.toml on this bench were judged by signoff as below, at the corners that each row names. A stretch row gates nothing.
 
-| Row                     | Corner | Result           | Figure (bound)                        |
-|-------------------------|--------|------------------|---------------------------------------|
-| `compare_delay_xnx2_1`  | tt     | missed (stretch) | 2.07366 (at most 2)                   |
-| `compare_energy_xnx2_1` | tt     | missed (stretch) | 1.26728 (at most 1)                   |
-| `compare_kit_xnx2_1`    | tt     | met              | 4.67078 % (at least -10, at most 10)  |
-| `compare_kit_xnx2_1`    | ss     | missed           | -13.8402 % (at least -10, at most 10) |
-| `compare_switch_xnx2_1` | tt     | met              | 0 arcs (at most 0)                    |
-| `compare_switch_xnx2_1` | ss     | met              | 0 arcs (at most 0)                    |
+| Row                     | Corner | Result           | Figure (bound)                       |
+|-------------------------|--------|------------------|--------------------------------------|
+| `compare_delay_xnx2_1`  | tt     | missed (stretch) | 2.01768 (at most 2)                  |
+| `compare_energy_xnx2_1` | tt     | missed (stretch) | 1.25093 (at most 1)                  |
+| `compare_kit_xnx2_1`    | tt     | met              | 4.67078 % (at least -10, at most 10) |
+| `compare_kit_xnx2_1`    | ss     | missed           | -13.839 % (at least -10, at most 10) |
+| `compare_switch_xnx2_1` | tt     | met              | 0 arcs (at most 0)                   |
+| `compare_switch_xnx2_1` | ss     | met              | 0 arcs (at most 0)                   |
 
 ## 3. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit 45cba2a, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit e6dc734, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|

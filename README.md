@@ -85,7 +85,7 @@ Two separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx
 
 ## 6. Flow Times
 
-The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit 092b6bb with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 725 unit tests passed with one listed as an expected failure. The plan's budget is 60 minutes on 2 cores.
+The minutes of each CI step are given below, as printed by `bash .ci/run` on a clean clone of commit 5766e0b with a copy of `shared/` beside it. The run had an empty HOME, a PATH whose `python3` is Debian's 3.13 (`/usr/local/bin:/usr/bin:/bin`), and was held to two cores by `taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN`, every failing item on the pending list, and 746 unit tests passed. The plan's budget is 60 minutes on 2 cores.
 
 | Step                                   | Minutes |
 |----------------------------------------|---------|
@@ -93,12 +93,12 @@ The minutes of each CI step are given below, as printed by `bash .ci/run` on a c
 | venv (`.venv`, `build/venv-hdl21`)     | 1.1     |
 | Rebuild of layout, LEF and CDL         | 0.1     |
 | Pin access (OpenROAD, both cells)      | 0.2     |
-| Extraction and characterisation        | 7.2     |
+| Extraction and characterisation        | 7.5     |
 | Unit tests                             | 2.4     |
-| signoff run, whole                     | 5.3     |
-| Total                                  | 16.5    |
+| signoff run, whole                     | 4.8     |
+| Total                                  | 16.2    |
 
-In the CI run of 070372c the characteriser ran 2,570 transients at 0.319 s each on two workers, as it printed, in 7.7 minutes, in that of bc909f2 the same count at 0.252 s each in 6.0 minutes, and in that of 092b6bb 2,521 transients at 0.305 s each in 7.1 minutes. They are counted per corner below against the plan's budget for release 0.1, which holds four cells.
+In the CI run of 070372c the characteriser ran 2,570 transients at 0.319 s each on two workers, as it printed, in 7.7 minutes, in that of bc909f2 the same count at 0.252 s each in 6.0 minutes, and in that of 5766e0b the same count at 0.306 s each in 7.5 minutes. They are counted per corner below against the plan's budget for release 0.1, which holds four cells.
 
 | Cell        | Sweeps | Probe runs | Limit and pin runs | Transients |
 |-------------|--------|------------|--------------------|------------|

@@ -4,9 +4,9 @@
 
 import argparse
 import math
-from collections import defaultdict, deque
 import sys
 import tomllib
+from collections import defaultdict, deque
 from dataclasses import dataclass
 from pathlib import Path
 

@@ -805,35 +805,43 @@ def render(stick, drawing, chosen, header):
     return "\n".join(out) + "\n"
 
 
+def wiring_rows(router, routed):
+    """The li and m1 rows of a routed stick, each with the placement row it was written from."""
+    rows = routed.tracks + routed.metal
+    return list(zip(rows, router.stick.tracks + router.stick.metal))
+
+
+def grid_place(rows, line, column):
+    """(row, grid index) of the entry at a line and column of a routed stick, or None."""
+    for row, _ in rows:
+        if row.line == line:
+            index = next((number for number, token in enumerate(row.tokens) if token.column == column), None)
+            return None if index is None else (row, index)
+    return None
+
+
+def node_kind(row):
+    return "li" if row.kind == "li" else "m1"
+
+
 def refusal(router, path, error):
     """Clause against the wiring entries near those that the converter refused."""
-    routed = read(path, router.table["ports"])
-    rows = {row.line: (kind, row) for kind, rows in (("li", routed.tracks), ("m1", routed.metal)) for row in rows}
-    places = []
+    rows = wiring_rows(router, read(path, router.table["ports"]))
     named = [(int(line), int(column)) for line, column in re.findall(r"\(line (\d+), column (\d+)\)", error.message)]
-    for line, column in [(error.line, error.column)] + named:
-        if line not in rows:
-            continue
-        kind, row = rows[line]
-        index = next((number for number, token in enumerate(row.tokens) if token.column == column), None)
-        if index is not None:
-            places.append((kind, line, index))
+    places = [place for place in (grid_place(rows, line, column) for line, column in [(error.line, error.column)] + named)
+              if place is not None]
     if not places:
         raise RouteError(f"the converter refused the placement itself: {error}")
-    order = {row.line: number for number, row in enumerate(routed.tracks + routed.metal)}
-    wiring = routed.tracks + routed.metal
-    originals = {row.line: original for row, original in zip(wiring, router.stick.tracks + router.stick.metal)}
+    order = {row.line: number for number, (row, _) in enumerate(rows)}
     clause = set()
-    for kind, line, index in places:
-        for row in wiring:
-            if abs(order[row.line] - order[line]) > 2:
+    for refused, index in places:
+        for row, original in rows:
+            if abs(order[row.line] - order[refused.line]) > 2:
                 continue
-            original = originals[row.line]
-            node_kind = "li" if row.kind == "li" else "m1"
             for number, position in enumerate(router.grid):
                 if abs(position.index - index) > 2:
                     continue
-                entry = router.chosen.get((node_kind, original.line, number))
+                entry = router.chosen.get((node_kind(row), original.line, number))
                 if entry is not None:
                     clause.add(-router.vars[entry])
     if not clause:
@@ -861,23 +869,19 @@ def prune(router, stick, chosen, header, out, table):
 
 
 def entry_at(router, path, line, column, net):
-    """Wiring node of the entry at a line and column of a routed stick."""
-    routed = read(path, router.table["ports"])
-    rows = routed.tracks + routed.metal
-    originals = {row.line: original for row, original in zip(rows, router.stick.tracks + router.stick.metal)}
-    for row in rows:
-        if row.line != line:
+    """Wiring node of the net's entry at a line and column of a routed stick."""
+    rows = wiring_rows(router, read(path, router.table["ports"]))
+    place = grid_place(rows, line, column)
+    if place is None:
+        return None
+    row, index = place
+    original = dict((id(routed), original) for routed, original in rows)[id(row)]
+    for number, position in enumerate(router.grid):
+        if position.index != index:
             continue
-        kind = "li" if row.kind == "li" else "m1"
-        index = next((number for number, token in enumerate(row.tokens) if token.column == column), None)
-        if index is None:
-            return None
-        for number, position in enumerate(router.grid):
-            if position.index != index:
-                continue
-            entry = router.chosen.get((kind, originals[line].line, number))
-            if entry is not None and entry[2] == net:
-                return (kind, originals[line].line, number)
+        entry = router.chosen.get((node_kind(row), original.line, number))
+        if entry is not None and entry[2] == net:
+            return (node_kind(row), original.line, number)
     return None
 
 

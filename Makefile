@@ -72,12 +72,15 @@ characterise: venv
 	$(PY) -m boxa liberty --out build/lib $(DRAWN)
 	for cell in $(DRAWN); do $(PY) -m boxa verilog $$cell || exit 1; done
 
-# Bench decks, written from each cell table: a truth bench for every cell
-# and a comparison bench for every cell with kit counterparts
+# Bench decks, written from each cell table: a truth bench for every cell,
+# a comparison bench for every cell with kit counterparts, and a settle bench
+# for the full adder, whose outputs must hold through edges that move its
+# carry select
 COMPARED := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^\[\[counterpart\]\]' cells/*/cell.toml))
+SETTLED  := boxa_fa_1
 
 ifeq ($(CELL),)
-views: $(addprefix truth-,$(CELLS)) $(addprefix compare-,$(COMPARED))
+views: $(addprefix truth-,$(CELLS)) $(addprefix compare-,$(COMPARED)) $(addprefix settle-,$(SETTLED))
 endif
 
 truth-%: venv
@@ -85,6 +88,9 @@ truth-%: venv
 
 compare-%: venv
 	$(PY) -m boxa compare $*
+
+settle-%: venv
+	$(PY) -m boxa settle $*
 
 # Committed copies of the generated views
 commit-views:

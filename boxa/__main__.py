@@ -12,6 +12,7 @@ COMMANDS = {
     "verilog": "boxa.verilog",
     "truth":   "boxa.truth",
     "compare": "boxa.compare",
+    "settle":  "boxa.settle",
     "characterise": "boxa.characterise",
 }
 

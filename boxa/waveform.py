@@ -73,6 +73,19 @@ class Waveform:
                 return before + (level - low) / (high - low) * (after - before)
         return None
 
+    def last_crossing(self, name, level, start, stop):
+        """Last time in [start, stop] at which a column crosses level in either direction; None if it never does."""
+        values = self.column(name)
+        stop = min(stop, self.end)
+        points = [(start, self.at(name, start))]
+        points += [(self.time[index], values[index]) for index in self.window(start, stop)
+                   if start < self.time[index] < stop]
+        points.append((stop, self.at(name, stop)))
+        for (before, low), (after, high) in reversed(list(zip(points, points[1:]))):
+            if low < level <= high or low > level >= high:
+                return before + (level - low) / (high - low) * (after - before)
+        return None
+
     def integral(self, name, start, stop, scale=None):
         """Trapezoid integral of a column, or of column times scale column, over [start, stop]."""
         self.column(name)

@@ -79,3 +79,33 @@ def test_missing_column(tmp_path, wave_text):
 def test_no_time_column(tmp_path, good):
     with pytest.raises(waveform.WaveformError, match="header"):
         read(tmp_path, good.replace("time", "tame", 1))
+
+
+# ----------------------------------------------------------------------------
+# Last crossing
+# ----------------------------------------------------------------------------
+
+PULSE = {"v(a)": [(0.0, 0.0), (1e-9, 0.0), (2e-9, 1.8), (3e-9, 1.8), (4e-9, 0.0)], "i(vvpwr)": [(0.0, 0.0)]}
+
+
+def test_last_crossing_takes_the_pulse_end(tmp_path, wave_text):
+    wave = read(tmp_path, wave_text(PULSE, 5e-9))
+    assert wave.crossing("v(a)", 0.9, 0.0, 5e-9) == pytest.approx(1.5e-9)
+    assert wave.last_crossing("v(a)", 0.9, 0.0, 5e-9) == pytest.approx(3.5e-9)
+
+
+def test_last_crossing_within_the_window(tmp_path, wave_text):
+    wave = read(tmp_path, wave_text(PULSE, 5e-9))
+    assert wave.last_crossing("v(a)", 0.9, 0.0, 3e-9) == pytest.approx(1.5e-9)
+    assert wave.last_crossing("v(a)", 0.9, 1.6e-9, 3.4e-9) is None
+
+
+def test_last_crossing_none_below_the_level(tmp_path, wave_text):
+    wave = read(tmp_path, wave_text(PULSE, 5e-9))
+    assert wave.last_crossing("v(a)", 1.9, 0.0, 5e-9) is None
+
+
+def test_last_crossing_unknown_column(tmp_path, wave_text):
+    wave = read(tmp_path, wave_text(PULSE, 5e-9))
+    with pytest.raises(waveform.WaveformError, match="no column"):
+        wave.last_crossing("v(b)", 0.9, 0.0, 5e-9)

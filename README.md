@@ -52,8 +52,11 @@ The views of each cell and their sources are given below. GDS, Magic views and e
 | Verilog           | `cell.toml`, tt Liberty  | `python -m boxa verilog`                 | `verilog/`   |
 | Truth bench deck  | `cell.toml`              | `python -m boxa truth`                   | `benches/`   |
 | Comparison deck   | `cell.toml`              | `python -m boxa compare`                 | `benches/`   |
+| Settle deck       | `cell.toml`              | `python -m boxa settle`                  | `benches/`   |
 
-Both decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
+The decks run under signoff on the extracted netlists. The truth bench drives every ordered pair of different input vectors in one transient, and its post step (`python -m boxa truth CELL --figures`) prints errors, settle_ns, static_na, the lowest high and highest low of each stated node, the number of holds simulated (the first vector included) and the seconds of analysis per hold. The comparison bench drives every single-input edge in every side state into the Boxa cell and its kit counterparts at the kit's index-2 transition and load, and its post step (`python -m boxa compare CELL --post`) prints the worst delay and the energy per input edge of both, and the kit cell's delay against the kit's own Liberty.
+
+The settle bench of boxa_fa_1 drives each input from a kit buf_1 (fed by a 40 ps ramp) through every single-input edge in every side state, into one copy of the cell with 0.5 fF on each output and one with a kit inv_1 on each output. Its post step (`python -m boxa settle CELL --figures`) takes, for each edge and output, the last 50% crossing after the input's own, whether the output must switch or hold, over the latest arc from that input to that output in the corner's Liberty at the measured transition and load (the inv_1's charge over the swing). A pulse on an output that must hold therefore counts, and the rows `settle_arc_cap_fa_1` and `settle_arc_inv_fa_1` bound the worst ratio of each copy at 1.05 at tt and ss. `tests/test_settle_sim.py` checks the reference at one point: the latest A to COUT arc that the post step reads from the tt Liberty at a grid transition and 0.5 fF must lie within 5% of a separate ngspice run of that arc on the extracted netlist.
 
 The stick format and the wiring search are described in `doc/stick_format.rst`, and the project's table of design review findings is `doc/design_review.rst`. A stick without a placement is its own source. A stick with one is written by the search, which says so in its header. The committed sticks are the search's own output from the committed placements, written by the search as committed at e6dc734: boxa_xnx2_1's in 6.9 s and boxa_fa_1's in 505.2 s on one core (`python tools/route.py CELL cells/CELL/CELL.place --out cells/CELL/CELL.stick --shrink 0`).
 

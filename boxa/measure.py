@@ -215,3 +215,67 @@ def edges(wave, sequence, hold_s, vdd, inputs, group):
     if not (math.isfinite(result.energy_fj) and math.isfinite(result.input_fj)):
         raise MeasureError(f"{wave.source}: energy is not finite")
     return result
+
+
+# ----------------------------------------------------------------------------
+# Latest output crossing against the latest arc
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Late:
+    ratios: dict = field(default_factory=dict)     # (input, output): latest crossing over latest arc
+    steps:  dict = field(default_factory=dict)     # (input, output): the step that gave the latest crossing
+
+    @property
+    def worst(self):
+        """(ratio, input, output) of the largest ratio."""
+        (pin, output), ratio = max(self.ratios.items(), key=lambda item: item[1])
+        return ratio, pin, output
+
+
+def late(wave, sequence, hold_s, vdd, inputs, group, strict=True):
+    """For each input and output, the last crossing of half the supply after any single-input step of
+    that input, whether the output must switch or not, over the largest delay of the steps in which it
+    switches. A ratio over 1 is an output that is still moving after the latest arc that timing
+    analysis knows of, such as a pulse on an output that must hold. An output that must switch and
+    does not is an error, or with strict False leaves its step out, where edges() counts it."""
+    _check(sequence, inputs, wave, hold_s)
+    if vdd <= 0:
+        raise MeasureError(f"supply {vdd} V is not positive")
+    half = vdd / 2
+    latest, arcs, steps_of = {}, {}, {}
+    for index, changed in steps(sequence):
+        if len(changed) != 1:
+            continue
+        pin = inputs[changed[0]]
+        start, stop = index * hold_s, (index + 1) * hold_s - SAMPLE_BEFORE_S
+        before = dict(zip(inputs, sequence[index - 1]))
+        after = dict(zip(inputs, sequence[index]))
+        t_in = wave.crossing(group.input_voltages[pin], half, start, stop, rising=after[pin] == 1)
+        if t_in is None:
+            raise MeasureError(f"{wave.source}: input {pin} does not cross {half:.3f} V in hold {index}")
+        for probe in group.outputs:
+            key = (pin, probe.name)
+            old, new = evaluate(probe.function, before), evaluate(probe.function, after)
+            last = wave.last_crossing(probe.column, half, t_in, stop)
+            if old != new:
+                first = wave.crossing(probe.column, half, t_in, stop, rising=bool(new))
+                if first is None:
+                    if strict:
+                        raise MeasureError(f"{wave.source}: {probe.name} does not switch in hold {index}")
+                    continue
+                arcs[key] = max(arcs.get(key, 0.0), first - t_in)
+            if last is not None and last - t_in > latest.get(key, (-1.0,))[0]:
+                latest[key] = (last - t_in, index)
+    result = Late()
+    for key, (delay, index) in latest.items():
+        if key not in arcs:
+            raise MeasureError(f"{wave.source}: {key[1]} crosses half the supply after {key[0]} "
+                               "but never switches on it")
+        if arcs[key] <= 0:
+            raise MeasureError(f"{wave.source}: {key[1]} crosses half the supply before {key[0]} does")
+        result.ratios[key] = delay / arcs[key]
+        result.steps[key] = index
+    if not result.ratios:
+        raise MeasureError(f"{wave.source}: no output switches on a single-input step")
+    return result

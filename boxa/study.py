@@ -122,6 +122,9 @@ FULL_ADDER = Study(
         Candidate("fa_tg_wide",    "fa_tg_wide", transistors=26),
         Candidate("fa_tg_out",     "fa_tg_out", transistors=26),
         Candidate("fa_tg_bn",      "fa_tg_bn", transistors=26),
+        Candidate("fa_tg_pair",    "fa_tg_pair", transistors=28),
+        Candidate("fa_tg_pair_bn", "fa_tg_pair_bn", transistors=28),
+        Candidate("fa_tg_bbn",     "fa_tg_bbn", transistors=28),
     ),
     # Waits for the drawn boxa_fa_1
     extracted=(),
@@ -239,6 +242,8 @@ def figures(study, candidate, corner, temp, path):
     group = measure.Group(candidate.name, tuple(outputs), "i(vvpwr)", voltages, currents)
     edges = measure.edges(table, sequence, hold, vdd, list(study.inputs), group)
     worst = edges.worst
+    late_ratio, late_input, late_output = measure.late(table, sequence, hold, vdd, list(study.inputs), group,
+                                                       strict=False).worst
     highs = [high for high, _ in truth.swing.values() if high is not None]
     lows = [low for _, low in truth.swing.values() if low is not None]
     result = {
@@ -254,6 +259,8 @@ def figures(study, candidate, corner, temp, path):
         "worst_ps":    round(worst[0], 1) if worst else "",
         "worst_arc":   worst[1] if worst else "",
         "energy_fj":   round(edges.energy_fj, 2),
+        "late_ratio":  round(late_ratio, 3),
+        "late_arc":    f"{late_input} to {late_output}",
     }
     for node in study.levels:
         high, low = truth.swing.get(node, (None, None))
@@ -407,7 +414,7 @@ def sizes(candidate):
 # ----------------------------------------------------------------------------
 
 FIELDS = ("candidate", "corner", "temp", "errors", "settle_ns", "static_na", "lowest_high", "highest_low",
-          "failed_edges", "worst_ps", "worst_arc", "energy_fj")
+          "failed_edges", "worst_ps", "worst_arc", "energy_fj", "late_ratio", "late_arc")
 
 
 def read_results(path, fields=FIELDS):
@@ -465,6 +472,13 @@ def summary(rows, candidate, levels=()):
         value, row = max(chosen, key=lambda item: item[0])
         return value, f"{row['corner']} {row['temp']} C"
 
+    def late():
+        chosen = [(number(row, "late_ratio"), row) for row in mine if number(row, "late_ratio") is not None]
+        if not chosen:
+            return None, None
+        value, row = max(chosen, key=lambda item: item[0])
+        return value, f"{row['late_arc']}, {row['corner']} {row['temp']} C"
+
     def at(corner, temp, field):
         for row in mine:
             if row["corner"] == corner and int(float(row["temp"])) == temp:
@@ -478,6 +492,7 @@ def summary(rows, candidate, levels=()):
         "ss_ps":       at("ss", 100, "worst_ps"),
         "worst_ps":    pick("worst_ps"),
         "settle_ns":   pick("settle_ns"),
+        "late_ratio":  late(),
         "lowest_high": pick("lowest_high", largest=False),
         "drop":        drop(),
         "highest_low": pick("highest_low"),
@@ -512,7 +527,7 @@ def rst_table(rows, candidates, kind="main", study=STAGE):
         header += [f"{node} at ss, high / low" for node in study.levels]
     elif kind == "levels":
         header = ["Stage", "High below supply", "Highest low", "Static tt 25 C / ss 100 C", "Static, worst",
-                  "Latest settle"]
+                  "Latest settle", "Last crossing over latest arc"]
     else:
         header = ["Stage", "Columns", "Breaks", "Width steps", "Width (um)", "Width (sites)"]
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
@@ -531,6 +546,7 @@ def rst_table(rows, candidates, kind="main", study=STAGE):
         low, low_at = result["highest_low"]
         static, static_at = result["static_max"]
         settle, settle_at = result["settle_ns"]
+        late, late_at = result["late_ratio"]
         if kind == "main":
             transistors, sites = sizes(candidate)
             values = [
@@ -551,6 +567,7 @@ def rst_table(rows, candidates, kind="main", study=STAGE):
                 f"{cell(result['static_tt'], 3)} / {cell(result['static_ss'], 3)} nA",
                 f"{cell(static, 3)} nA at {static_at}",
                 f"{cell(settle, 2)} ns at {settle_at}",
+                f"{cell(late, 2)}, {late_at}" if late is not None else "n/a",
             ]
         lines.append("   * - " + "\n     - ".join(values))
     return "\n".join(lines) + "\n"

@@ -148,6 +148,21 @@ def test_highest_low_at_ss_is_the_greatest_of_ss(tmp_path, first, second):
     assert result["levels_ss"]["coutn"][1] == (0.31, where)
 
 
+@pytest.mark.parametrize("first, second", [(1.06, 1.13), (1.13, 1.06)])
+def test_late_ratio_is_the_greatest_with_its_arc(tmp_path, first, second):
+    rows = rows_for("x", {("tt", 25): {"late_ratio": first, "late_arc": "A to COUT"},
+                          ("ss", 100): {"late_ratio": second, "late_arc": "B to COUT"}})
+    result = study.summary(study.read_results(write(tmp_path / "r.csv", rows, FA.fields)), "x", FA.levels)
+    where = "A to COUT, tt 25 C" if first > second else "B to COUT, ss 100 C"
+    assert result["late_ratio"] == (1.13, where)
+
+
+def test_late_ratio_garbled_fails(tmp_path):
+    rows = rows_for("x", {("tt", 25): {"late_ratio": "1.o6", "late_arc": "A to COUT"}})
+    with pytest.raises(study.StudyError, match="late_ratio '1.o6' is not a number"):
+        study.summary(study.read_results(write(tmp_path / "r.csv", rows, FA.fields)), "x", FA.levels)
+
+
 def test_level_text_names_each_temperature():
     assert study.level_text((1.412, "ss 100 C"), (0.188, "ss -40 C")) == "1.412 V at 100 C / 0.188 V at -40 C"
     assert study.level_text((None, None), (None, None)) == "n/a"

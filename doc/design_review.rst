@@ -469,3 +469,27 @@ access rule are listed below (the design review, findings 27 to 31).
      - Low
      - The count is 8 of 9.
      - The pin access run, which names every pin of both cells.
+
+5. Findings after the Review
+============================
+
+Faults found in the drawn cells after the review are listed below, with
+the issue that records each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 13 27 8 20 24
+
+   * - Issue
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - COUT pulses after its latest arc
+     - A rising, B = CIN = 0: COUT ends 1.13 times the latest arc.
+     - High
+     - ``fa_tg_pair_bn`` chosen, not yet drawn.
+     - Settle rows, open (``signoff/pending``).
+

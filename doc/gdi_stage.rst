@@ -331,9 +331,10 @@ cell was drawn.
 6.1 Candidates
 --------------
 
-Five second stages were compared with the kit's fa_1. Every candidate has
-the first stage of ``tg_single``, pfet_01v8_hvt pfets, every nfet body on
-VNB and every pfet body on VPB. Every device is 0.42 um wide unless the
+Eight stages were compared with the kit's fa_1. Every candidate has the
+first stage of ``tg_single`` or, where the table says so, that of
+``tg_pair``, with pfet_01v8_hvt pfets, every nfet body on VNB and every
+pfet body on VPB. Every device is 0.42 um wide unless the
 table below says otherwise. The decks are in ``benches/study/``.
 
 .. list-table::
@@ -372,6 +373,19 @@ table below says otherwise. The decks are in ``benches/study/``.
        ``coutn = xr ? cn : bn``, which is equal because ``an`` and ``bn``
        are equal whenever ``xr`` is low. It was added for the drawing
        (section 6.5): ``an`` then feeds one gate only.
+   * - ``fa_tg_pair.sp``
+     - 28
+     - ``fa_tg`` with ``xnr`` made as ``tg_pair`` makes it, ``xnr = A ?
+       bb : bn`` from two GDI cells gated by A and ``an``, in place of the
+       inverter on ``xr``, so that ``xr`` and ``xnr`` switch together.
+   * - ``fa_tg_pair_bn.sp``
+     - 28
+     - ``fa_tg_pair`` with ``bn`` in place of ``an`` as the carry source.
+   * - ``fa_tg_bbn.sp``
+     - 28
+     - ``fa_tg`` with the carry source taken from a third inverter on the
+       B path (``bbn``, the inverse of ``bb``), so that it moves no
+       earlier than ``xr``.
    * - ``kit_fa.sp``
      - 28
      - The kit's fa_1 schematic from the kit's SPICE file.
@@ -391,6 +405,16 @@ static current count the A, B and CIN sources as well as VPWR. The stated
 nodes are ``xr``, ``xnr``, ``sumn`` and ``coutn``, and the table gives the
 lowest high and the highest low of ``sumn`` and ``coutn`` over the three
 ss temperatures.
+
+A further figure judges what an output does after an edge that does not
+switch it. For each input and output, the last time at which the output
+crosses half the supply after any single-input edge of that input, in any
+side state and whether the output must switch or hold, is divided by the
+largest delay from that input to that output over the edges that switch
+it. A ratio over 1 is an output still moving after the latest arc that a
+timing view can describe, such as a pulse to the rail on an output that
+must hold. The levels table gives the largest ratio over the 15
+conditions, with its input, output and condition.
 
 The kit's fa_1 is 16 sites wide by its LEF. The other widths are counted
 from the decks, not drawn. A column is one pfet and one nfet on one gate,
@@ -449,6 +473,24 @@ The counts are given below.
      - 1
      - 7.08
      - 16
+   * - fa_tg_pair
+     - 14
+     - 2
+     - 0
+     - 7.44
+     - 17
+   * - fa_tg_pair_bn
+     - 14
+     - 2
+     - 0
+     - 7.44
+     - 17
+   * - fa_tg_bbn
+     - 14
+     - 1
+     - 0
+     - 6.92
+     - 16
 
 In ``fa_tg`` the nets of odd degree are VPWR or VGND, SUM, COUT and ``xr``
 in each row, so each row needs two strips and the cell one break. The
@@ -458,12 +500,13 @@ reasons given in section 5 (it was first drawn with three breaks in 12
 sites).
 
 The tables of this section were made by
-``python -m boxa.study --study fa --workers 3`` at commit ea872d9, 105
-runs on 3 workers of an 8-core machine in 748 s, and by
+``python -m boxa.study --study fa --workers 2`` at commit 2a59327, 150
+runs on 2 workers of an 8-core machine in 2113 s, and by
 ``python -m boxa.study --study fa --table`` at the same commit. The rows
-other than ``fa_tg_bn`` are the same as those of the first run, at commit
-8ffb620. ``make study`` runs both with one worker per core. The extracted
-part of this study was not run for boxa_fa_1 (section 6.5).
+of the candidates that the earlier run at commit ea872d9 had are the same
+as in that run, but for the new column. ``make study`` runs both with one
+worker per core. The extracted part of this study was not run for
+boxa_fa_1 (section 6.5).
 
 6.3 Results
 -----------
@@ -547,6 +590,33 @@ stage, as the table of section 3 does, and the levels of ``sumn`` and
      - 586 ps at ss -40 C
      - 1.600 V at -40 C / 0.000 V at -40 C
      - 1.600 V at -40 C / 0.000 V at -40 C
+   * - fa_tg_pair
+     - 28
+     - 17, counted
+     - sf -40 C
+     - 301 ps, 21.8 fJ
+     - 547 ps
+     - 633 ps at ss -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+   * - fa_tg_pair_bn
+     - 28
+     - 17, counted
+     - none
+     - 324 ps, 21.7 fJ
+     - 572 ps
+     - 689 ps at ss -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+   * - fa_tg_bbn
+     - 28
+     - 16, counted
+     - none
+     - 344 ps, 22.9 fJ
+     - 627 ps
+     - 749 ps at ss -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
+     - 1.600 V at -40 C / 0.000 V at -40 C
 
 The levels, static current and settling of each stage are given below,
 each as the worst over the 15 conditions.
@@ -560,48 +630,77 @@ each as the worst over the 15 conditions.
      - Static tt 25 C / ss 100 C
      - Static, worst
      - Latest settle
+     - Last crossing over latest arc
    * - kit fa_1
      - n/a
      - n/a
      - 6.146 / 7.541 nA
      - 9.006 nA at fs 100 C
      - 0.79 ns at ss -40 C
+     - 1.00, CIN to SUM, tt -40 C
    * - fa_gdi_single
      - 0.833 V at fs -40 C
      - 1.016 V at sf -40 C
      - 3537.842 / 956.207 nA
      - 8825.898 nA at ff -40 C
      - 10.00 ns at tt -40 C
+     - 1.00, CIN to SUM, tt -40 C
    * - fa_tg
      - 0.000 V at tt -40 C
      - 0.000 V at tt -40 C
      - 0.055 / 0.037 nA
      - 0.627 nA at fs 100 C
      - 0.79 ns at ss -40 C
+     - 1.17, A to COUT, fs -40 C
    * - fa_tg_xgate
      - 0.000 V at tt -40 C
      - 0.000 V at tt -40 C
      - 0.057 / 0.038 nA
      - 0.709 nA at fs 100 C
      - 0.75 ns at ss -40 C
+     - 1.28, A to COUT, fs 100 C
    * - fa_tg_wide
      - 0.000 V at tt -40 C
      - 0.000 V at tt -40 C
      - 0.053 / 0.037 nA
      - 0.763 nA at ff 100 C
      - 0.66 ns at ss -40 C
+     - 1.12, A to COUT, fs -40 C
    * - fa_tg_out
      - 0.000 V at tt -40 C
      - 0.000 V at tt -40 C
      - 0.054 / 0.037 nA
      - 0.670 nA at fs 100 C
      - 0.81 ns at ss -40 C
+     - 1.16, A to COUT, fs -40 C
    * - fa_tg_bn
      - 0.000 V at tt -40 C
      - 0.000 V at tt -40 C
      - 0.052 / 0.036 nA
      - 0.784 nA at ff 100 C
      - 0.68 ns at ss -40 C
+     - 1.12, B to COUT, fs 25 C
+   * - fa_tg_pair
+     - 1.640 V at sf -40 C
+     - 1.379 V at sf -40 C
+     - 0.060 / 0.042 nA
+     - 46762.478 nA at sf -40 C
+     - 10.00 ns at sf -40 C
+     - 1.00, CIN to SUM, tt -40 C
+   * - fa_tg_pair_bn
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.058 / 0.041 nA
+     - 0.713 nA at fs 100 C
+     - 0.78 ns at ss -40 C
+     - 1.00, CIN to SUM, tt -40 C
+   * - fa_tg_bbn
+     - 0.000 V at tt -40 C
+     - 0.000 V at tt -40 C
+     - 0.057 / 0.038 nA
+     - 0.709 nA at fs 100 C
+     - 0.84 ns at ss -40 C
+     - 1.10, B to COUT, ss -40 C
 
 ``fa_gdi_single`` fails at nine of the 15 conditions. At ss its ``sumn``
 and ``coutn`` highs fall to 0.803 V and its lows rise to 0.965 V, so a
@@ -609,40 +708,71 @@ high is no longer above a low, and its static current is 92 nA to
 8.8 uA at every condition. Where it does not fail, its worst delay reaches 2.5 ns at
 fs -40 C.
 
-The four stages with two GDI cells per node work at every condition,
-with ``sumn`` and ``coutn`` at the rails and at most 0.76 nA of static
-current. ``fa_tg`` is 10% faster than the kit's fa_1 at tt 25 C, about as
-slow at its worst (695 ps against 689 ps, both at ss -40 C), and takes
-18% more energy. ``fa_tg_xgate`` has the delay of ``fa_tg`` at tt 25 C,
-4% less at ss 100 C and 8% less at its worst, for 6% more energy.
+Every stage with two GDI cells per node but ``fa_tg_pair`` works at every
+condition, with ``sumn`` and ``coutn`` at the rails and at most 0.78 nA of
+static current. ``fa_tg`` is 10% faster than the kit's fa_1 at tt 25 C,
+about as slow at its worst (695 ps against 689 ps, both at ss -40 C), and
+takes 18% more energy. ``fa_tg_xgate`` has the delay of ``fa_tg`` at tt
+25 C, 4% less at ss 100 C and 8% less at its worst, for 6% more energy.
 ``fa_tg_wide`` cuts the delay of ``fa_tg`` by 16% at tt 25 C and by 22%
 at ss 100 C and at its worst, for 2% more energy. ``fa_tg_out`` is 4% to
 5% slower than ``fa_tg`` and takes 4% more energy. Its worst arcs end on
 a falling SUM or COUT, which the wider pfet does not drive, and the
 wider gate loads ``sumn`` and ``coutn``.
 
+Every stage that makes ``xnr`` by an inverter on ``xr`` leaves an output
+moving after its latest arc: COUT crosses half the supply up to 1.28
+times the latest A to COUT delay after an edge of A (``fa_tg`` 1.17,
+``fa_tg_wide`` 1.12), or after an edge of B where ``bn`` is the carry
+source (``fa_tg_bn`` 1.12). The carry pair passes its low-side source while
+``xr`` is low, through a pfet gated by ``xr`` and an nfet gated by ``xnr``.
+When the edge that moves ``xr`` moves that source one inverter earlier,
+the nfet stays on for the inverter delay of ``xnr`` and passes the early
+edge, so COUT pulses to the rail where it must hold (A rising with B and
+CIN low). ``fa_tg_bbn`` takes its source from a third B inverter, so the
+source moves later, but the race is close and COUT still crosses half the
+supply at 1.10 times the latest B to COUT arc at ss -40 C.
+
+``fa_tg_pair`` and ``fa_tg_pair_bn`` switch ``xnr`` from A and ``an``
+through its own GDI cells, so ``xr`` and ``xnr`` move together and the
+nfet lets go of the source as soon as A moves: no output of either
+crosses half the supply after its latest arc at any condition. But
+``fa_tg_pair``, which keeps ``an`` as the carry source, fails at sf
+-40 C. There the carry pair joins ``an`` to ``cn`` while ``xr`` and
+``xnr`` are both high, ``an`` is pulled down against its inverter far
+enough to turn on the GDI pfets on ``an``, both ``xr`` and ``xnr`` stay
+high, and the loop holds. After the step from A B CIN = 110 to 001,
+``an`` sits at 0.25 V, ``xr`` and ``xnr`` at 1.38 V and 1.57 V, COUT is
+wrong, and 47 uA flow (the same deck rerun with ``an`` saved). With
+``bn`` as the carry source the loop is broken, because ``bn`` drives no
+gate of the GDI stage, and ``fa_tg_pair_bn`` works at every condition.
+Its delay is that of ``fa_tg`` (324 ps against 322 ps at tt 25 C, 572 ps
+against 579 ps at ss 100 C, 689 ps against 695 ps at its worst) for 4%
+less energy, and it counts 17 sites against 15.
+
 6.4 Choice
 ----------
 
-The second stage chosen is ``fa_tg``:
+The second stage chosen is ``fa_tg_pair_bn``, on the first stage of
+``tg_pair``:
 
 - It keeps ``sumn`` and ``coutn`` at the rails at every condition,
   where ``fa_gdi_single`` degrades them at every condition and fails at
   nine.
-- It has two transistors fewer than ``fa_tg_xgate`` and counts 15 sites
-  against 16, which is worth more to the library than the 8% of worst
-  delay that ``fa_tg_xgate`` saves.
-- The 0.80 um pfets of ``fa_tg_wide`` buy 16% to 22% of delay for 2% of
-  energy, so the schematic of boxa_fa_1 takes them, as boxa_xnx2_1 does.
-- The 0.65 um output pfets of ``fa_tg_out`` are not taken, because they
-  make every delay of the table longer.
-- ``fa_tg_bn`` is 3% slower than ``fa_tg_wide`` at tt 25 C (277 ps
-  against 270 ps) and 8% in the worst delay (586 ps against 544 ps), for
-  the same energy. It is not taken while no drawing needs it (section
-  6.5).
+- It is the only candidate with two GDI cells per node whose outputs
+  settle within the latest arc from every input at every condition, so
+  a timing view that bounds each output's last change can be written for
+  it. The stages with an ``xnr`` inverter pulse on COUT, and
+  ``fa_tg_pair`` latches at sf -40 C.
+- It costs two transistors and two counted sites more than ``fa_tg``,
+  for the same delay and 4% less energy.
+- The 0.80 um pfets of ``fa_tg_wide`` and the 0.65 um output pfets of
+  ``fa_tg_out`` are not taken, for the reasons of the drawing
+  (section 6.5).
 
-Two more breaks, as boxa_xnx2_1 needed for its ``xr`` contacts, would
-take ``fa_tg`` to 7.54 um, 17 sites, one site more than fa_1.
+The drawn boxa_fa_1 is still ``fa_tg``, because no wiring of
+``fa_tg_pair_bn`` has been found in the stick format (section 6.6), so its
+COUT pulse stays and is listed in ``signoff/pending``.
 
 6.5 Drawing
 -----------
@@ -746,3 +876,47 @@ stage was 10% faster than fa_1 at tt 25 C and took 18% more energy
 (section 6.3); the drawn cell carries 17.7 fF of extracted wiring on its
 internal nodes (signoff's wiring figure for boxa_fa_1 in the run of
 21c058d), and both aims stay in ``signoff/pending``.
+
+6.6 Redrawing on fa_tg_pair_bn
+------------------------------
+
+``fa_tg_pair_bn`` has 14 gate columns and four GDI pairs where ``fa_tg``
+has 13 and three. With its pairs drawn as jog pairs, the nets of odd
+degree in each row are ``an``, ``bb``, ``xr``, ``xnr``, SUM and COUT, so it
+needs two diffusion breaks where ``fa_tg`` needs one. Drawn as ``fa_tg`` is, with every pair a jog
+pair, each slot of a pair holds one net in both rows, and where the wiring
+joins the two contacts by li1 through the slot it cuts all three li1
+tracks, so that only the five met1 rows pass. The committed 26-transistor
+stick already fills all eight wiring rows at 9 of its 27 positions and
+seven at 8 more, as counted from its li and m1 rows.
+
+The placements in ``cells/boxa_fa_1/pair_bn`` hold four orders with three
+breaks, each of the pairs drawn as in section 6.5. The table below gives
+what ``python tools/route.py boxa_fa_1 PLACEMENT --out STICK --shrink 0``
+gave for each at commit d285337, four runs at a time on an 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - Order
+     - tools/route.py
+   * - ``order_a.place``
+     - the xnr pair apart from the xr and carry pairs
+     - exit 2, no wiring exists (86 s)
+   * - ``order_b.place``
+     - the B buffer beside the xnr pair
+     - exit 2, no wiring exists (91 s)
+   * - ``order_c.place``
+     - the xr pair apart from the xnr and carry pairs
+     - exit 2, no wiring exists (88 s)
+   * - ``order_d.place``
+     - ``order_a`` with the sum pair jogging ``cn``
+     - exit 2, no wiring exists (99 s)
+
+Other orders, and placements that cross the GDI sources between the rows
+in place of the gates, were tried only in one-off runs that are not kept,
+so no result of theirs is claimed. A redraw needs more wiring rows across
+the pairs than the stick format holds, or an order that this search has
+not reached, and it is listed in ``signoff/pending``.
+

@@ -15,7 +15,7 @@ The cells built so far are listed below with their kit counterpart and the locke
 
 In boxa_xnx2_1 the XOR node `xr` is driven by two GDI cells, one with its gates on A and one on its inverse, so a pfet and an nfet pass every level and the node swings from rail to rail with no restorer. Both GDI sources are internal nodes from the B inverter and buffer (`bn`, `bb`), so each input pin drives gates only. An inverter makes `xnr` from `xr`, and two output inverters drive X and XN. The schematic study that chose this stage over a latch is `doc/gdi_stage.rst`. The two GDI columns sit side by side with their gates crossed, A on one pfet and one nfet and `an` on the other two, so the source slots hold the same net in both rows. A is carried from one column's nfet to the other column's pfet by a Z-shaped poly jog through the `xr` slot, which is widened to 0.84 um for it, and `bb` takes a widened slot too. The hand-written placement is `cells/boxa_xnx2_1/boxa_xnx2_1.place`, and its li1 and met1 rows are filled by `tools/route.py`, which keeps a free landing for the router's via on every pin (section 2). The cell is 12 sites wide, which misses the 10-site aim by two sites. No wiring exists for the narrower placements in `cells/boxa_xnx2_1/narrower/` (`make route-study`), and both misses are listed in `signoff/pending` with their reasons.
 
-boxa_fa_1, the GDI full adder, makes `xr` and `xnr` as boxa_xnx2_1 does, and its second stage makes the inverses of SUM and COUT from two GDI cells each, `sumn = CIN ? xr : xnr` with gates on CIN and its inverse and `coutn = xr ? cn : an` with gates on `xr` and `xnr`. Output inverters drive SUM and COUT. It has 26 transistors, a GDI core of 14 and 12 that SKY130 adds, against the 24 of the GDI full adder paper (section III); section 6 of the GDI stage study chose it at 15 conditions. Each of its three GDI pairs is drawn with the same nets in both rows and its gates crossed by a Z jog, so one diffusion break serves the whole cell. The jogs' gate contacts widen the slots beside them, and the cell is 21 sites wide: five sites over the 16-site bound of fa_1 and eight over the 13-site aim. Its devices are all at the minimum width. The placement is `cells/boxa_fa_1/boxa_fa_1.place`, wired by `tools/route.py`; section 6.5 of the stage study gives the slot rules, the narrower placements of `cells/boxa_fa_1/narrower/` that have no wiring, and the sign-off of the drawn cell. It passes every sign-off item but its area, and the misses stand in `signoff/pending`. The planted fault fa_xnor_cut cuts its `xnr` node on the load side and is caught by the logic check.
+boxa_fa_1, the GDI full adder, makes `xr` and `xnr` as boxa_xnx2_1 does, and its second stage makes the inverses of SUM and COUT from two GDI cells each, `sumn = CIN ? xr : xnr` with gates on CIN and its inverse and `coutn = xr ? cn : an` with gates on `xr` and `xnr`. Output inverters drive SUM and COUT. It has 26 transistors, a GDI core of 14 and 12 that SKY130 adds, against the 24 of the GDI full adder paper (section III), and is the stage `fa_tg` of the GDI stage study (section 6). Each of its three GDI pairs is drawn with the same nets in both rows and its gates crossed by a Z jog, so one diffusion break serves the whole cell. The jogs' gate contacts widen the slots beside them, and the cell is 21 sites wide: five sites over the 16-site bound of fa_1 and eight over the 13-site aim. Its devices are all at the minimum width. The placement is `cells/boxa_fa_1/boxa_fa_1.place`, wired by `tools/route.py`; section 6.5 of the stage study gives the slot rules, the narrower placements of `cells/boxa_fa_1/narrower/` that have no wiring, and the sign-off of the drawn cell. It passes every sign-off item but its area and the two settle rows, and the misses stand in `signoff/pending`. With B and CIN low, a rising A makes COUT pulse to the rail, because the carry pair's source `an` moves one inverter ahead of `xnr`, and the pulse ends after every A to COUT arc of the Liberty (the settle bench, section 4). The stage study (section 6) chose `fa_tg_pair_bn` for the repair, which switches `xnr` by its own GDI cells and takes `bn` as the carry source, but no wiring of it has been found in the stick format yet (section 6.6 of the study). The planted fault fa_xnor_cut cuts its `xnr` node on the load side and is caught by the logic check.
 
 ## 2. Tools
 

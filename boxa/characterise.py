@@ -13,7 +13,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from boxa import waveform
@@ -29,9 +29,6 @@ DELAY_SHARE       = 0.5
 SLEW_LOW          = 0.2
 SLEW_HIGH         = 0.8
 
-# Side-state probes at the grid's opposite corners
-PROBE_POINTS = ((0, 0), (len(TRANSITIONS_NS) - 1, LOAD_POINTS - 1))
-
 # Pin capacitance and max_capacitance runs
 PIN_TRANSITION_NS = TRANSITIONS_NS[2]
 LIMIT_LOADS_PF    = (0.01, 0.05)
@@ -44,10 +41,24 @@ MIN_STEP_PS   = 5.0
 STEPS_PER_HOLD = 400
 SETTLED_SHARE = 0.02
 
+# Time points on fast output edges. ngspice can keep its largest step through an output edge
+# within a slow input ramp and make the transition several ps too long, so an edge under
+# EDGE_STEPS largest steps gets the corners of a flat marker source across it.
+EDGE_STEPS       = 6
+MARK_STEPS       = 8
+LEAST_MARK_STEPS = 4
+MARKS            = 24
+MARK_LEAD        = 1.8
+MARK_CENTRED     = (MARKS - 1) / MARK_STEPS / 2
+FASTER           = 2.0
+PARKED_NS        = 1.0
+
 # Sources that deliver power besides the inputs held high
 POWER = ("VPWR", "VPB")
 
 CORNERS = {corner.process: corner for corner in LIBRARIES}
+
+MARK_SOURCE = "v_mark"
 
 SPICEINIT = ("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
              "set wr_singlescale\nset wr_vecnames\n")
@@ -115,47 +126,13 @@ def output_edges(sense):
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
-def slowest_states(probes):
-    """States to sweep: each one slowest for some output edge at some probe point.
-
-    probes maps a state to {point: {"rise": delay, "fall": delay}}.
-    """
-    if not probes:
-        raise CharacteriseError("no side state was probed")
-    points = None
-    for state, results in probes.items():
-        if points is None:
-            points = set(results)
-        elif set(results) != points:
-            raise CharacteriseError(f"state {when([state])} was probed at other points than the rest")
-    chosen = []
-    for point in sorted(points):
-        for edge in ("rise", "fall"):
-            worst = max(probes, key=lambda state: probes[state][point][edge])
-            if worst not in chosen:
-                chosen.append(worst)
-    return [state for state in probes if state in chosen]
-
-
-def merge(sweeps):
-    """Table entries from swept states: at each point and edge, the slowest state's figures.
-
-    sweeps maps a state to {point: {edge: {"delay": .., "transition": .., "energy": ..}}}.
-    """
-    if not sweeps:
-        raise CharacteriseError("no side state was swept")
-    points = set(next(iter(sweeps.values())))
-    table = {}
-    for point in sorted(points):
-        entry = {}
-        for edge in ("rise", "fall"):
-            missing = [when([state]) for state in sweeps if point not in sweeps[state]]
-            if missing:
-                raise CharacteriseError(f"point {point} is missing for {', '.join(missing)}")
-            worst = max(sweeps, key=lambda state: sweeps[state][point][edge]["delay"])
-            entry[edge] = dict(sweeps[worst][point][edge], state=when([worst]))
-        table[point] = entry
-    return table
+def timing_groups(table):
+    """One timing group for each arc and side state, keyed by the arc's name and its when."""
+    groups = {}
+    for arc in arcs(table):
+        for state in arc.states:
+            groups[f"{arc.name} {when([state])}"] = (arc, state)
+    return groups
 
 
 # ----------------------------------------------------------------------------
@@ -207,6 +184,7 @@ class Stimulus:
     levels:       tuple
     transition_ns: float
     loads:        tuple
+    windows:      tuple = (None, None)
 
     @property
     def ramp_ns(self):
@@ -240,6 +218,80 @@ class Stimulus:
             values = (level,) * 6
         return " ".join(f"{moment:.9g}n {value:g}" for moment, value in zip(times, values))
 
+    def marks(self):
+        """MARKS corners across each window, and the unused ones parked after the run."""
+        times = []
+        for window in self.windows:
+            if window is not None:
+                start, stop = window
+                times += [start + (stop - start) * index / (MARKS - 1) for index in range(MARKS)]
+        times += [self.stop_ns + PARKED_NS * (index + 1) for index in range(2 * MARKS - len(times))]
+        return " ".join(f"{moment:.9g}n 0" for moment in times)
+
+
+def needs_marks(stimulus, transition_ns, margin=1.0):
+    return stimulus.max_step_ps * EDGE_STEPS * margin > transition_ns * 1000
+
+
+def edge_window(stimulus, number, delay_ns, transition_ns, before):
+    """Window on output edge number (0 after the input's rise, 1 after its fall) for an edge
+    delay_ns after the input and transition_ns long, starting before transitions ahead of its
+    50% crossing and kept within the hold."""
+    start_ns = stimulus.edges_ns[number]
+    stop_ns = stimulus.edges_ns[1] if number == 0 else stimulus.stop_ns
+    middle = start_ns + stimulus.ramp_ns * DELAY_SHARE + delay_ns
+    span = min(transition_ns / MARK_STEPS * (MARKS - 1), stop_ns - start_ns)
+    first = min(max(middle - before * transition_ns, start_ns), stop_ns - span)
+    return (round(first, 6), round(first + span, 6))
+
+
+def edge_windows(stimulus, sense, figures, before, margin=1.0):
+    """Windows on the edges of figures that are fast against the step, None on the rest."""
+    found = []
+    for number, edge in enumerate(output_edges(sense)):
+        delay, transition = figures[edge]["delay"], figures[edge]["transition"]
+        found.append(edge_window(stimulus, number, delay, transition, before)
+                     if needs_marks(stimulus, transition, margin) else None)
+    return tuple(found)
+
+
+def unmarked(stimulus, sense, figures):
+    """Output edges that need marks but lie outside their window or have too few corners on them."""
+    missed = []
+    for number, edge in enumerate(output_edges(sense)):
+        transition = figures[edge]["transition"]
+        if not needs_marks(stimulus, transition):
+            continue
+        window = stimulus.windows[number]
+        if window is None:
+            missed.append(edge)
+            continue
+        start, stop = window
+        low, high = sorted(figures[edge]["crossings"])
+        spacing = (stop - start) / (MARKS - 1)
+        if low < start or high > stop or spacing * LEAST_MARK_STEPS > transition:
+            missed.append(edge)
+    return missed
+
+
+def marked_run(measure, stimulus, sense, neighbour=None):
+    """Figures of one point and the number of runs. The windows come from the figures of the next
+    larger load, whose edges can be up to FASTER times slower, and a point whose fast edge missed
+    its window is run once more with windows centred on the edges it gave."""
+    if neighbour is not None:
+        stimulus = replace(stimulus, windows=edge_windows(stimulus, sense, neighbour, MARK_LEAD, FASTER))
+    figures = measure(stimulus)
+    if not unmarked(stimulus, sense, figures):
+        return figures, 1
+    stimulus = replace(stimulus, windows=edge_windows(stimulus, sense, figures, MARK_CENTRED))
+    figures = measure(stimulus)
+    missed = unmarked(stimulus, sense, figures)
+    if missed:
+        loads = ", ".join(f"{name} {load:g} pF" for name, load in stimulus.loads)
+        raise CharacteriseError(f"{stimulus.pin} with {when([stimulus.levels])} at {stimulus.transition_ns:g} ns "
+                                f"into {loads}: the output {' and '.join(missed)} left its window when run again")
+    return figures, 2
+
 
 def source(pin):
     return f"v_{pin.lower()}"
@@ -252,6 +304,7 @@ def load_name(pin):
 def commands(stimulus, inputs, vdd):
     lines = [f"alter {load_name(pin)} {load * 1e-12:.6g}" for pin, load in stimulus.loads]
     lines += [f"alter @{source(pin)}[pwl] = [ {stimulus.pwl(pin, vdd)} ]" for pin in inputs]
+    lines.append(f"alter @{MARK_SOURCE}[pwl] = [ {stimulus.marks()} ]")
     lines.append(f"tran {min(1.0, stimulus.max_step_ps):g}p {stimulus.stop_ns:.3f}n 0 {stimulus.max_step_ps:.4g}p")
     return lines
 
@@ -289,6 +342,7 @@ def edge_figures(wave, stimulus, output, vdd, start, stop, rising, load_pf):
     input_mid = start + DELAY_SHARE * stimulus.ramp_ns * 1e-9
     delay = crossings[DELAY_SHARE] - input_mid
     transition = abs(crossings[SLEW_HIGH] - crossings[SLEW_LOW])
+    slew = (crossings[SLEW_LOW] * 1e9, crossings[SLEW_HIGH] * 1e9)
 
     # Supply energy less the idle current at both ends of the window, and less the load's CV2 when VPWR charges it
     energy = 0.0
@@ -300,7 +354,7 @@ def edge_figures(wave, stimulus, output, vdd, start, stop, rising, load_pf):
         energy -= load_pf * 1e-12 * vdd ** 2
     charge = -wave.integral(f"i({source(stimulus.pin)})", start, stop)
     return {"delay": delay * 1e9, "transition": transition * 1e9, "energy": energy * 1e12,
-            "charge": charge * 1e12}
+            "charge": charge * 1e12, "crossings": slew}
 
 
 def transient_figures(wave, stimulus, output, sense, vdd):
@@ -346,6 +400,8 @@ def deck(table, netlist, models, corner):
         lines.append(f"{source(pin)} {pin} 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0)")
     for pin in table.outputs:
         lines.append(f"{load_name(pin.name)} {pin.name} 0 {MIN_LOAD_PF}p")
+    parked = " ".join(f"{PARKED_NS * (index + 1):g}n 0" for index in range(2 * MARKS))
+    lines += [f"{MARK_SOURCE} mark 0 pwl({parked})", "r_mark mark 0 1k"]
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -467,7 +523,7 @@ def characterise(table, netlist, models, corner, folder):
     all_arcs = arcs(table)
     session = Session(folder, deck(table, netlist, models, corner))
     try:
-        counts = {"limit": 0, "probe": 0, "sweep": 0, "pin": 0}
+        counts = {"limit": 0, "sweep": 0, "repeat": 0, "pin": 0}
 
         supplies = [f"i({source(name)})" for name in POWER]
 
@@ -477,11 +533,16 @@ def characterise(table, netlist, models, corner, folder):
         def loads(output, load):
             return tuple((name, load if name == output else MIN_LOAD_PF) for name in outputs)
 
-        def run(kind, arc, state, transition_ns, load_pf):
-            stimulus = Stimulus(arc.pin, state, transition_ns, loads(arc.output, load_pf))
+        def measure(arc, stimulus):
             wave = session.transient(stimulus, inputs, vdd, columns(arc.pin, arc.output))
-            counts[kind] += 1
             return transient_figures(wave, stimulus, arc.output, arc.sense, vdd)
+
+        def run(kind, arc, state, transition_ns, load_pf, neighbour=None):
+            stimulus = Stimulus(arc.pin, state, transition_ns, loads(arc.output, load_pf))
+            figures, runs = marked_run(lambda marked: measure(arc, marked), stimulus, arc.sense, neighbour)
+            counts[kind] += 1
+            counts["repeat"] += runs - 1
+            return figures
 
         # Leakage in every input state, from VPWR, VPB and every input held high
         leakage = []
@@ -505,31 +566,20 @@ def characterise(table, netlist, models, corner, folder):
             limits[output] = output_limit(points)
         grids = {output: load_grid(limits[output]) for output in outputs}
 
-        # Side states probed at two grid points, the slowest swept over the grid
+        # Each side state of each arc over the grid, from the largest load down, so each point's
+        # windows come from the point beside it
         tables = {}
-        for arc in all_arcs:
+        for name, (arc, state) in timing_groups(table).items():
             grid = grids[arc.output]
-            if len(arc.states) > 1:
-                probes = {}
-                for state in arc.states:
-                    probes[state] = {}
-                    for point in PROBE_POINTS:
-                        figures = run("probe", arc, state, TRANSITIONS_NS[point[0]], grid[point[1]])
-                        probes[state][point] = {edge: figures[edge]["delay"] for edge in figures}
-                swept = slowest_states(probes)
-            else:
-                swept = list(arc.states)
-            sweeps = {}
-            for state in swept:
-                sweeps[state] = {}
-                for row, transition_ns in enumerate(TRANSITIONS_NS):
-                    for column, load_pf in enumerate(grid):
-                        sweeps[state][(row, column)] = run("sweep", arc, state, transition_ns, load_pf)
-            merged = merge(sweeps)
-            tables[arc.name] = {
-                "pin": arc.pin, "output": arc.output, "sense": arc.sense, "when": when(arc.states),
-                "states": [when([state]) for state in arc.states], "swept": [when([state]) for state in swept],
-                "values": {edge: {figure: [[merged[(row, column)][edge][figure] for column in range(LOAD_POINTS)]
+            sweep = {}
+            for row, transition_ns in enumerate(TRANSITIONS_NS):
+                neighbour = None
+                for column in reversed(range(LOAD_POINTS)):
+                    neighbour = run("sweep", arc, state, transition_ns, grid[column], neighbour)
+                    sweep[(row, column)] = neighbour
+            tables[name] = {
+                "pin": arc.pin, "output": arc.output, "sense": arc.sense, "when": when([state]),
+                "values": {edge: {figure: [[sweep[(row, column)][edge][figure] for column in range(LOAD_POINTS)]
                                            for row in range(len(TRANSITIONS_NS))]
                                   for figure in ("delay", "transition", "energy")}
                            for edge in ("rise", "fall")},
@@ -638,7 +688,7 @@ def main(argv=None):
             results.append(result)
             counts = result["counts"]
             print(f"boxa characterise: {name} {corner}: {result['transients']} transients "
-                  f"({counts['sweep']} sweep, {counts['probe']} probe, {counts['limit']} limit, "
+                  f"({counts['sweep']} sweep, {counts['repeat']} repeated, {counts['limit']} limit, "
                   f"{counts['pin']} pin), {result['seconds'] / result['transients']:.3f} s each")
     if failed:
         return 1

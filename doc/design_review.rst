@@ -37,17 +37,18 @@ design review, findings 1 to 10).
        against a CI limit of 60 minutes.
      - High
      - One ngspice session per cell and corner, with loads and transitions
-       changed by ``alter`` and both edges in one transient. Side states
-       are probed at two grid points and only the slowest is swept. The
-       work is budgeted by count, and drive-1 cells drop to a 5 x 5 grid
-       if release 0.3 does not fit (the architecture, section 5).
+       changed by ``alter`` and both edges in one transient. The work is
+       budgeted by count, and drive-1 cells drop to a 5 x 5 grid if
+       release 0.3 does not fit (the architecture, section 5).
      - ``boxa/characterise.py`` runs one ngspice session per cell and
        corner through a pipe, changing loads and ramps with ``alter``,
        with both input edges in one transient. It prints its transient
        count and seconds per transient on every run, and the README's flow
-       table gives them for the 2-core CI run of commit 070372c with the
-       projection for release 0.3. ``tests/test_characterise.py`` picks the
-       slowest probed state with unequal delays given in both orders.
+       table gives them with the projection for release 0.3. Every side
+       state is swept as a timing group of its own, 26 sweeps a corner for
+       the two drawn cells against the release 0.1 budget of 38; a 5-input
+       cell swept that way would overrun again, so the states whose tables
+       agree must share a group there.
    * - 2
      - Planted faults never reach what signoff reads
      - The fault patches edit the stick and the schematic, but with no
@@ -350,13 +351,12 @@ below.
      - The slowest state is chosen per output edge and per probe point,
        and every state slowest anywhere is swept (the architecture,
        section 5).
-     - ``tests/test_characterise.py``: rise and fall maxima in different
-       states, in both orders, sweep both, and maxima at different probe
-       points sweep both; each table entry takes the slowest swept state
-       for each edge. signoff's arcs check, which compares each table with
-       the slowest state that its ``when`` allows, passed every delay and
-       slew item of both cells at tt and ss in the CI run of commit
-       070372c.
+     - Every side state of an arc is swept and written as a timing group
+       of its own, with a ``when`` that names that state alone, so each
+       entry is its state's own figure for each edge
+       (``tests/test_characterise.py``). ``tests/test_char_states_sim.py``
+       holds every delay and transition entry of boxa_fa_1 at tt against
+       every state at the grid's corners and middle.
    * - 24
      - A missed area bound holds back every release
      - A 26-transistor cell at the density of the kit's fah_1 takes 22
@@ -492,4 +492,9 @@ the issue that records each.
      - High
      - ``fa_tg_pair_bn`` chosen, not yet drawn.
      - Settle rows, open (``signoff/pending``).
-
+   * - 29
+     - Transitions taken from the slowest-delay state only
+     - A to COUT fall at (6,0): 60.1 ps, 273.8 ps with B&!CIN.
+     - High
+     - One timing group per side state, time points on fast edges.
+     - ``tests/test_char_states_sim.py``, ``tests/test_char_step_sim.py``.

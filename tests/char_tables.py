@@ -17,19 +17,19 @@ def grid(base, row_step, column_step):
 
 
 def result(table, corner):
-    """A characterisation result of the right shape; each arc and edge gets its own numbers."""
+    """A characterisation result of the right shape; each timing group and edge gets its own numbers."""
     inputs = [pin.name for pin in table.inputs]
     outputs = [pin.name for pin in table.outputs]
     loads = characterise.load_grid(0.06)
     arcs = {}
-    for number, arc in enumerate(characterise.arcs(table)):
+    for number, (name, (arc, state)) in enumerate(characterise.timing_groups(table).items()):
         values = {}
         for offset, edge in enumerate(("rise", "fall")):
             base = 0.1 + 0.01 * number + 0.05 * offset
             values[edge] = {"delay": grid(base, 0.02, 0.1), "transition": grid(base / 2, 0.03, 0.2),
                             "energy": grid(0.01 + 0.001 * number, 0.0001, 0.0002)}
-        arcs[arc.name] = {"pin": arc.pin, "output": arc.output, "sense": arc.sense,
-                          "when": characterise.when(arc.states), "values": values}
+        arcs[name] = {"pin": arc.pin, "output": arc.output, "sense": arc.sense,
+                      "when": characterise.when([state]), "values": values}
     states = [characterise.when([tuple(zip(inputs, levels))])
               for levels in characterise.itertools.product((0, 1), repeat=len(inputs))]
     return {

@@ -16,8 +16,6 @@ from boxa.waveform import Waveform
 ROOT = Path(__file__).resolve().parents[1]
 VDD  = 1.8
 
-LOW  = (("B", 0), ("CIN", 0))
-HIGH = (("B", 1), ("CIN", 1))
 
 
 def table(cell):
@@ -51,67 +49,24 @@ def test_output_edges_follow_sense():
 
 
 # ----------------------------------------------------------------------------
-# Side states
+# Timing groups
 # ----------------------------------------------------------------------------
 
-def probe(rise_small, fall_small, rise_large=None, fall_large=None):
-    small, large = characterise.PROBE_POINTS
-    rise_large = rise_small if rise_large is None else rise_large
-    fall_large = fall_small if fall_large is None else fall_large
-    return {small: {"rise": rise_small, "fall": fall_small},
-            large: {"rise": rise_large, "fall": fall_large}}
+def test_full_adder_gets_one_group_per_side_state():
+    cell = table("boxa_fa_1")
+    groups = characterise.timing_groups(cell)
+    assert len(groups) == 18
+    pairs = [(arc.name, state) for arc, state in groups.values()]
+    assert sorted(pairs) == sorted((arc.name, state) for arc in characterise.arcs(cell) for state in arc.states)
+    arc, state = groups["A-SUM-negative B&!CIN"]
+    assert (arc.pin, arc.output, arc.sense, state) == ("A", "SUM", "negative_unate", (("B", 1), ("CIN", 0)))
+    assert all("|" not in name for name in groups)
 
 
-def test_slowest_state_picked_in_either_order():
-    assert characterise.slowest_states({LOW: probe(0.2, 0.3), HIGH: probe(0.1, 0.2)}) == [LOW]
-    assert characterise.slowest_states({LOW: probe(0.1, 0.2), HIGH: probe(0.2, 0.3)}) == [HIGH]
-
-
-def test_rise_and_fall_maxima_in_different_states_sweep_both():
-    # The kit fa_1's A to SUM with B = CIN: the rise is slower at 1, the fall at 0
-    assert characterise.slowest_states({LOW: probe(0.1015, 0.330), HIGH: probe(0.1222, 0.245)}) == [LOW, HIGH]
-    assert characterise.slowest_states({HIGH: probe(0.1222, 0.245), LOW: probe(0.1015, 0.330)}) == [HIGH, LOW]
-
-
-def test_maxima_at_different_points_sweep_both():
-    assert characterise.slowest_states({LOW: probe(0.2, 0.2, 0.5, 0.5),
-                                        HIGH: probe(0.1, 0.1, 0.6, 0.6)}) == [LOW, HIGH]
-
-
-def test_probes_at_unequal_points_fail():
-    broken = {LOW: probe(0.2, 0.2), HIGH: {(0, 0): {"rise": 0.1, "fall": 0.1}}}
-    with pytest.raises(CharacteriseError):
-        characterise.slowest_states(broken)
-
-
-def test_no_probes_fail():
-    with pytest.raises(CharacteriseError):
-        characterise.slowest_states({})
-
-
-def figures(rise, fall):
-    return {"rise": {"delay": rise, "transition": rise / 2, "energy": rise / 10},
-            "fall": {"delay": fall, "transition": fall / 2, "energy": fall / 10}}
-
-
-def test_merge_takes_slowest_state_per_point_and_edge():
-    sweeps = {LOW: {(0, 0): figures(0.1, 0.4), (0, 1): figures(0.5, 0.2)},
-              HIGH: {(0, 0): figures(0.3, 0.2), (0, 1): figures(0.4, 0.3)}}
-    merged = characterise.merge(sweeps)
-    assert merged[(0, 0)]["rise"]["delay"] == 0.3 and merged[(0, 0)]["rise"]["state"] == "B&CIN"
-    assert merged[(0, 0)]["fall"]["delay"] == 0.4 and merged[(0, 0)]["fall"]["state"] == "!B&!CIN"
-    assert merged[(0, 1)]["rise"]["transition"] == 0.25
-    assert merged[(0, 1)]["fall"]["energy"] == pytest.approx(0.03)
-
-    swapped = characterise.merge({HIGH: sweeps[HIGH], LOW: sweeps[LOW]})
-    assert swapped == merged
-
-
-def test_merge_with_a_missing_point_fails():
-    sweeps = {LOW: {(0, 0): figures(0.1, 0.4), (0, 1): figures(0.5, 0.2)},
-              HIGH: {(0, 0): figures(0.3, 0.2)}}
-    with pytest.raises(CharacteriseError):
-        characterise.merge(sweeps)
+def test_xor_groups_keep_their_single_state():
+    groups = characterise.timing_groups(table("boxa_xnx2_1"))
+    assert list(groups) == [f"{arc.name} {characterise.when(arc.states)}"
+                            for arc in characterise.arcs(table("boxa_xnx2_1"))]
 
 
 # ----------------------------------------------------------------------------
@@ -214,6 +169,8 @@ def test_edge_figures_delay_and_transition():
     result = characterise.edge_figures(wave, edge, "X", VDD, start, edge.edges_ns[1] * 1e-9, True, 0.001)
     assert result["delay"] == pytest.approx(0.2)
     assert result["transition"] == pytest.approx(0.06)
+    crossing = (middle + 200e-12) * 1e9
+    assert result["crossings"] == pytest.approx((crossing - 0.03, crossing + 0.03))
 
 
 def test_edge_energy_by_hand():
@@ -251,6 +208,178 @@ def test_stimulus_keeps_six_points_for_every_pin():
     for pin in ("A", "B"):
         assert len(edge.pwl(pin, VDD).split()) == 12
     assert edge.pwl("B", VDD).split()[1::2] == ["0"] * 6
+
+
+# ----------------------------------------------------------------------------
+# Marks on fast output edges
+# ----------------------------------------------------------------------------
+
+def slow_row():
+    """1.5 ns into 0.5 fF: a 4.54 ns hold, so an 11.35 ps largest step."""
+    return characterise.Stimulus("A", (("B", 0),), 1.5, (("X", 0.0005),))
+
+
+def edge_at(stimulus, number, delay_ns, transition_ns):
+    middle = stimulus.edges_ns[number] + stimulus.ramp_ns / 2 + delay_ns
+    return {"delay": delay_ns, "transition": transition_ns,
+            "crossings": (middle - transition_ns / 2, middle + transition_ns / 2)}
+
+
+def both_edges(stimulus, delays, transitions, sense="positive_unate"):
+    return {edge: edge_at(stimulus, number, delays[number], transitions[number])
+            for number, edge in enumerate(characterise.output_edges(sense))}
+
+
+def test_step_of_the_slow_row():
+    assert slow_row().max_step_ps == pytest.approx(11.35)
+    assert slow_row().edges_ns == (0.2, 4.74)
+
+
+def test_marks_just_past_the_edge_limit():
+    limit = slow_row().max_step_ps * characterise.EDGE_STEPS / 1000
+    assert characterise.needs_marks(slow_row(), limit * 0.999)
+    assert not characterise.needs_marks(slow_row(), limit * 1.001)
+
+
+def test_window_leads_the_edge_by_its_share():
+    window = characterise.edge_window(slow_row(), 0, 1.0, 0.04, characterise.MARK_LEAD)
+    middle = 0.2 + 2.5 / 2 + 1.0
+    span = 0.04 / characterise.MARK_STEPS * (characterise.MARKS - 1)
+    assert window == pytest.approx((middle - characterise.MARK_LEAD * 0.04,
+                                    middle - characterise.MARK_LEAD * 0.04 + span))
+
+
+def test_window_stays_within_its_hold():
+    stimulus = slow_row()
+    early = characterise.edge_window(stimulus, 0, -stimulus.ramp_ns / 2, 0.04, characterise.MARK_LEAD)
+    assert early[0] == pytest.approx(0.2)
+    late = characterise.edge_window(stimulus, 1, 9.27 - 4.74 - 1.25, 0.04, characterise.MARK_LEAD)
+    assert late[1] == pytest.approx(stimulus.stop_ns)
+    assert late[1] - late[0] == pytest.approx(0.04 / characterise.MARK_STEPS * (characterise.MARKS - 1))
+
+
+@pytest.mark.parametrize("windows", [(None, None), ((1.0, 1.2), None), (None, (5.0, 5.2)), ((1.0, 1.2), (5.0, 5.2))])
+def test_marks_keep_their_count_and_order(windows):
+    stimulus = characterise.replace(slow_row(), windows=windows)
+    times = [float(item.rstrip("n")) for item in stimulus.marks().split()[0::2]]
+    assert stimulus.marks().split()[1::2] == ["0"] * len(times)
+    assert len(times) == 2 * characterise.MARKS
+    assert all(after > before for before, after in zip(times, times[1:]))
+    inside = [time for time in times if time <= stimulus.stop_ns]
+    expected = [time for window in windows if window for time in
+                [window[0] + (window[1] - window[0]) * index / (characterise.MARKS - 1)
+                 for index in range(characterise.MARKS)]]
+    assert inside == pytest.approx(expected)
+
+
+def test_commands_and_deck_carry_the_marker_source():
+    lines = characterise.commands(slow_row(), ["A", "B"], VDD)
+    marks = [line for line in lines if line.startswith("alter @v_mark[pwl]")]
+    assert len(marks) == 1 and len(marks[0].split("= [")[1].rstrip("] ").split()) == 4 * characterise.MARKS
+    text = characterise.deck(table("boxa_xnx2_1"), Path("cell.spice"), Path("models"), "tt")
+    source = [line for line in text.splitlines() if line.startswith("v_mark mark 0 pwl(")]
+    assert len(source) == 1 and len(source[0].split("(")[1].rstrip(")").split()) == 4 * characterise.MARKS
+    assert "r_mark mark 0 1k" in text.splitlines()
+
+
+def test_slow_edges_need_no_window():
+    stimulus = slow_row()
+    figures = both_edges(stimulus, (1.0, 0.8), (0.2, 0.3))
+    assert characterise.unmarked(stimulus, "positive_unate", figures) == []
+
+
+def test_fast_edge_without_a_window_is_unmarked():
+    stimulus = slow_row()
+    figures = both_edges(stimulus, (1.0, 0.8), (0.035, 0.3))
+    assert characterise.unmarked(stimulus, "positive_unate", figures) == ["rise"]
+
+
+def test_fast_edge_in_its_window_is_marked():
+    stimulus = slow_row()
+    figures = both_edges(stimulus, (1.0, 0.8), (0.035, 0.028))
+    marked = characterise.replace(stimulus, windows=characterise.edge_windows(
+        stimulus, "positive_unate", figures, characterise.MARK_CENTRED))
+    assert characterise.unmarked(marked, "positive_unate", figures) == []
+
+
+@pytest.mark.parametrize("shift, missed", [(-0.0011, ["fall"]), (-0.0009, []), (0.0009, []), (0.0011, ["fall"])])
+def test_edge_just_past_its_window_is_unmarked(shift, missed):
+    stimulus = slow_row()
+    figures = both_edges(stimulus, (1.0, 0.8), (0.3, 0.028))
+    window = characterise.edge_window(stimulus, 1, 0.8, 0.028, characterise.MARK_CENTRED)
+    marked = characterise.replace(stimulus, windows=(None, window))
+    low, high = figures["fall"]["crossings"]
+    room = (low - window[0]) if shift < 0 else (window[1] - high)
+    figures["fall"]["crossings"] = (low + shift / 0.001 * room, high + shift / 0.001 * room)
+    assert characterise.unmarked(marked, "positive_unate", figures) == missed
+
+
+@pytest.mark.parametrize("share, missed", [(0.999, ["rise"]), (1.001, [])])
+def test_window_just_too_coarse_is_unmarked(share, missed):
+    stimulus = slow_row()
+    window = (2.3, 2.45)
+    spacing = (window[1] - window[0]) / (characterise.MARKS - 1)
+    transition = spacing * characterise.LEAST_MARK_STEPS * share
+    marked = characterise.replace(stimulus, windows=(window, None))
+    figures = both_edges(stimulus, (2.375 - 0.2 - 1.25, 0.8), (transition, 0.3))
+    assert characterise.needs_marks(stimulus, transition)
+    assert characterise.unmarked(marked, "positive_unate", figures) == missed
+
+
+def test_windows_follow_the_sense():
+    # A negative arc's first window is on the output's fall
+    stimulus = slow_row()
+    figures = both_edges(stimulus, (1.0, 0.8), (0.028, 0.3), "negative_unate")
+    windows = characterise.edge_windows(stimulus, "negative_unate", figures, characterise.MARK_CENTRED)
+    assert windows[0] is not None and windows[1] is None
+    assert characterise.unmarked(characterise.replace(stimulus, windows=windows), "negative_unate", figures) == []
+    swapped = characterise.replace(stimulus, windows=(None, windows[0]))
+    assert characterise.unmarked(swapped, "negative_unate", figures) == ["fall"]
+
+
+def fake_measure(delays, transitions, moving=0.0):
+    """Edges at the given delays, later by moving ns on every run."""
+    runs = []
+
+    def measure(stimulus):
+        runs.append(stimulus)
+        shifted = [delay + moving * (len(runs) - 1) for delay in delays]
+        return both_edges(stimulus, shifted, transitions)
+    return measure, runs
+
+
+def test_slow_point_runs_once_without_windows():
+    measure, runs = fake_measure((1.0, 0.8), (0.2, 0.3))
+    _, count = characterise.marked_run(measure, slow_row(), "positive_unate")
+    assert count == 1 and runs[0].windows == (None, None)
+
+
+def test_fast_point_without_a_neighbour_runs_again_marked():
+    measure, runs = fake_measure((1.0, 0.8), (0.035, 0.028))
+    figures, count = characterise.marked_run(measure, slow_row(), "positive_unate")
+    assert count == 2 and all(runs[1].windows)
+    assert characterise.unmarked(runs[1], "positive_unate", figures) == []
+
+
+def test_neighbour_places_the_windows():
+    neighbour = both_edges(slow_row(), (1.01, 0.81), (0.047, 0.033))
+    measure, runs = fake_measure((1.0, 0.8), (0.035, 0.028))
+    _, count = characterise.marked_run(measure, slow_row(), "positive_unate", neighbour)
+    assert count == 1 and all(runs[0].windows)
+
+
+def test_slow_neighbour_leaves_a_fast_point_to_run_again():
+    neighbour = both_edges(slow_row(), (1.2, 0.9), (0.2, 0.3))
+    measure, runs = fake_measure((1.0, 0.8), (0.035, 0.3))
+    _, count = characterise.marked_run(measure, slow_row(), "positive_unate", neighbour)
+    assert count == 2 and runs[0].windows == (None, None) and runs[1].windows[0] is not None
+
+
+def test_edge_that_moves_out_of_its_window_again_fails():
+    measure, runs = fake_measure((1.0, 0.8), (0.035, 0.028), moving=0.5)
+    with pytest.raises(CharacteriseError, match="left its window"):
+        characterise.marked_run(measure, slow_row(), "positive_unate")
+    assert len(runs) == 2
 
 
 # ----------------------------------------------------------------------------

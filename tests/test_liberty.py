@@ -240,9 +240,9 @@ def test_arcs_carry_their_tables(built):
         for arc in expected["arcs"].values():
             timings = [group for group in children(pins[arc["output"]], "group", "timing")
                        if attribute(group, "related_pin") == arc["pin"]
-                       and attribute(group, "timing_sense") == arc["sense"]]
+                       and attribute(group, "timing_sense") == arc["sense"]
+                       and attribute(group, "when") == arc["when"]]
             assert len(timings) == 1
-            assert attribute(timings[0], "when") == arc["when"]
             for kind, edge, figure in liberty.TABLES:
                 found = values(children(timings[0], "group", kind)[0])
                 assert found == pytest.approx(flat(arc["values"][edge][figure]))
@@ -251,6 +251,48 @@ def test_arcs_carry_their_tables(built):
             assert len(powers) == 1
             assert values(children(powers[0], "group", "rise_power")[0]) == pytest.approx(flat(arc["values"]["rise"]["energy"]))
             assert values(children(powers[0], "group", "fall_power")[0]) == pytest.approx(flat(arc["values"]["fall"]["energy"]))
+
+
+def test_one_timing_group_per_side_state(built):
+    table = load(CASE)
+    cell = cell_group(read_library(built / FILES[0]), "boxa_case_1")
+    found = []
+    for pin in children(cell, "group", "pin"):
+        for group in children(pin, "group", "timing"):
+            found.append((attribute(group, "related_pin"), pin[2][0], attribute(group, "when")))
+    expected = [(arc["pin"], arc["output"], arc["when"]) for arc in char_tables.result(table, "tt")["arcs"].values()]
+    assert sorted(found) == sorted(expected)
+    assert len(set(found)) == len(found)
+    assert all("|" not in condition for _, _, condition in found)
+
+
+@pytest.mark.parametrize("condition", ["!B&!C", "B&C", "B&!C", "!C&B"])
+def test_a_side_state_in_any_order_is_taken(condition):
+    liberty.side_state(condition, "A", ["C", "A", "B"], "made-up")
+
+
+@pytest.mark.parametrize("condition", ["!B&!C | B&C", "!B", "!B&!C&A", "!B&!B", "!B&!C&!C", "", "!B&!D"])
+def test_a_when_that_is_not_one_side_state_fails(condition):
+    with pytest.raises(liberty.LibertyError, match="not one side state"):
+        liberty.side_state(condition, "A", ["C", "A", "B"], "made-up")
+
+
+def test_a_single_input_takes_an_empty_when_only():
+    liberty.side_state("", "A", ["A"], "made-up")
+    with pytest.raises(liberty.LibertyError, match="not one side state"):
+        liberty.side_state("A", "A", ["A"], "made-up")
+
+
+def test_writer_refuses_a_when_of_two_states(tmp_path, capsys):
+    arguments = tree(tmp_path)
+    path = tmp_path / "char" / "boxa_case_1" / "tt.json"
+    result = json.loads(path.read_text())
+    first = next(iter(result["arcs"].values()))
+    first["when"] = f"{first['when']} | {first['when']}"
+    path.write_text(json.dumps(result))
+    assert liberty.main(arguments) != 0
+    assert "is not one side state" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
 
 
 def test_capacitance_and_leakage(built):

@@ -106,21 +106,23 @@ def test_inversion_written_as_tilde(tmp_path):
     assert "!" not in text
 
 
-def test_specify_paths_take_index_2_of_each_arc(tmp_path):
-    table = load(TABLES["boxa_xnx2_1"])
-    text = write_model(tmp_path, "boxa_xnx2_1").read_text()
-    made_up = char_tables.result(table, "tt")
-    arcs = list(made_up["arcs"].values())
+@pytest.mark.parametrize("cell", TABLES)
+def test_specify_paths_take_index_2_of_each_side_state(tmp_path, cell):
+    table = load(TABLES[cell])
+    text = write_model(tmp_path, cell).read_text()
+    made_up = char_tables.result(table, "tt")["arcs"]
+    groups = characterise.timing_groups(table)
+    assert list(made_up) == list(groups)
     assert text.count("specify") == 4
-    for number, arc in enumerate(characterise.arcs(table)):
-        rise = arcs[number]["values"]["rise"]["delay"][2][2]
-        fall = arcs[number]["values"]["fall"]["delay"][2][2]
+    assert text.count("        if (") == 2 * len(groups)
+    for name, (arc, state) in groups.items():
+        rise = made_up[name]["values"]["rise"]["delay"][2][2]
+        fall = made_up[name]["values"]["fall"]["delay"][2][2]
         assert rise != fall
         polarity = "+=>" if arc.sense == "positive_unate" else "-=>"
-        for state in arc.states:
-            condition = characterise.when([state], invert="~")
-            line = f"if ({condition}) ({arc.pin} {polarity} {arc.output}) = ({rise:.3f}, {fall:.3f});"
-            assert text.count(line) == 2, line
+        condition = characterise.when([state], invert="~")
+        line = f"if ({condition}) ({arc.pin} {polarity} {arc.output}) = ({rise:.3f}, {fall:.3f});"
+        assert text.count(line) == 2, line
 
 
 def test_missing_liberty_fails(tmp_path, capsys):

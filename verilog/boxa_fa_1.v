@@ -41,24 +41,24 @@ module boxa_fa_1 (
 
     // Delays at index 2 of the tt Liberty tables
     specify
-        if (~B&CIN) (A +=> COUT) = (0.472, 0.578);
-        if (B&~CIN) (A +=> COUT) = (0.472, 0.578);
-        if (~A&CIN) (B +=> COUT) = (0.672, 0.722);
-        if (A&~CIN) (B +=> COUT) = (0.672, 0.722);
+        if (~B&CIN) (A +=> COUT) = (0.219, 0.578);
+        if (B&~CIN) (A +=> COUT) = (0.472, 0.390);
+        if (~A&CIN) (B +=> COUT) = (0.672, 0.588);
+        if (A&~CIN) (B +=> COUT) = (0.506, 0.722);
         if (~A&B) (CIN +=> COUT) = (0.251, 0.341);
-        if (A&~B) (CIN +=> COUT) = (0.251, 0.341);
-        if (~B&~CIN) (A +=> SUM) = (0.575, 0.601);
-        if (B&CIN) (A +=> SUM) = (0.575, 0.601);
-        if (~B&CIN) (A -=> SUM) = (0.570, 0.529);
-        if (B&~CIN) (A -=> SUM) = (0.570, 0.529);
-        if (~A&~CIN) (B +=> SUM) = (0.595, 0.595);
-        if (A&CIN) (B +=> SUM) = (0.595, 0.595);
-        if (~A&CIN) (B -=> SUM) = (0.640, 0.593);
-        if (A&~CIN) (B -=> SUM) = (0.640, 0.593);
+        if (A&~B) (CIN +=> COUT) = (0.249, 0.340);
+        if (~B&~CIN) (A +=> SUM) = (0.575, 0.543);
+        if (B&CIN) (A +=> SUM) = (0.273, 0.601);
+        if (~B&CIN) (A -=> SUM) = (0.401, 0.529);
+        if (B&~CIN) (A -=> SUM) = (0.570, 0.425);
+        if (~A&~CIN) (B +=> SUM) = (0.595, 0.557);
+        if (A&CIN) (B +=> SUM) = (0.308, 0.595);
+        if (~A&CIN) (B -=> SUM) = (0.417, 0.593);
+        if (A&~CIN) (B -=> SUM) = (0.640, 0.458);
         if (~A&~B) (CIN +=> SUM) = (0.158, 0.194);
-        if (A&B) (CIN +=> SUM) = (0.158, 0.194);
-        if (~A&B) (CIN -=> SUM) = (0.322, 0.238);
-        if (A&~B) (CIN -=> SUM) = (0.322, 0.238);
+        if (A&B) (CIN +=> SUM) = (0.158, 0.193);
+        if (~A&B) (CIN -=> SUM) = (0.321, 0.238);
+        if (A&~B) (CIN -=> SUM) = (0.322, 0.237);
     endspecify
 
 endmodule
@@ -94,24 +94,24 @@ module boxa_fa_1 (
 
     // Delays at index 2 of the tt Liberty tables
     specify
-        if (~B&CIN) (A +=> COUT) = (0.472, 0.578);
-        if (B&~CIN) (A +=> COUT) = (0.472, 0.578);
-        if (~A&CIN) (B +=> COUT) = (0.672, 0.722);
-        if (A&~CIN) (B +=> COUT) = (0.672, 0.722);
+        if (~B&CIN) (A +=> COUT) = (0.219, 0.578);
+        if (B&~CIN) (A +=> COUT) = (0.472, 0.390);
+        if (~A&CIN) (B +=> COUT) = (0.672, 0.588);
+        if (A&~CIN) (B +=> COUT) = (0.506, 0.722);
         if (~A&B) (CIN +=> COUT) = (0.251, 0.341);
-        if (A&~B) (CIN +=> COUT) = (0.251, 0.341);
-        if (~B&~CIN) (A +=> SUM) = (0.575, 0.601);
-        if (B&CIN) (A +=> SUM) = (0.575, 0.601);
-        if (~B&CIN) (A -=> SUM) = (0.570, 0.529);
-        if (B&~CIN) (A -=> SUM) = (0.570, 0.529);
-        if (~A&~CIN) (B +=> SUM) = (0.595, 0.595);
-        if (A&CIN) (B +=> SUM) = (0.595, 0.595);
-        if (~A&CIN) (B -=> SUM) = (0.640, 0.593);
-        if (A&~CIN) (B -=> SUM) = (0.640, 0.593);
+        if (A&~B) (CIN +=> COUT) = (0.249, 0.340);
+        if (~B&~CIN) (A +=> SUM) = (0.575, 0.543);
+        if (B&CIN) (A +=> SUM) = (0.273, 0.601);
+        if (~B&CIN) (A -=> SUM) = (0.401, 0.529);
+        if (B&~CIN) (A -=> SUM) = (0.570, 0.425);
+        if (~A&~CIN) (B +=> SUM) = (0.595, 0.557);
+        if (A&CIN) (B +=> SUM) = (0.308, 0.595);
+        if (~A&CIN) (B -=> SUM) = (0.417, 0.593);
+        if (A&~CIN) (B -=> SUM) = (0.640, 0.458);
         if (~A&~B) (CIN +=> SUM) = (0.158, 0.194);
-        if (A&B) (CIN +=> SUM) = (0.158, 0.194);
-        if (~A&B) (CIN -=> SUM) = (0.322, 0.238);
-        if (A&~B) (CIN -=> SUM) = (0.322, 0.238);
+        if (A&B) (CIN +=> SUM) = (0.158, 0.193);
+        if (~A&B) (CIN -=> SUM) = (0.321, 0.238);
+        if (A&~B) (CIN -=> SUM) = (0.322, 0.237);
     endspecify
 
 endmodule

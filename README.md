@@ -75,9 +75,18 @@ The Liberty of each drawn cell is measured by `python -m boxa characterise` on t
 | Leakage           | power from VPWR, VPB and every input held high, in each input state and as the mean |
 | Internal power    | energy from VPWR and VPB, less leakage and, on a rising output, less the load's C V^2 |
 
-An XOR-type arc is written once for each timing sense, with a `when` that lists the side states it covers. Where an arc covers more than one state, each state is probed at the smallest and at the largest transition and load, every state that is slowest for either output edge at either point is swept over the grid, and each entry takes the slowest swept state. A run that exits non-zero, prints no value, gives one that is not a finite number or leaves an output unsettled stops the step, and no Liberty is written. The Verilog models carry a specify path for each side state of each arc, with the rise and fall delays at index 2 of both axes of the tt tables.
+Each arc is written as one timing group and one internal_power group for every side state in which the input moves the output, with a `when` that names that state alone. Every such state is swept over the whole grid, and each entry is that state's own delay, transition or energy at that point, so OpenSTA applies each table to the one state that it describes. The Liberty writer refuses a `when` that is not a single side state. A run that exits non-zero, prints no value, gives one that is not a finite number or leaves an output unsettled stops the step, and no Liberty is written. The Verilog models carry a specify path for each timing group, with the rise and fall delays at index 2 of both axes of the tt tables.
 
-Two separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit e6dc734).
+The largest time step of a transient is 5 ps or a 400th of the hold, whichever is larger. ngspice can keep that step through a fast output edge within a slow input ramp, and under Gear integration the edge then reads a few ps long, so an output edge shorter than six largest steps gets time points forced onto it by a flat marker source, whose 24 corners span a window around the edge. Each row is swept from the largest load down, and each window is placed from the point before it, with the corners an eighth of that point's transition apart. A point whose edge lies outside its window, or whose corners are more than a quarter of its own transition apart, is run again with the window centred on the edge that it gave. The settings of the step are listed below.
+
+| Setting                | Value                                                        |
+|------------------------|--------------------------------------------------------------|
+| Largest step           | 5 ps or a 400th of the hold                                  |
+| Edge that gets marks   | 20% to 80% time under 6 largest steps                        |
+| Marks on an edge       | 24 corners, an eighth of the neighbouring point's transition apart, from 1.8 transitions ahead of its 50% crossing |
+| Run again              | edge outside its window, or corners over a quarter of its own transition apart |
+
+Four separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. `tests/test_char_states_sim.py` simulates every side state that each `when` of boxa_fa_1 covers at the grid's four corners and middle at tt, with each output at its own grid's load. Each transition entry must lie within 5% or 2 ps of the largest over those states, and each delay entry within 5% or 2 ps of the slowest. `tests/test_char_step_sim.py` runs boxa_xnx2_1 at 1.5 ns and 0.5 fF at tt with a largest step of 2 ps and holds each transition entry at that point to it, within 5% or 2 ps. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit e6dc734).
 
 | Cell        | Corner | Worst delay in Liberty (ps) | Worst delay in the bench (ps) |
 |-------------|--------|-----------------------------|-------------------------------|
@@ -106,8 +115,8 @@ In the CI run of 070372c the characteriser ran 2,570 transients at 0.319 s each 
 | Cell        | Sweeps | Probe runs | Limit and pin runs | Transients |
 |-------------|--------|------------|--------------------|------------|
 | boxa_xnx2_1 | 8      | 0          | 8                  | 400        |
-| boxa_fa_1   | 17     | 36         | 16                 | 885        |
-| Together    | 25     | 36         | 24                 | 1,285      |
+| boxa_fa_1   | 18     | 0          | 16                 | 898        |
+| Together    | 26     | 0          | 24                 | 1,298      |
 | Budget, release 0.1 | 38 | 44      |                    | 1,906      |
 
 At the measured 0.319 s a transient, release 0.3's 6,950 transients a corner at 7 x 7 (the architecture, section 5) would take 37.0 minutes on 2 cores for tt and ss, and its 3,780 at 5 x 5 would take 20.1 minutes. Both are over the 17 minutes of the plan's budget, which assumed 0.15 s a transient, and the projection is listed in `signoff/pending`.

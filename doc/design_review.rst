@@ -498,3 +498,9 @@ the issue that records each.
      - High
      - One timing group per side state, time points on fast edges.
      - ``tests/test_char_states_sim.py``, ``tests/test_char_step_sim.py``.
+   * - 30
+     - Internal power of an edge that switches both outputs
+     - A tool adding X and XN counts such an edge twice.
+     - Low
+     - Stated in the README and both Liberty headers.
+     - The Liberty header, rebuilt by signoff's rebuilt check.

@@ -73,7 +73,7 @@ The Liberty of each drawn cell is measured by `python -m boxa characterise` on t
 | max_capacitance   | the load at which the output transition reaches 1.5 ns at a 1.5 ns input, fitted through 10 fF and 50 fF |
 | Pin capacitance   | charge over the swing at a 53 ps ramp, mean over the side states      |
 | Leakage           | power from VPWR, VPB and every input held high, in each input state and as the mean |
-| Internal power    | energy from VPWR and VPB, less leakage and, on a rising output, less the load's C V^2 |
+| Internal power    | energy from VPWR and VPB, less leakage and, on a rising output, less the load's C V^2. Each output's arc holds the whole edge's energy, so a power tool that adds both outputs counts an edge that switches both of them twice. |
 
 Each arc is written as one timing group and one internal_power group for every side state in which the input moves the output, with a `when` that names that state alone. Every such state is swept over the whole grid, and each entry is that state's own delay, transition or energy at that point, so OpenSTA applies each table to the one state that it describes. The Liberty writer refuses a `when` that is not a single side state. A run that exits non-zero, prints no value, gives one that is not a finite number or leaves an output unsettled stops the step, and no Liberty is written. The Verilog models carry a specify path for each timing group, with the rise and fall delays at index 2 of both axes of the tt tables.
 

@@ -86,7 +86,7 @@ The largest time step of a transient is 5 ps or a 400th of the hold, whichever i
 | Marks on an edge       | 24 corners, an eighth of the neighbouring point's transition apart, from 1.8 transitions ahead of its 50% crossing |
 | Run again              | edge outside its window, or corners over a quarter of its own transition apart |
 
-Four separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. `tests/test_char_states_sim.py` simulates every side state that each `when` of boxa_fa_1 covers at the grid's four corners and middle at tt, with each output at its own grid's load. Each transition entry must lie within 5% or 2 ps of the largest over those states, and each delay entry within 5% or 2 ps of the slowest. `tests/test_char_step_sim.py` runs boxa_xnx2_1 at 1.5 ns and 0.5 fF at tt with a largest step of 2 ps and holds each transition entry at that point to it, within 5% or 2 ps. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit e6dc734).
+Four separate decks check the tables. `tests/test_char_sim.py` simulates boxa_xnx2_1's A to X arc with B high at index 2 of the grid, where the rise and fall differ by a third, and holds both delays to 3% of the committed tt Liberty; it also drives X at its max_capacitance and finds the slower output transition within 3% of 1.5 ns. `tests/test_char_states_sim.py` simulates every side state that each `when` of boxa_fa_1 covers at the grid's four corners and middle at tt, with each output at its own grid's load. Each transition entry must lie within 5% or 2 ps of the largest over those states, and each delay entry within 5% or 2 ps of the slowest. `tests/test_char_step_sim.py` runs boxa_xnx2_1 at 1.5 ns and 0.5 fF at tt with a largest step of 2 ps and holds each transition entry at that point to it, within 5% or 2 ps. The comparison bench agrees with the Liberty at its own point, as the table below shows (`reports/kit_comparison.md`, `make report` at commit c1de395, which gave the same figures as at e6dc734).
 
 | Cell        | Corner | Worst delay in Liberty (ps) | Worst delay in the bench (ps) |
 |-------------|--------|-----------------------------|-------------------------------|

@@ -193,7 +193,7 @@ The rows of signoff/boxa.toml on this bench were judged by signoff as below, at 
 
 ## 3. Run
 
-Every figure above was made by `python -m boxa compare --report` at commit e6dc734, which ran the commands below and read the figures that they printed.
+Every figure above was made by `python -m boxa compare --report` at commit c1de395, which ran the commands below and read the figures that they printed.
 
 | Command                                                    |
 |------------------------------------------------------------|
